@@ -1,0 +1,609 @@
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from . import rules
+from .devices import Variant
+from .floorplan import dummy_template
+from .geometry import Rect, bounding, centred, to_um
+from .netlist import LayoutError
+
+
+@dataclass
+class Ring:
+    group: str
+    kind: str
+    cell: str
+    box: Rect
+    tap: str
+
+    def record(self):
+        return {"group": self.group, "kind": self.kind, "cell": self.cell, "tap": self.tap, "box_um": self.box.microns()}
+
+
+@dataclass
+class Unit:
+    name: str
+    cell: object
+    nets: list
+    gate: str = None
+    tap: str = None
+    x: int = 0
+    y: int = 0
+    extent: Rect = None
+
+    def box(self):
+        return self.extent.moved(self.x, self.y)
+
+
+@dataclass
+class Channel:
+    nets: list
+    spans: dict = field(default_factory=dict)
+    lanes: dict = field(default_factory=dict)
+    count: int = 0
+    y0: int = 0
+
+    @property
+    def height(self):
+        return channel_height(self.count)
+
+    def track_y(self, net):
+        return self.y0 + rules.CHANNEL_EDGE + rules.TRACK_WIDTH // 2 + self.lanes[net] * rules.TRACK_PITCH
+
+
+@dataclass
+class Row:
+    units: list
+    kind: str
+    band: int = 0
+    gates: Channel = None
+    drains: Channel = None
+
+
+@dataclass
+class GroupPlan:
+    group: object
+    rows: list
+    caps: list
+    nets: dict
+    spines: list = field(default_factory=list)
+    spine_x: dict = field(default_factory=dict)
+    spine_top: dict = field(default_factory=dict)
+    x0: int = 0
+    x1: int = 0
+    y0: int = 0
+    y1: int = 0
+
+    @property
+    def margin(self):
+        if self.group.kind in ("nmos", "pmos"):
+            return rules.RING_WIDTH + rules.RING_CLEAR
+        return rules.RING_CLEAR
+
+
+@dataclass
+class Shapes:
+    paint: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+    def add(self, layer, rect):
+        self.paint.append((layer, rect))
+
+
+@dataclass
+class Drawing:
+    cell: str
+    width: int
+    height: int
+    top: Shapes
+    rings: list
+    ring_shapes: dict
+    labels: list
+    comments: list
+
+    @property
+    def width_um(self):
+        return to_um(self.width)
+
+    @property
+    def height_um(self):
+        return to_um(self.height)
+
+
+def mos_variant(device):
+    # the generator takes the width of one finger, the netlist gives the total
+    finger = round(device.w / device.nf / 0.005) * 0.005
+    if abs(finger * device.nf - device.w) > 0.005 * device.w:
+        raise LayoutError(f"{device.name}: W={device.w:g} over nf={device.nf} is off the 5 nm grid")
+    return Variant(device.model, round(finger, 3), device.l, device.nf)
+
+
+def cap_variant(device):
+    return Variant(device.model, device.w, device.l)
+
+
+def gate_geometry(cell):
+    bottom = cell.pads_bottom
+    bar = Rect(bottom[0].x0, bottom[0].y0 - rules.GATE_BAR, bottom[-1].x1, bottom[0].y0)
+    centre = (bottom[0].x0 + bottom[-1].x1) // 2
+    mcon = centred(centre, bar.cy, rules.CONTACT, rules.CONTACT)
+    pad = Rect(centre - rules.STUB_WIDTH // 2, mcon.y0 - rules.GATE_PAD_PAST_MCON, centre + rules.STUB_WIDTH // 2,
+               mcon.y1 + rules.GATE_PAD_PAST_MCON)
+    shapes = {"bar": bar, "mcon": mcon, "pad": pad}
+    if cell.pads_top:
+        # with alternating gate contacts the top ones reach the bottom bar through a local interconnect loop on the left
+        top = cell.pads_top
+        side_x1 = cell.stripe_li[0].x0 - rules.LI_SPACE
+        side = Rect(side_x1 - rules.LI_SIDE, bar.y0, side_x1, top[0].y1 + rules.GATE_BAR)
+        shapes["bar"] = Rect(side.x0, bar.y0, bar.x1, bar.y1)
+        shapes["top"] = Rect(side.x0, top[0].y1, top[-1].x1, top[0].y1 + rules.GATE_BAR)
+        shapes["side"] = side
+    return shapes
+
+
+def unit_extent(cell):
+    if cell.variant.is_cap:
+        return cell.bbox
+    return bounding([cell.bbox] + list(gate_geometry(cell).values()))
+
+
+def channel_height(count):
+    if count == 0:
+        return 0
+    return 2 * rules.CHANNEL_EDGE + (count - 1) * rules.TRACK_PITCH + rules.TRACK_WIDTH
+
+
+def pack(spans, gap):
+    """Left-edge assignment of spans (net -> (x0, x1)) to shared tracks."""
+    ends = []
+    lanes = {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[1][1], item[0])):
+        for number, end in enumerate(ends):
+            if end + gap <= x0:
+                lanes[net] = number
+                ends[number] = x1
+                break
+        else:
+            lanes[net] = len(ends)
+            ends.append(x1)
+    return lanes, len(ends)
+
+
+class Planner:
+    def __init__(self, circuit, floorplan, cells):
+        self.circuit = circuit
+        self.plan = floorplan
+        self.cells = cells
+        self.devices = circuit.devices
+        self.top = Shapes()
+        self.ring_shapes = {}
+        self.rings = []
+        self.labels = []
+        self.comments = []
+        self.keepout = []
+        self.ports = [port.lower() for port in circuit.ports]
+        self.rails = {floorplan.vdd, floorplan.vss}
+        missing = sorted(rail for rail in self.rails if rail not in self.ports)
+        if missing:
+            raise LayoutError(f"supply {', '.join(missing)} is not a port of {circuit.name}")
+
+    def rail_of(self, kind):
+        return self.plan.vdd if kind == "pmos" else self.plan.vss
+
+    # units and rows
+
+    def mos_unit(self, name, dummy_of=None):
+        device = self.devices[dummy_of or name]
+        cell = self.cells[mos_variant(device)]
+        if dummy_of:
+            rail = self.rail_of(device.kind)
+            return Unit(name="dummy", cell=cell, nets=[rail] * len(cell.stripes), gate=rail, extent=unit_extent(cell))
+        nets = [device.nets["d"] if number % 2 == 0 else device.nets["s"] for number in range(len(cell.stripes))]
+        return Unit(name=name, cell=cell, nets=nets, gate=device.nets["g"], extent=unit_extent(cell))
+
+    def cap_unit(self, name):
+        device = self.devices[name]
+        cell = self.cells[cap_variant(device)]
+        return Unit(name=name, cell=cell, nets=[device.nets["c0"], device.nets["c1"]], extent=cell.bbox)
+
+    def build(self, group):
+        if group.kind == "cap":
+            caps = [self.cap_unit(slot.device) for slot in group.rows[0]]
+            return GroupPlan(group=group, rows=[], caps=caps, nets={})
+        rows = []
+        for row in reversed(group.rows):
+            units = []
+            for index, slot in enumerate(row):
+                if slot.dummy:
+                    units.append(self.mos_unit(None, dummy_of=dummy_template(row, index, self.devices)))
+                else:
+                    units.append(self.mos_unit(slot.device))
+            kind = self.devices[dummy_template(row, 0, self.devices) if row[0].dummy else row[0].device].kind
+            if group.kind == "digital":
+                units = self.with_taps(units, kind)
+            drains = sorted({net for unit in units for net in unit.nets})
+            gates = sorted({unit.gate for unit in units if unit.gate})
+            rows.append(Row(units=units, kind=kind, gates=Channel(nets=gates), drains=Channel(nets=drains)))
+        caps = [self.cap_unit(name) for name in group.caps for _ in range(self.devices[name].m)]
+        nets = defaultdict(int)
+        for row in rows:
+            for net in row.drains.nets + row.gates.nets:
+                nets[net] += 1
+        return GroupPlan(group=group, rows=rows, caps=caps, nets=dict(nets))
+
+    def with_taps(self, units, kind):
+        # a tap at the start and then before any unit that would end too far from the last one
+        def tap():
+            return Unit(name="tap", cell=None, nets=[self.rail_of(kind)], tap="nsd" if kind == "pmos" else "psd",
+                        extent=Rect(0, 0, rules.TAP_WIDTH, rules.TAP_HEIGHT))
+        placed = [tap()]
+        run = 0
+        for unit in units:
+            if run and run + rules.SLOT_GAP + unit.extent.width > rules.TAP_REACH:
+                placed.append(tap())
+                run = 0
+            placed.append(unit)
+            run += rules.SLOT_GAP + unit.extent.width
+        return placed
+
+    def check_tap_reach(self, entry):
+        if entry.group.kind not in ("nmos", "pmos"):
+            return
+        inner = Rect(entry.x0, entry.y0, entry.x1, entry.y1).grown(-rules.RING_WIDTH)
+        for row in entry.rows:
+            for unit in row.units:
+                box = unit.box()
+                reach = min(box.x1 - inner.x0, inner.x1 - box.x0, box.y1 - inner.y0, inner.y1 - box.y0)
+                if reach > rules.TAP_REACH:
+                    raise LayoutError(f"group {entry.group.name}: {unit.name} lies {to_um(reach):.1f} um from the guard ring, "
+                                      f"over the {to_um(rules.TAP_REACH):g} um that latch-up rules allow; split the group")
+
+    # terminals
+
+    def drain_points(self, unit):
+        if unit.tap:
+            return [(unit.nets[0], unit.x + rules.TAP_WIDTH // 2)]
+        return [(net, stripe.cx + unit.x) for net, stripe in zip(unit.nets, unit.cell.stripes)]
+
+    def gate_point(self, unit):
+        return unit.gate, gate_geometry(unit.cell)["pad"].cx + unit.x
+
+    # placement
+
+    def assign_spines(self, groups):
+        presence = defaultdict(set)
+        for index, entry in enumerate(groups):
+            for net in entry.nets:
+                presence[net].add(index)
+        cap_nets = {net for entry in groups for unit in entry.caps for net in unit.nets}
+        self.lane_nets = sorted(net for net in set(presence) | cap_nets
+                                if net not in self.rails and (len(presence[net]) > 1 or net in cap_nets))
+        self.port_home = {}
+        for net in self.ports:
+            if net in self.rails:
+                continue
+            if net not in presence:
+                if net in cap_nets:
+                    raise LayoutError(f"port {net} reaches only a capacitor, which has no port access yet")
+                raise LayoutError(f"port {net} connects to no device")
+            self.port_home[net] = min(presence[net])
+        self.edge_ports = [net for net in ("anode", "out") if net in self.port_home]
+        for index, entry in enumerate(groups):
+            entry.spines = [net for net, count in sorted(entry.nets.items())
+                            if count > 1 or net in self.rails or net in self.lane_nets or self.port_home.get(net) == index]
+
+    def place_columns(self, entry, x):
+        group = entry.group
+        strip = 2 * rules.STRIP_MARGIN + len(entry.spines) * rules.SPINE_PITCH
+        entry.spine_x = {net: x + rules.STRIP_MARGIN + number * rules.SPINE_PITCH + rules.SPINE_PITCH // 2
+                         for number, net in enumerate(entry.spines)}
+        entry.x0 = x + strip
+        inner = entry.x0 + entry.margin
+        widest = 0
+        if group.pattern:
+            columns = len(entry.rows[0].units)
+            widths = [max(row.units[column].extent.width for row in entry.rows) for column in range(columns)]
+        for row in entry.rows:
+            cursor = inner
+            for column, unit in enumerate(row.units):
+                span = widths[column] if group.pattern else unit.extent.width
+                offset = (span - unit.extent.width) // 2 if group.pattern else 0
+                unit.x = cursor + offset - unit.extent.x0
+                cursor += span + rules.SLOT_GAP
+            widest = max(widest, cursor - rules.SLOT_GAP - inner)
+        cursor = inner
+        for unit in entry.caps:
+            unit.x = cursor - unit.extent.x0
+            cursor += unit.extent.width + rules.CAP_GAP
+        if entry.caps:
+            widest = max(widest, cursor - rules.CAP_GAP - inner)
+        entry.x1 = inner + widest + entry.margin
+        return entry.x1
+
+    def route_channels(self, entry):
+        for row in entry.rows:
+            drains = defaultdict(list)
+            gates = defaultdict(list)
+            for unit in row.units:
+                for net, x in self.drain_points(unit):
+                    drains[net].append(x)
+                if unit.gate:
+                    net, x = self.gate_point(unit)
+                    gates[net].append(x)
+            for channel, points in ((row.drains, drains), (row.gates, gates)):
+                for net, xs in points.items():
+                    if net in entry.spine_x:
+                        xs = xs + [entry.spine_x[net]]
+                    channel.spans[net] = (min(xs) - rules.TRACK_END, max(xs) + rules.TRACK_END)
+                channel.lanes, channel.count = pack(channel.spans, rules.TRACK_SPACE)
+
+    def stack_height(self, entry):
+        height = 0
+        for row in entry.rows:
+            row.band = max(unit.extent.height for unit in row.units)
+            height += row.gates.height + row.band + row.drains.height + 2 * rules.BAND_GAP + rules.ROW_GAP
+        if entry.rows:
+            height -= rules.ROW_GAP
+        caps = max((unit.extent.height for unit in entry.caps), default=0)
+        return max(height, caps) + 2 * entry.margin
+
+    def place_rows(self, entry, y0, y1):
+        entry.y0, entry.y1 = y0, y1
+        y = y0 + entry.margin
+        for row in entry.rows:
+            row.gates.y0 = y
+            y += row.gates.height + rules.BAND_GAP
+            for unit in row.units:
+                if unit.tap:
+                    unit.y = y + (row.band - rules.TAP_HEIGHT) // 2
+                else:
+                    unit.y = y - unit.extent.y0
+            y += row.band + rules.BAND_GAP
+            row.drains.y0 = y
+            y += row.drains.height + rules.ROW_GAP
+        for unit in entry.caps:
+            unit.y = y0 + entry.margin - unit.extent.y0
+
+    def cap_tabs(self, unit):
+        plate = unit.cell.top_plate.moved(unit.x, unit.y)
+        return plate.cx - rules.TAB_SPREAD, plate.cx + rules.TAB_SPREAD
+
+    # the whole cell
+
+    def draw(self):
+        groups = [self.build(group) for group in self.plan.groups]
+        self.assign_spines(groups)
+
+        x = rules.EDGE
+        for entry in groups:
+            x = self.place_columns(entry, x)
+        width = x + rules.EDGE
+        for entry in groups:
+            self.route_channels(entry)
+
+        lane_points = defaultdict(list)
+        for entry in groups:
+            for net, x in entry.spine_x.items():
+                if net in self.lane_nets:
+                    lane_points[net].append(x)
+            for unit in entry.caps:
+                for net, x in zip(unit.nets, self.cap_tabs(unit)):
+                    if net not in self.rails:
+                        lane_points[net].append(x)
+        lane_spans = {net: (min(xs) - rules.TRACK_END, max(xs) + rules.TRACK_END) for net, xs in lane_points.items()}
+        lanes, lane_count = pack(lane_spans, rules.TRACK_SPACE)
+
+        region_y0 = rules.RAIL_HEIGHT + rules.RAIL_GAP
+        region_y1 = region_y0 + max(self.stack_height(entry) for entry in groups)
+        for entry in groups:
+            self.place_rows(entry, region_y0, region_y1)
+        bus_y0 = region_y1 + rules.BUS_GAP
+        self.lane_y = {net: bus_y0 + rules.CHANNEL_EDGE + rules.TRACK_WIDTH // 2 + number * rules.TRACK_PITCH
+                       for net, number in lanes.items()}
+        port_base = bus_y0 + channel_height(lane_count) + rules.PORT_PITCH // 2
+        self.port_y = {net: port_base + number * rules.PORT_PITCH for number, net in enumerate(self.edge_ports)}
+        bus_y1 = port_base + len(self.edge_ports) * rules.PORT_PITCH - rules.PORT_PITCH // 2
+        vdd_rail = Rect(0, bus_y1 + rules.RAIL_GAP, width, bus_y1 + rules.RAIL_GAP + rules.RAIL_HEIGHT)
+        height = vdd_rail.y1
+        if to_um(height) > rules.MAX_HEIGHT_UM + 1e-9:
+            raise LayoutError(f"{self.circuit.name}: the cell would be {to_um(height):.2f} um high, over {rules.MAX_HEIGHT_UM} um")
+        self.width, self.height = width, height
+        self.rail_box = {self.plan.vss: Rect(0, 0, width, rules.RAIL_HEIGHT), self.plan.vdd: vdd_rail}
+
+        for index, entry in enumerate(groups):
+            self.check_tap_reach(entry)
+            self.draw_devices(entry)
+            self.draw_frame(entry)
+            self.draw_channels(entry, index)
+            for unit in entry.caps:
+                self.draw_cap(unit)
+        for net, (x0, x1) in lane_spans.items():
+            y = self.lane_y[net]
+            self.top.add("metal2", Rect(x0, y - rules.TRACK_WIDTH // 2, x1, y + rules.TRACK_WIDTH // 2))
+        self.draw_rails()
+        self.draw_ports(groups)
+        return Drawing(cell=self.circuit.name, width=width, height=height, top=self.top, rings=self.rings,
+                       ring_shapes=self.ring_shapes, labels=self.labels, comments=self.comments)
+
+    # drawing
+
+    def draw_devices(self, entry):
+        for row in entry.rows:
+            for unit in row.units:
+                if unit.tap:
+                    self.draw_tap(unit)
+                    continue
+                self.top.instances.append((unit.cell.name, unit.x, unit.y, unit.name))
+                for part, shape in gate_geometry(unit.cell).items():
+                    layer = {"mcon": "viali", "pad": "metal1"}.get(part, "locali")
+                    self.top.add(layer, shape.moved(unit.x, unit.y))
+        for unit in entry.caps:
+            self.top.instances.append((unit.cell.name, unit.x, unit.y, unit.name))
+
+    def draw_tap(self, unit):
+        box = Rect(unit.x, unit.y, unit.x + rules.TAP_WIDTH, unit.y + rules.TAP_HEIGHT)
+        contact = box.grown(-rules.TAP_CONTACT_INSET)
+        self.top.add(unit.tap, box)
+        self.top.add("locali", box)
+        self.top.add("nsc" if unit.tap == "nsd" else "psc", contact)
+        self.top.add("viali", Rect(contact.x0, box.cy, contact.x1, contact.y1))
+        if unit.tap == "nsd":
+            self.top.add("nwell", box.grown(rules.NWELL_OVER_TAP))
+
+    def stub(self, x, low, high, track):
+        half = rules.STUB_WIDTH // 2
+        reach = rules.VIA1 // 2 + rules.STUB_PAST_VIA
+        self.top.add("metal1", Rect(x - half, min(low, track - reach), x + half, max(high, track + reach)))
+        self.top.add("via1", centred(x, track, rules.VIA1, rules.VIA1))
+
+    def draw_channels(self, entry, index):
+        attach = defaultdict(list)
+        for row in entry.rows:
+            for unit in row.units:
+                if unit.tap:
+                    net, x = self.drain_points(unit)[0]
+                    self.stub(x, unit.y + rules.TAP_HEIGHT // 2 - rules.GATE_PAD_PAST_MCON, unit.y + rules.TAP_HEIGHT // 2, row.drains.track_y(net))
+                    continue
+                for (net, x), stripe in zip(self.drain_points(unit), unit.cell.stripes):
+                    top = stripe.y1 + unit.y
+                    self.stub(x, top - 2 * rules.STUB_PAST_VIA, top, row.drains.track_y(net))
+                net, x = self.gate_point(unit)
+                pad = gate_geometry(unit.cell)["pad"].moved(unit.x, unit.y)
+                self.stub(x, pad.y0, pad.y1, row.gates.track_y(net))
+            for channel in (row.gates, row.drains):
+                for net, (x0, x1) in channel.spans.items():
+                    y = channel.track_y(net)
+                    self.top.add("metal2", Rect(x0, y - rules.TRACK_WIDTH // 2, x1, y + rules.TRACK_WIDTH // 2))
+                    if net in entry.spine_x:
+                        attach[net].append(y)
+                        self.top.add("via2", centred(entry.spine_x[net], y, rules.VIA2, rules.VIA2))
+        for net, x in entry.spine_x.items():
+            ys = list(attach[net])
+            if net in self.lane_y:
+                ys.append(self.lane_y[net])
+                self.top.add("via2", centred(x, self.lane_y[net], rules.VIA2, rules.VIA2))
+            if net in self.rails:
+                rail = self.rail_box[net]
+                ys.extend([rail.y0 + rules.RAIL_VIA_INSET, rail.y1 - rules.RAIL_VIA_INSET])
+                self.top.add("via2", Rect(x - rules.VIA2 // 2, rail.y0 + rules.RAIL_VIA_INSET, x + rules.VIA2 // 2, rail.y1 - rules.RAIL_VIA_INSET))
+                self.keepout.append(x)
+            if self.port_home.get(net) == index:
+                ys.append(self.port_y[net] if net in self.port_y else self.height - rules.SPINE_END)
+            entry.spine_top[net] = max(ys) + rules.SPINE_END
+            self.top.add("metal3", Rect(x - rules.SPINE_WIDTH // 2, min(ys) - rules.SPINE_END, x + rules.SPINE_WIDTH // 2, entry.spine_top[net]))
+
+    def draw_frame(self, entry):
+        group = entry.group
+        box = Rect(entry.x0, entry.y0, entry.x1, entry.y1)
+        if group.kind in ("nmos", "pmos"):
+            tap = "psd" if group.kind == "nmos" else "nsd"
+            name = f"{self.circuit.name}_ring_{group.name}"
+            self.rings.append(Ring(group=group.name, kind=group.kind, cell=name, box=box, tap=tap))
+            self.ring_shapes[name] = ring_shapes(box, tap)
+            self.comments.append(f"ring {group.name} {group.kind} {tap} " + " ".join(f"{value:g}" for value in box.microns()))
+            rail = self.rail_box[self.rail_of(group.kind)]
+            count = max(1, box.width // (10 * rules.RING_STRAP))
+            for number in range(count):
+                cx = box.x0 + (number + 1) * box.width // (count + 1)
+                if group.kind == "nmos":
+                    strap = Rect(cx - rules.RING_STRAP // 2, rail.y1 - rules.RAIL_VIA_INSET, cx + rules.RING_STRAP // 2, box.y0 + rules.RING_WIDTH)
+                else:
+                    strap = Rect(cx - rules.RING_STRAP // 2, box.y1 - rules.RING_WIDTH, cx + rules.RING_STRAP // 2, rail.y0 + rules.RAIL_VIA_INSET)
+                self.top.add("metal1", strap)
+        if group.kind == "digital":
+            for row in entry.rows:
+                if row.kind == "pmos":
+                    boxes = [Rect(unit.x, unit.y, unit.x + rules.TAP_WIDTH, unit.y + rules.TAP_HEIGHT) if unit.tap else unit.box()
+                             for unit in row.units]
+                    self.top.add("nwell", bounding(boxes).grown(rules.ROW_NWELL))
+
+    def draw_cap(self, unit):
+        top_plate = unit.cell.top_plate.moved(unit.x, unit.y)
+        bottom_plate = unit.cell.bottom_plate.moved(unit.x, unit.y)
+        top_net, bottom_net = unit.nets
+        top_x, bottom_x = self.cap_tabs(unit)
+        half = rules.TAB_WIDTH // 2
+        if top_net == self.plan.vdd:
+            raise LayoutError(f"{unit.name}: a top plate on {top_net} is not drawn yet, swap the plates")
+        if top_net == self.plan.vss:
+            rail = self.rail_box[top_net]
+            self.top.add("metal4", Rect(top_x - half, rail.cy - half, top_x + half, top_plate.y0 + half))
+            self.via_stack(top_x, rail.cy)
+            self.keepout.append(top_x)
+        else:
+            y = self.lane_y[top_net]
+            self.top.add("metal4", Rect(top_x - half, top_plate.y1 - half, top_x + half, y + half))
+            self.via_stack(top_x, y)
+        if bottom_net in self.rails:
+            rail = self.rail_box[bottom_net]
+            if bottom_net == self.plan.vss:
+                self.top.add("metal3", Rect(bottom_x - half, rail.y0 + rules.RAIL_VIA_INSET // 2, bottom_x + half, bottom_plate.y0 + half))
+            else:
+                self.top.add("metal3", Rect(bottom_x - half, bottom_plate.y1 - half, bottom_x + half, rail.y1 - rules.RAIL_VIA_INSET // 2))
+            self.top.add("via2", Rect(bottom_x - rules.VIA2 // 2, rail.y0 + rules.RAIL_VIA_INSET, bottom_x + rules.VIA2 // 2, rail.y1 - rules.RAIL_VIA_INSET))
+            self.keepout.append(bottom_x)
+        else:
+            y = self.lane_y[bottom_net]
+            self.top.add("metal3", Rect(bottom_x - half, bottom_plate.y1 - half, bottom_x + half, y + half))
+            self.top.add("via2", centred(bottom_x, y, rules.VIA2, rules.VIA2))
+
+    def via_stack(self, x, y):
+        self.top.add("via3", centred(x, y, rules.VIA3, rules.VIA3))
+        self.top.add("metal3", centred(x, y, rules.TAB_PAD, rules.TAB_PAD))
+        self.top.add("via2", centred(x, y, rules.VIA2, rules.VIA2))
+
+    def draw_rails(self):
+        for rail in self.rail_box.values():
+            self.top.add("metal1", rail)
+            self.top.add("metal2", rail)
+            inner = rail.grown(-rules.RAIL_VIA_INSET)
+            # via1 stays clear of every via2 that lands on the rail
+            cursor = inner.x0
+            for x in sorted(self.keepout) + [inner.x1 + rules.RAIL_VIA_KEEPOUT]:
+                stop = min(x - rules.RAIL_VIA_KEEPOUT, inner.x1)
+                if stop - cursor >= rules.VIA1:
+                    self.top.add("via1", Rect(cursor, inner.y0, stop, inner.y1))
+                cursor = max(cursor, x + rules.RAIL_VIA_KEEPOUT)
+
+    def draw_ports(self, groups):
+        half = rules.PORT_WIRE // 2
+        for number, port in enumerate(self.circuit.ports, start=1):
+            net = port.lower()
+            if net in self.rails:
+                self.labels.append((port, "metal1", self.rail_box[net], number))
+                continue
+            entry = groups[self.port_home[net]]
+            x = entry.spine_x[net]
+            if net in self.port_y:
+                y = self.port_y[net]
+                self.top.add("via3", centred(x, y, rules.VIA3, rules.VIA3))
+                if net == "anode":
+                    self.top.add("metal4", Rect(0, y - half, x + half, y + half))
+                    label = Rect(0, y - half, rules.PORT_LABEL, y + half)
+                else:
+                    self.top.add("metal4", Rect(x - half, y - half, self.width, y + half))
+                    label = Rect(self.width - rules.PORT_LABEL, y - half, self.width, y + half)
+                self.labels.append((port, "metal4", label, number))
+            else:
+                top = entry.spine_top[net]
+                self.labels.append((port, "metal3", Rect(x - rules.SPINE_WIDTH // 2, top - rules.PORT_LABEL, x + rules.SPINE_WIDTH // 2, top), number))
+
+
+def ring_shapes(box, tap):
+    shapes = Shapes()
+    width = rules.RING_WIDTH
+    sides = [Rect(box.x0, box.y0, box.x1, box.y0 + width), Rect(box.x0, box.y1 - width, box.x1, box.y1),
+             Rect(box.x0, box.y0, box.x0 + width, box.y1), Rect(box.x1 - width, box.y0, box.x1, box.y1)]
+    if tap == "nsd":
+        shapes.add("nwell", box.grown(rules.NWELL_OVER_TAP))
+    for side in sides:
+        shapes.add(tap, side)
+        shapes.add("locali", side)
+        shapes.add("metal1", side)
+    middle = box.grown(-(width - rules.CONTACT) // 2)
+    strips = [Rect(middle.x0, middle.y0, middle.x1, middle.y0 + rules.CONTACT), Rect(middle.x0, middle.y1 - rules.CONTACT, middle.x1, middle.y1),
+              Rect(middle.x0, middle.y0, middle.x0 + rules.CONTACT, middle.y1), Rect(middle.x1 - rules.CONTACT, middle.y0, middle.x1, middle.y1)]
+    for strip in strips:
+        shapes.add("nsc" if tap == "nsd" else "psc", strip)
+        shapes.add("viali", strip)
+    return shapes

@@ -1,0 +1,300 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+import yaml
+
+from sanfrontsizer.layout import LayoutError, draw_layout, load_floorplan, mag_size_um, plan_layout, read_netlist, write_layout
+from sanfrontsizer.layout import devices, rules
+from sanfrontsizer.layout.floorplan import check_floorplan, dummy_template
+from sanfrontsizer.layout.geometry import Rect
+from sanfrontsizer.layout.plan import GroupPlan, Planner, Row, Unit, pack
+
+CASES = Path(__file__).parent / "cases"
+TOY = (CASES / "layout_toy.spice").read_text()
+TOY_PLAN = yaml.safe_load((CASES / "layout_toy_floorplan.yaml").read_text())
+PORTS = ["anode", "inp", "inn", "out", "vdd", "vss", "ibias"]
+
+
+def toy_plan(**changes):
+    plan = json.loads(json.dumps(TOY_PLAN))
+    plan.update(changes)
+    return plan
+
+
+def check(netlist, plan):
+    floorplan = load_floorplan(plan)
+    check_floorplan(floorplan, read_netlist(netlist, floorplan.cell))
+
+
+@pytest.fixture(scope="module")
+def toy(tmp_path_factory):
+    return draw_layout(TOY, CASES / "layout_toy_floorplan.yaml", tmp_path_factory.mktemp("toy"))
+
+
+# toy cell
+
+def test_toy_tcl_written(tmp_path):
+    tcl = write_layout(TOY, TOY_PLAN, tmp_path)
+    text = tcl.read_text()
+    for model in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "cap_mim_m3_1"):
+        assert f"magic::gencell_makecell sky130::sky130_fd_pr__{model} " in text
+    assert re.findall(r"^label (\S+) c metal\d$", text, re.MULTILINE) == PORTS
+    assert re.findall(r"^port make (\d+)$", text, re.MULTILINE) == [str(number) for number in range(1, 8)]
+    assert re.findall(r"^# ring (\S+) (\S+) (\S+) ", text, re.MULTILINE) == [
+        ("bias", "pmos", "nsd"), ("pair", "pmos", "nsd"), ("load", "nmos", "psd")]
+    record = json.loads((tmp_path / "layout_toy.plan.json").read_text())
+    assert [ring["cell"] for ring in record["rings"]] == ["layout_toy_ring_bias", "layout_toy_ring_pair", "layout_toy_ring_load"]
+
+
+def test_toy_drawn_within_height(toy):
+    assert toy.mag.is_file() and toy.gds.is_file()
+    width, height = mag_size_um(toy.mag)
+    assert height <= rules.MAX_HEIGHT_UM
+    assert height == pytest.approx(toy.height_um)
+    assert width == pytest.approx(toy.width_um)
+    assert width < 290
+
+
+def test_toy_ports_labelled_in_order(toy):
+    text = toy.mag.read_text()
+    labels = re.findall(r"^rlabel (\S+) .* (\S+)\nport (\d+)", text, re.MULTILINE)
+    assert [(name, int(index)) for _, name, index in labels] == [(port, number) for number, port in enumerate(PORTS, start=1)]
+    layers = {name: layer for layer, name, _ in labels}
+    assert layers["anode"] == "metal4"
+    assert layers["vdd"] == layers["vss"] == "metal1"
+
+
+def test_toy_rings_enclose_their_devices(tmp_path):
+    drawing, cells = plan_layout(TOY, TOY_PLAN, tmp_path)
+    boxes = {ring.group: ring.box for ring in drawing.rings}
+    bounds = {made.name: made.bbox for made in cells.values()}
+    members = {}
+    for group in TOY_PLAN["groups"]:
+        for row in group.get("rows", []) + group.get("pattern", []):
+            for name in row.split():
+                members.setdefault(name.lower(), group["name"])
+    inside = 0
+    for cell, x, y, name in drawing.top.instances:
+        group = members.get(name)
+        if group in boxes:
+            box = bounds[cell].moved(x, y)
+            ring = boxes[group].grown(-rules.RING_WIDTH)
+            assert ring.x0 < box.x0 and box.x1 < ring.x1 and ring.y0 < box.y0 and box.y1 < ring.y1, name
+            inside += 1
+    assert inside == 11
+
+
+def test_height_limit(tmp_path, monkeypatch):
+    drawing, _ = plan_layout(TOY, TOY_PLAN, tmp_path)
+    monkeypatch.setattr(rules, "MAX_HEIGHT_UM", drawing.height_um)
+    plan_layout(TOY, TOY_PLAN, tmp_path)
+    monkeypatch.setattr(rules, "MAX_HEIGHT_UM", drawing.height_um - 0.005)
+    with pytest.raises(LayoutError, match="um high, over"):
+        plan_layout(TOY, TOY_PLAN, tmp_path)
+
+
+# floorplan against netlist
+
+def test_unknown_instance_named():
+    plan = toy_plan(groups=TOY_PLAN["groups"] + [{"name": "extra", "kind": "nmos", "rows": ["XGHOST"]}])
+    with pytest.raises(LayoutError, match="xghost, which is not in the netlist"):
+        check(TOY, plan)
+
+
+def test_unplaced_device_named():
+    groups = json.loads(json.dumps(TOY_PLAN["groups"]))
+    groups[0]["rows"] = ["XBIAS XTAIL"]
+    with pytest.raises(LayoutError, match="device xcl is not placed"):
+        check(TOY, toy_plan(groups=groups))
+
+
+def test_unknown_device_type_named():
+    netlist = TOY.replace("XRST anode out vss vss sky130_fd_pr__nfet_01v8 ", "XRST anode out vss vss sky130_fd_pr__nfet_g5v0d10v5 ")
+    with pytest.raises(LayoutError, match="xrst: unknown device type sky130_fd_pr__nfet_g5v0d10v5"):
+        check(netlist, TOY_PLAN)
+
+
+def test_pattern_rows_differ_in_length():
+    groups = json.loads(json.dumps(TOY_PLAN["groups"]))
+    groups[1]["pattern"] = ["D XMA1 XMB1 D", "XMB2 XMA2 D"]
+    with pytest.raises(LayoutError, match=r"group pair: pattern rows differ in length \(4, 3\)"):
+        check(TOY, toy_plan(groups=groups))
+
+
+def test_placed_twice():
+    groups = json.loads(json.dumps(TOY_PLAN["groups"]))
+    groups[0]["rows"] = ["XBIAS XTAIL XCL XBIAS"]
+    with pytest.raises(LayoutError, match="xbias has m=1 but is placed 2 times"):
+        check(TOY, toy_plan(groups=groups))
+
+
+def test_device_in_wrong_group():
+    groups = json.loads(json.dumps(TOY_PLAN["groups"]))
+    groups[0]["rows"] = ["XBIAS XTAIL XCL XRST"]
+    groups[2]["rows"] = ["XML1 XML2", "D XCS D"]
+    with pytest.raises(LayoutError, match="xrst is nmos, the group is pmos"):
+        check(TOY, toy_plan(groups=groups))
+
+
+def test_body_not_on_rail():
+    netlist = TOY.replace("XML2 ota n1 vss vss", "XML2 ota n1 vss n1")
+    with pytest.raises(LayoutError, match="xml2: body is n1"):
+        check(netlist, TOY_PLAN)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMA1 n1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5", "XMA1 n1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.345", "under the 0.35 um"),
+    ("XINN out cs vss vss sky130_fd_pr__nfet_01v8 W=0.42", "XINN out cs vss vss sky130_fd_pr__nfet_01v8 W=0.415", "under 0.42 um"),
+    ("W=4 L=0.15 nf=4", "W=1.66 L=0.15 nf=4", "under 0.42 um"),
+    ("W=22 L=22 MF=1", "W=22 L=22 MF=2", "MF=2 is not supported"),
+    ("W=22 L=22 MF=1", "W=30.01 L=22", "W=30.01 is outside"),
+    ("W=22 L=22 MF=1", "W=22 L=1.99", "L=1.99 is outside"),
+    ("W=2 L=1 nf=1", "W={wb} L=1 nf=1", "cannot read the value"),
+])
+def test_device_limits(old, new, message):
+    assert old in TOY
+    with pytest.raises(LayoutError, match=message):
+        check(TOY.replace(old, new, 1), TOY_PLAN)
+
+
+def test_limits_just_inside():
+    netlist = (TOY.replace("W=22 L=22 MF=1", "W=30 L=2")
+               .replace("XMA1 n1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5", "XMA1 n1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35")
+               .replace("W=4 L=0.15 nf=4", "W=1.68 L=0.15 nf=4"))
+    check(netlist, TOY_PLAN)
+    circuit = read_netlist(netlist)
+    assert (circuit.devices["xc1"].w, circuit.devices["xc1"].l) == (30, 2)
+    assert circuit.devices["xma1"].l == 0.35
+
+
+def test_resistor_refused():
+    netlist = TOY.replace(".ends", "XR1 cs out vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=5\n.ends")
+    with pytest.raises(LayoutError, match="xr1: .* resistors are not drawn yet"):
+        check(netlist, TOY_PLAN)
+
+
+def test_supply_must_be_port():
+    plan = toy_plan(supplies={"vdd": "vpwr"})
+    floorplan = load_floorplan(plan)
+    circuit = read_netlist(TOY)
+    with pytest.raises(LayoutError, match="supply vpwr is not a port"):
+        Planner(circuit, floorplan, {})
+
+
+# garbled input
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a x y\nXM1 x y x x sky130_fd_pr__nfet_01v8 W=1 L=1\n", "has no .ends"),
+    ("* nothing\n", "no .subckt"),
+    (".subckt a x\nM1 x x x x nfet W=1 L=1\n.ends\n", "only X instances"),
+    (".subckt a x\nXM1 x x x sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends\n", "takes 4 nodes, found 3"),
+    (".subckt a x\nXM1 x x x x sky130_fd_pr__nfet_01v8 L=1\n.ends\n", "W is missing"),
+])
+def test_garbled_netlist(text, message):
+    with pytest.raises(LayoutError, match=message):
+        read_netlist(text)
+
+
+@pytest.mark.parametrize("plan, message", [
+    ("just text", "a list of groups"),
+    ({"groups": []}, "a list of groups"),
+    ({"groups": [{"name": "a", "kind": "bjt", "rows": ["X1"]}]}, "kind 'bjt'"),
+    ({"groups": [{"name": "a", "kind": "nmos"}]}, "either rows or pattern"),
+    ({"groups": [{"name": "a", "kind": "nmos", "rows": ["X1"], "colour": 3}]}, "unknown keys colour"),
+    ({"groups": [{"name": "a", "kind": "cap", "rows": ["XC1", "XC2"]}]}, "a cap group takes one row"),
+    ({"groups": [{"name": "a", "kind": "digital", "pattern": ["X1"]}]}, "takes rows, not a pattern"),
+    ({"groups": [{"name": "a", "kind": "nmos", "rows": ["X1"]}, {"name": "a", "kind": "nmos", "rows": ["X2"]}]}, "used twice"),
+])
+def test_garbled_floorplan(plan, message):
+    with pytest.raises(LayoutError, match=message):
+        load_floorplan(plan)
+
+
+def test_flattened_hierarchy():
+    text = (".subckt inv a y vdd vss\nXN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+            "XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15\n.ends\n"
+            ".subckt top in out vdd vss\nX1 in mid vdd vss inv\nX2 mid out vdd vss inv\n.ends\n")
+    circuit = read_netlist(text)
+    assert circuit.name == "top"
+    assert sorted(circuit.devices) == ["x1/xn", "x1/xp", "x2/xn", "x2/xp"]
+    assert circuit.devices["x2/xn"].nets == {"d": "out", "g": "mid", "s": "vss", "b": "vss"}
+    check(text, {"groups": [{"name": "logic", "kind": "digital", "rows": ["X1/XP X2/XP", "X1/XN X2/XN"]}]})
+
+
+def test_xschem_style_parameters():
+    text = (".subckt a d g s b\nXM1 d g s b sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 "
+            "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" as = \"'2 * W/nf * 0.29'\" sa=0 mult=1 m=1\n.ends\n")
+    device = read_netlist(text).devices["xm1"]
+    assert (device.w, device.l, device.nf, device.m) == (2, 0.15, 2, 1)
+
+
+def test_finger_width_from_total():
+    circuit = read_netlist(TOY)
+    assert circuit.devices["xcs"].w == 4 and circuit.devices["xcs"].nf == 4
+    from sanfrontsizer.layout.plan import mos_variant
+    assert mos_variant(circuit.devices["xcs"]).w == 1
+
+
+# picking rules
+
+def test_dummy_copies_nearest_device():
+    circuit = read_netlist(TOY)
+    plan = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["XML1 D D XCS", "XML1 D XCS", "XCS D D XML1"]}]})
+    rows = plan.groups[0].rows
+    assert dummy_template(rows[0], 1, circuit.devices) == "xml1"
+    assert dummy_template(rows[0], 2, circuit.devices) == "xcs"
+    assert dummy_template(rows[1], 1, circuit.devices) == "xml1"
+    assert dummy_template(rows[2], 1, circuit.devices) == "xcs"
+    assert dummy_template(rows[2], 2, circuit.devices) == "xml1"
+    typed = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["XML1 D:nmos D:xcs"]}]}).groups[0].rows[0]
+    assert dummy_template(typed, 1, circuit.devices) == "xml1"
+    assert dummy_template(typed, 2, circuit.devices) == "xcs"
+
+
+def test_pack_shares_only_disjoint_spans():
+    gap = rules.TRACK_SPACE
+    lanes, count = pack({"a": (0, 100), "b": (100 + gap, 200)}, gap)
+    assert count == 1 and lanes["a"] == lanes["b"]
+    lanes, count = pack({"a": (0, 100), "b": (100 + gap - 1, 200)}, gap)
+    assert count == 2 and lanes["a"] != lanes["b"]
+    lanes, count = pack({"b": (100 + gap - 1, 200), "a": (0, 100)}, gap)
+    assert count == 2 and lanes["a"] != lanes["b"]
+    lanes, count = pack({"a": (0, 500), "b": (50, 60), "c": (70, 80)}, 5)
+    assert count == 2 and lanes["b"] == lanes["c"] != lanes["a"]
+
+
+@pytest.mark.parametrize("wide_row", [0, 1])
+def test_pattern_columns_take_the_widest(wide_row):
+    planner = object.__new__(Planner)
+    rows = []
+    for number in range(2):
+        width = 400 if number == wide_row else 200
+        units = [Unit(name=f"u{number}{column}", cell=None, nets=[], extent=Rect(-width // 2, 0, width // 2, 100)) for column in range(2)]
+        rows.append(Row(units=units, kind="nmos"))
+    group = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "pattern": ["X1 X2", "X3 X4"]}]}).groups[0]
+    entry = GroupPlan(group=group, rows=rows, caps=[], nets={})
+    right = planner.place_columns(entry, 0)
+    for column in range(2):
+        assert rows[0].units[column].x == rows[1].units[column].x
+    assert rows[0].units[1].x - rows[0].units[0].x == 400 + rules.SLOT_GAP
+    assert right == entry.x0 + 2 * entry.margin + 800 + rules.SLOT_GAP
+
+
+# tools
+
+def test_missing_magic(monkeypatch):
+    monkeypatch.setattr(devices.shutil, "which", lambda name: None)
+    with pytest.raises(LayoutError, match="magic is not on PATH"):
+        devices.magic_command("x.tcl")
+
+
+def test_missing_floorplan_file(tmp_path):
+    with pytest.raises(LayoutError, match="no floorplan file"):
+        load_floorplan(tmp_path / "none.yaml")
+
+
+def test_missing_layout(tmp_path):
+    with pytest.raises(LayoutError, match="no layout at"):
+        mag_size_um(tmp_path / "none.mag")
