@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import flavour as flavours
-from . import netlist, sipm
+from . import benches, netlist, sipm
 from .sizing import SizingError
 from .sizing.channel import size_channel
 
@@ -45,6 +45,8 @@ def build_channel(path, build=BUILD, layout=True):
     spice_path = folder / f"{cell}.spice"
     spice_path.write_text(text)
     written["netlist"] = spice_path
+    written["benches"] = build / "benches" / channel.flavour.name
+    benches.write_all(channel, written["benches"], cell)
     if layout:
         from .layout import draw_layout
         from .layout.floorplans import channel_floorplan

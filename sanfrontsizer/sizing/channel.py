@@ -11,15 +11,16 @@ BIAS_CURRENT = 10e-6
 @dataclass
 class Targets:
     preamp_current: float = 180e-6
-    pair_gm_id: float = 12.0
+    pair_gm_id: float = 11.0
     pair_length: float = 0.35
     pair_units: int = 4
     tail_units: int = 4
-    load_gm_id: float = 18.0
-    load_cross_ratio: float = 0.6
+    load_gm_id: float = 20.0
+    load_cross_ratio: float = 0.75
     tail_gm_id: float = 10.0
-    gain_ratio: float = 0.25
-    hysteresis_ratio: float = 1.2
+    gain_ratio: float = 0.4
+    gain_length: float = 0.35
+    hysteresis_ratio: float = 1.25
     output_ratio: float = 0.5
     servo_current: float = 2e-6
     servo_length: float = 4.0
@@ -73,10 +74,12 @@ def size_comparator(targets, devices):
     devices["comparator.XCA"] = devices["comparator.XCB"] = scaled(load, t.load_cross_ratio / (1.0 + t.load_cross_ratio), note="preamplifier cross load")
     gain = scaled(diode, t.gain_ratio * (1.0 + t.load_cross_ratio), note="gain stage mirror")
     devices["comparator.XGA"] = devices["comparator.XGB"] = gain
-    diode = from_gm_id("plvt", 0.5, 10.0, gain.current, vds=0.6, finger_max=5.0, note="gain stage diode")
+    # at balance the cross-coupled device carries hysteresis_ratio times the diode's current
+    split = gain.current / (1.0 + t.hysteresis_ratio)
+    diode = from_gm_id("plvt", t.gain_length, 10.0, split, vds=0.6, note="gain stage diode")
     devices["comparator.XHA"] = devices["comparator.XHB"] = diode
     devices["comparator.XXA"] = devices["comparator.XXB"] = scaled(diode, t.hysteresis_ratio, current=0.0, note="hysteresis cross pair")
-    output = scaled(diode, t.output_ratio, note="output stage source")
+    output = scaled(diode, t.output_ratio * gain.current / split, note="output stage source")
     devices["comparator.XOA"] = devices["comparator.XOB"] = output
     mirror = from_gm_id("nlvt", 0.5, 10.0, output.current, vds=0.55, note="output stage mirror")
     devices["comparator.XOC"] = devices["comparator.XOD"] = mirror
@@ -87,7 +90,7 @@ def size_comparator(targets, devices):
 
 def size_bias(targets, devices):
     t = targets
-    reference = from_gm_id("nlvt", 4.0, 8.0, BIAS_CURRENT, vds=0.6, fingers=2, note="ibias diode")
+    reference = from_gm_id("nlvt", 4.0, 14.0, BIAS_CURRENT, vds=0.5, fingers=4, note="ibias diode")
     devices["bias.XB0"] = reference
     devices["bias.XB1"] = scaled(reference, 1.0, note="preamplifier tail reference")
     tail = devices["comparator.XT"]
@@ -119,8 +122,8 @@ def size_input_stage(flavour, targets, devices, line_cg):
     reference = devices["bias.XB0"]
     devices["input_stage.XK"] = scaled(reference, t.timing_current / BIAS_CURRENT, note="timing sink")
     devices["input_stage.XRK"] = scaled(reference, t.replica_ratio * t.timing_current / BIAS_CURRENT, note="replica timing sink")
-    for key in ("XKS", "XSS"):
-        devices[f"input_stage.{key}"] = make("n", 2.0, 0.15, note="mode switch")
+    for key in ("XKS", "XSS", "XRKS", "XRSS"):
+        devices[f"input_stage.{key}"] = make("n", 4.0, 0.15, fingers=2, note="mode switch")
 
     channel_c = sum(devices["comparator.pair"].prediction["cgg"] for _ in range(t.pair_units)) + follower.prediction["cgs"]
     anode = sipm.size_anode(flavour, line_cg, channel_c)
@@ -133,6 +136,7 @@ def size_input_stage(flavour, targets, devices, line_cg):
     sink = make("nlvt", 1.0, 4.0, current=i0, note="ToT sink, code 0")
     ratio = t.tot_reference / i0
     devices["input_stage.XS"] = sink
+    devices["input_stage.XRS"] = scaled(sink, t.replica_ratio, note="replica ToT sink")
     devices["bias.XB8"] = scaled(sink, ratio, current=t.tot_reference, note="ToT diode")
     return anode, i0, lsb
 

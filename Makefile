@@ -1,0 +1,28 @@
+PYTHON ?= python3
+FLAVOUR ?= small
+FLAVOURS = small large
+
+.PHONY: all install tables build build-all test signoff clean
+
+all: install build
+
+install:
+	$(PYTHON) -m pip install --quiet -e .
+
+tables:
+	$(PYTHON) -c "from sanfrontsizer import gmid; gmid.build_tables()"
+
+build: tables
+	$(PYTHON) -m sanfrontsizer build flavours/$(FLAVOUR).yaml
+
+build-all: tables
+	for flavour in $(FLAVOURS); do $(PYTHON) -m sanfrontsizer build flavours/$$flavour.yaml || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	signoff run signoff/channel.toml -D flavour=$(FLAVOUR) -D top=channel_$(FLAVOUR)
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+import dataclasses
+
+import pytest
+
+from sanfrontsizer import flavour, sipm
+
+
+@pytest.fixture(scope="module")
+def flavours(root):
+    return {name: flavour.load(root / "flavours" / f"{name}.yaml") for name in ("small", "large")}
+
+
+def test_step_formula_against_hand_values(flavours):
+    # charge division by hand: small 0.5 * 20f / (68 * 14.08f + 100f) = 9.45 mV, large 0.5 * 42f / (17 * 36.19f + 100f) = 29.37 mV
+    assert sipm.step_formula(flavours["small"], 100e-15) == pytest.approx(9.45e-3, rel=2e-3)
+    assert sipm.step_formula(flavours["large"], 100e-15) == pytest.approx(29.37e-3, rel=2e-3)
+
+
+def test_c_in_gives_the_target_step(flavours):
+    for name, expected in (("small", 0.79e-12), ("large", 3.33e-12)):
+        anode = sipm.size_anode(flavours[name], 102.5e-15, 0.15e-12)
+        assert anode.step == pytest.approx(5e-3, rel=1e-6)
+        assert anode.c_in == pytest.approx(expected, rel=0.02)
+    assert sipm.size_anode(flavours["small"], 102.5e-15, 0.15e-12).c_slow == pytest.approx(4.28e-12, rel=0.01)
+
+
+def test_step_that_needs_no_c_in_is_refused(flavours):
+    big_step = dataclasses.replace(flavours["small"], step=12e-3)
+    with pytest.raises(sipm.SipmError, match="needs no c_in"):
+        sipm.size_anode(big_step, 102.5e-15, 0.15e-12)
+
+
+def test_line_capacitance_from_magic(flavours, tmp_path):
+    narrow = sipm.line_capacitance(flavours["small"], tmp_path / "narrow")
+    wide = sipm.line_capacitance(dataclasses.replace(flavours["small"], line_width=8.0), tmp_path / "wide")
+    assert 80e-15 < narrow < 130e-15
+    assert wide > 1.15 * narrow
+
+
+def test_line_extraction_failure_is_an_error(flavours, tmp_path, monkeypatch):
+    monkeypatch.setattr(sipm, "LINE_TCL", "quit -noprompt\n")
+    with pytest.raises(sipm.SipmError, match="did not extract"):
+        sipm.line_capacitance(flavours["small"], tmp_path)
