@@ -51,7 +51,7 @@ def build_channel(path, build=BUILD, layout=True):
         from .layout import draw_layout
         from .layout.floorplans import channel_floorplan
 
-        drawn = draw_layout(text, channel_floorplan(channel, cell), build / "layout")
+        drawn = draw_layout(text, channel_floorplan(channel, cell), build / "layout" / channel.flavour.name)
         written["layout"] = drawn.mag
         written["size"] = (drawn.width_um, drawn.height_um)
     return channel, written

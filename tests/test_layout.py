@@ -298,3 +298,279 @@ def test_missing_floorplan_file(tmp_path):
 def test_missing_layout(tmp_path):
     with pytest.raises(LayoutError, match="no layout at"):
         mag_size_um(tmp_path / "none.mag")
+
+
+# resistors
+
+RESISTOR = "XRT cs n1 vss sky130_fd_pr__res_xhigh_po_0p35 L=2.9\n.ends"
+
+
+def with_resistor(row="XML1 XML2 XRST XRT"):
+    groups = json.loads(json.dumps(TOY_PLAN["groups"]))
+    groups[2]["rows"][0] = row
+    return TOY.replace(".ends", RESISTOR), toy_plan(groups=groups)
+
+
+def test_resistor_drawn_turned(tmp_path):
+    netlist, plan = with_resistor()
+    device = read_netlist(netlist).devices["xrt"]
+    assert (device.kind, device.w, device.l, device.nets["b"]) == ("res", 0.35, 2.9, "vss")
+    text = write_layout(netlist, plan, tmp_path).read_text()
+    assert "magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 2.9 m 1 nx 1 guard 0" in text
+    turned = re.findall(r"^getcell (\S+) 90 child 0 0 parent 0 0$", text, re.MULTILINE)
+    assert len(turned) == 1 and turned[0].startswith("sky130_fd_pr__res_xhigh_po_0p35_")
+    drawing, cells = plan_layout(netlist, plan, tmp_path)
+    made = next(cell for cell in cells.values() if cell.variant.is_res)
+    assert made.bbox.width > made.bbox.height
+    assert [name for _, _, _, name in drawing.top.instances].count("xrt") == 1
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XRT cs n1 vss sky130_fd_pr__res_xhigh_po_0p69 L=2.9", "xrt: unknown device type sky130_fd_pr__res_xhigh_po_0p69"),
+    ("XRT cs n1 vss sky130_fd_pr__res_xhigh_po_0p35 W=0.35", "xrt: parameter L is missing"),
+    ("XRT cs n1 vss sky130_fd_pr__res_xhigh_po_0p35 L=2.9 W=0.69", "W=0.69 is not the 0.35 um"),
+    ("XRT cs n1 vss sky130_fd_pr__res_xhigh_po_0p35 L=0.49", "L=0.49 is under the 0.5 um"),
+    ("XRT cs n1 sky130_fd_pr__res_xhigh_po_0p35 L=2.9", "takes 3 nodes, found 2"),
+])
+def test_resistor_garbled(line, message):
+    with pytest.raises(LayoutError, match=message):
+        read_netlist(TOY.replace(".ends", line + "\n.ends"))
+
+
+def test_resistor_length_just_inside():
+    assert read_netlist(TOY.replace(".ends", "XRT cs n1 vss sky130_fd_pr__res_xhigh_po_0p35 L=0.5\n.ends")).devices["xrt"].l == 0.5
+
+
+def test_resistor_body_off_substrate():
+    netlist, plan = with_resistor()
+    with pytest.raises(LayoutError, match="xrt: body is n1, the substrate under the resistor is vss"):
+        check(netlist.replace("XRT cs n1 vss", "XRT cs vss n1"), plan)
+
+
+def test_resistor_outside_nmos_group():
+    netlist, plan = with_resistor()
+    plan["groups"][2]["rows"][0] = "XML1 XML2 XRST"
+    plan["groups"][0]["rows"] = ["XBIAS XTAIL XCL XRT"]
+    with pytest.raises(LayoutError, match="xrt is a resistor, which lies in an nmos group"):
+        check(netlist, plan)
+
+
+def test_dummy_never_copies_a_resistor():
+    netlist, plan = with_resistor("XRT D XML1 XML2 XRST")
+    circuit = read_netlist(netlist)
+    row = load_floorplan(plan).groups[2].rows[0]
+    assert dummy_template(row, 1, circuit.devices) == "xml1"
+    typed = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["D:xrt XML1"]}]}).groups[0].rows[0]
+    with pytest.raises(LayoutError, match="copies xrt, which is no transistor"):
+        dummy_template(typed, 0, circuit.devices)
+
+
+# floorplan additions
+
+def test_short_dummy():
+    circuit = read_netlist(TOY)
+    row = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["D2 XCS D"]}]}).groups[0].rows[0]
+    assert (row[0].fingers, row[2].fingers) == (2, None)
+    from sanfrontsizer.layout.plan import slot_variant
+    assert (slot_variant(row, 0, circuit.devices).nf, slot_variant(row, 2, circuit.devices).nf) == (2, 4)
+    assert slot_variant(row, 0, circuit.devices).w == slot_variant(row, 1, circuit.devices).w
+    with pytest.raises(LayoutError, match="dummy d0 has no fingers"):
+        load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["D0 XCS"]}]})
+
+
+def test_rows_above_a_pattern():
+    group = load_floorplan({"groups": [{"name": "a", "kind": "pmos", "rows": ["XBIAS XTAIL"],
+                                        "pattern": ["D XMA1 XMB1 D", "D XMB2 XMA2 D"]}]}).groups[0]
+    assert (group.pattern, group.free, len(group.rows)) == (True, 1, 3)
+    assert [slot.device for slot in group.rows[0]] == ["xbias", "xtail"]
+
+
+@pytest.mark.parametrize("groups, message", [
+    ([{"name": "l", "kind": "digital", "column": "c", "rows": ["X1"]}, {"name": "n", "kind": "nmos", "column": "c", "rows": ["X2"]}],
+     "nmos group n must be at the bottom"),
+    ([{"name": "p", "kind": "pmos", "column": "c", "rows": ["X1"]}, {"name": "l", "kind": "digital", "column": "c", "rows": ["X2"]}],
+     "pmos group p must be at the top"),
+    ([{"name": "a", "kind": "nmos", "column": "c", "rows": ["X1"]}, {"name": "b", "kind": "digital", "rows": ["X2"]},
+      {"name": "c", "kind": "pmos", "column": "c", "rows": ["X3"]}], "the groups of column c must follow each other"),
+    ([{"name": "a", "kind": "nmos", "column": "c", "rows": ["X1"], "caps": ["XC1"]},
+      {"name": "b", "kind": "pmos", "column": "c", "rows": ["X2"], "caps": ["XC2"]}], "caps are given on a, b"),
+    ([{"name": "a", "kind": "cap", "column": "c", "rows": ["XC1"]}], "a cap group stands alone"),
+])
+def test_garbled_columns(groups, message):
+    with pytest.raises(LayoutError, match=message):
+        load_floorplan({"groups": groups})
+
+
+def test_stacked_column_drawn(tmp_path):
+    groups = json.loads(json.dumps(TOY_PLAN["groups"]))
+    assert [group["name"] for group in groups[2:]] == ["load", "logic"]
+    groups[2]["column"] = groups[3]["column"] = "stage"
+    stacked, cells = plan_layout(TOY, toy_plan(groups=groups), tmp_path)
+    single, _ = plan_layout(TOY, TOY_PLAN, tmp_path)
+    assert stacked.width_um < single.width_um
+    load = next(ring.box for ring in stacked.rings if ring.group == "load")
+    places = {name: (cell, x, y) for cell, x, y, name in stacked.top.instances}
+    cell, x, y = places["xc1"]
+    cap = next(made for made in cells.values() if made.name == cell).bbox.moved(x, y)
+    for name in ("xinp", "xinn"):
+        cell, x, y = places[name]
+        gate = next(made for made in cells.values() if made.name == cell).bbox.moved(x, y)
+        assert gate.y0 > cap.y1 > load.y1
+        assert load.x0 <= gate.x0 < gate.x1 <= load.x1
+
+
+def test_mag_scale(tmp_path):
+    path = tmp_path / "coarse.mag"
+    path.write_text("magic\ntech sky130A\n<< metal1 >>\nrect 0 0 10 20\n<< end >>\n")
+    assert devices.read_mag(path)["metal1"] == [Rect(0, 0, 20, 40)]
+    path.write_text("magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect 0 0 10 20\n<< end >>\n")
+    assert devices.read_mag(path)["metal1"] == [Rect(0, 0, 10, 20)]
+    path.write_text("magic\ntech sky130A\nmagscale 1 4\n<< metal1 >>\nrect 0 0 10 20\n<< end >>\n")
+    with pytest.raises(LayoutError, match="finer than the 5 nm grid"):
+        devices.read_mag(path)
+
+
+# the channel floorplan
+
+ROOT = Path(__file__).parent.parent
+
+
+@pytest.fixture(scope="module")
+def channels(tmp_path_factory):
+    from sanfrontsizer import cli, netlist
+    found = {}
+    for flavour in ("small", "large"):
+        channel = cli.size(ROOT / "flavours" / f"{flavour}.yaml", tmp_path_factory.mktemp(flavour))
+        cell = f"channel_{flavour}"
+        found[flavour] = (channel, cell, netlist.render_channel(channel, cell))
+    return found
+
+
+def floorplan_names(groups):
+    names = []
+    for group in groups:
+        for key in ("rows", "pattern"):
+            for row in group.get(key, []):
+                names += [name for name in row.split() if not re.fullmatch(r"d\d*", name, re.IGNORECASE)]
+        names += group.get("caps", [])
+    return names
+
+
+@pytest.mark.parametrize("flavour", ["small", "large"])
+def test_channel_places_every_device_once(channels, flavour):
+    from sanfrontsizer.layout.floorplans import channel_floorplan, channel_groups
+    channel, cell, text = channels[flavour]
+    circuit = read_netlist(text, cell)
+    names = floorplan_names(channel_groups(circuit.devices))
+    assert sorted(names) == sorted(circuit.devices)
+    check_floorplan(channel_floorplan(channel, cell), circuit)
+
+
+@pytest.mark.parametrize("flavour", ["small", "large"])
+def test_channel_pair_is_common_centroid(channels, flavour):
+    from sanfrontsizer.layout.floorplans import channel_groups
+    _, cell, text = channels[flavour]
+    pair = next(group for group in channel_groups(read_netlist(text, cell).devices) if group["name"] == "pair")
+    assert pair["pattern"] == ["D2 xcomp/xma1 xcomp/xmb1 xcomp/xmb2 xcomp/xma2 D2", "D2 xcomp/xmb3 xcomp/xma3 xcomp/xma4 xcomp/xmb4 D2"]
+    for side in ("xma", "xmb"):
+        places = [(row, column) for row, line in enumerate(pair["pattern"]) for column, name in enumerate(line.split()) if side in name]
+        assert sum(column for _, column in places) / len(places) == 2.5
+        assert sum(row for row, _ in places) / len(places) == 0.5
+
+
+@pytest.mark.parametrize("flavour", ["small", "large"])
+def test_channel_digital_outside_rings(channels, flavour):
+    from sanfrontsizer.layout.floorplans import channel_groups
+    _, cell, text = channels[flavour]
+    circuit = read_netlist(text, cell)
+    for group in channel_groups(circuit.devices):
+        for row in group.get("rows", []) + group.get("pattern", []):
+            for name in row.split():
+                device = circuit.devices.get(name)
+                if device and device.kind in ("nmos", "pmos"):
+                    assert (device.l <= 0.15) == (group["kind"] == "digital"), name
+
+
+@pytest.mark.parametrize("flavour", ["small", "large"])
+def test_channel_within_height(channels, flavour, tmp_path):
+    from sanfrontsizer.layout.floorplans import channel_floorplan
+    channel, cell, text = channels[flavour]
+    drawing, _ = plan_layout(text, channel_floorplan(channel, cell), tmp_path)
+    assert drawing.height_um <= rules.MAX_HEIGHT_UM
+    assert drawing.width_um < 290
+    assert {ring.group for ring in drawing.rings} >= {"servo_n", "servo_p", "input_n", "bias_n", "load", "pair", "gain"}
+    ports = {name: layer for name, layer, _, _ in drawing.labels}
+    assert ports["anode"] == ports["out"] == "metal4"
+
+
+def test_channel_takes_a_new_device(channels):
+    from sanfrontsizer.layout.floorplans import channel_groups
+    _, cell, text = channels["small"]
+    text = text.replace("XOE o2 en_b vss vss", "XNEW pa pb vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1\nXOE o2 en_b vss vss")
+    groups = channel_groups(read_netlist(text, cell).devices)
+    load = next(group for group in groups if group["name"] == "load")
+    assert "xcomp/xnew" in " ".join(load["rows"])
+
+
+def test_channel_pair_needs_four_units():
+    from sanfrontsizer.layout.floorplans import pair_pattern
+    pair_pattern(["a1", "a2", "a3", "a4"], ["b1", "b2", "b3", "b4"])
+    with pytest.raises(LayoutError, match="multiple of four units a side, found 3 and 3"):
+        pair_pattern(["a1", "a2", "a3"], ["b1", "b2", "b3"])
+    with pytest.raises(LayoutError, match="found 4 and 3"):
+        pair_pattern(["a1", "a2", "a3", "a4"], ["b1", "b2", "b3"])
+
+
+@pytest.mark.parametrize("order", [("narrow", "wide"), ("wide", "narrow")])
+def test_caps_go_where_they_widen_least(order):
+    from sanfrontsizer.layout.floorplans import Part, place_caps
+    text = (".subckt caps a b vss\nXA a a vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=8\n"
+            "XB b b vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=24\nXC a vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20\n.ends\n")
+    devices = read_netlist(text).devices
+    parts = {"narrow": Part("narrow", "nmos", "narrow", [("xa",)], rows=[["xa"]]),
+             "wide": Part("wide", "nmos", "wide", [("xb",)], rows=[["xb"]])}
+    place_caps(devices, {name: [parts[name]] for name in order}, ["xc"])
+    assert (parts["wide"].caps, parts["narrow"].caps) == (["xc"], [])
+
+
+def test_channel_column_past_its_height(channels, monkeypatch):
+    from sanfrontsizer.layout import floorplans
+    _, cell, text = channels["small"]
+    devices = read_netlist(text, cell).devices
+    parts, _ = floorplans.channel_parts(devices)
+    servo = [part for part in parts if part.column == "servo"]
+    floorplans.fit_column(devices, servo)
+    height = floorplans.column_height(devices, servo)
+    monkeypatch.setattr(floorplans, "COLUMN_HEIGHT", height)
+    floorplans.fit_column(devices, servo)
+    monkeypatch.setattr(floorplans, "COLUMN_HEIGHT", 10.0)
+    with pytest.raises(LayoutError, match=r"column servo \(servo_n, servo_p\) does not fit 10 um high"):
+        floorplans.fit_column(devices, servo)
+
+
+def test_cap_too_tall_for_every_column(monkeypatch):
+    from sanfrontsizer.layout import floorplans
+    text = (".subckt caps a vss\nXA a a vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=8\n"
+            "XC a vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20\n.ends\n")
+    devices = read_netlist(text).devices
+    part = floorplans.Part("a", "nmos", "a", [("xa",)], rows=[["xa"]])
+    monkeypatch.setattr(floorplans, "COLUMN_HEIGHT", 20.0)
+    with pytest.raises(LayoutError, match="the capacitor xc fits under no column"):
+        floorplans.place_caps(devices, {"a": [part]}, ["xc"])
+    digital = floorplans.Part("l", "digital", "l", [("xa",)], rows=[["xa"]])
+    monkeypatch.setattr(floorplans, "COLUMN_HEIGHT", 40.0)
+    with pytest.raises(LayoutError, match="fits under no column"):
+        floorplans.place_caps(devices, {"l": [digital]}, ["xc"])
+    floorplans.place_caps(devices, {"a": [part], "l": [digital]}, ["xc"])
+    assert (part.caps, digital.caps) == (["xc"], [])
+
+
+def test_channel_top_gates_join_their_nets(channels):
+    from sanfrontsizer.layout.floorplans import channel_groups
+    _, cell, text = channels["small"]
+    groups = {group["name"]: " ".join(group.get("rows", [])).split() for group in channel_groups(read_netlist(text, cell).devices)}
+    assert {"xie1", "xie2", "xbias/xse", "xcomp/xoe"} <= set(groups["output_logic"])
+    assert {"xit1", "xit2", "xinput/xks", "xinput/xss"} <= set(groups["logic"])
+    swapped = text.replace("XIE1 en_b en vdd vdd", "XIE1 en_tot_b en_tot vdd vdd").replace("XIT1 en_tot_b en_tot vdd vdd", "XIT1 en_b en vdd vdd")
+    groups = {group["name"]: " ".join(group.get("rows", [])).split() for group in channel_groups(read_netlist(swapped, cell).devices)}
+    assert "xit1" in groups["output_logic"] and "xie1" in groups["logic"]

@@ -22,9 +22,15 @@ class Variant:
     def is_cap(self):
         return "cap_mim" in self.model
 
+    @property
+    def is_res(self):
+        return "__res_" in self.model
+
     def parameters(self):
         if self.is_cap:
             return f"w {self.w:g} l {self.l:g}"
+        if self.is_res:
+            return f"w {self.w:g} l {self.l:g} m 1 nx 1 guard 0"
         return f"w {self.w:g} l {self.l:g} nf {self.nf} m 1 guard 0 topc 0 botc 1 viagate 0"
 
     def makecell(self):
@@ -43,6 +49,8 @@ class DeviceCell:
     channel: Rect = None
     top_plate: Rect = None
     bottom_plate: Rect = None
+    ends: list = field(default_factory=list)
+    base: str = None
 
     @property
     def interleaved(self):
@@ -77,16 +85,28 @@ def run_magic(script, folder):
     return log
 
 
+def mag_scale(text):
+    """Internal units (5 nm) per unit of a .mag file."""
+    # magic writes a cell at the coarsest grid that holds it, and with no magscale line that is 10 nm
+    match = re.search(r"^magscale (\d+) (\d+)$", text, re.MULTILINE)
+    numerator, denominator = (int(match.group(1)), int(match.group(2))) if match else (1, 1)
+    if (2 * numerator) % denominator:
+        raise LayoutError(f"magscale {numerator} {denominator} is finer than the 5 nm grid")
+    return 2 * numerator // denominator
+
+
 def read_mag(path):
+    text = Path(path).read_text()
+    scale = mag_scale(text)
     layers = {}
     layer = None
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         match = re.match(r"<< (\S+) >>", line)
         if match:
             layer = match.group(1)
             continue
         if line.startswith("rect ") and layer:
-            x0, y0, x1, y1 = (int(value) for value in line.split()[1:5])
+            x0, y0, x1, y1 = (int(value) * scale for value in line.split()[1:5])
             layers.setdefault(layer, []).append(Rect(x0, y0, x1, y1))
     return layers
 
@@ -136,6 +156,24 @@ def measure_cap(variant, name, layers):
                       top_plate=bounding(layers["mimcapcontact"]), bottom_plate=bounding(layers["metal3"]))
 
 
+def turned(rect):
+    """A rectangle after magic's 90 degree turn, (x, y) to (y, -x)."""
+    return Rect(rect.y0, -rect.x1, rect.y1, -rect.x0)
+
+
+def measure_res(variant, name, layers):
+    pads = layers.get("metal1", [])
+    bodies = [rect for key in ("xpolyres", "uhrpoly", "xhrpoly") for rect in layers.get(key, [])]
+    if not bodies or not pads:
+        raise LayoutError(f"{name}: the generated resistor has no body or terminals")
+    body = bounding(bodies)
+    ends = [bounding([rect for rect in pads if rect.y0 >= body.y1]), bounding([rect for rect in pads if rect.y1 <= body.y0])]
+    drawn = [rect for key, rects in layers.items() if key not in ("checkpaint", "properties", "end") for rect in rects]
+    # the body is drawn upright, so the cell is used turned on its side to fit a row of short transistors
+    return DeviceCell(variant=variant, name=f"{name}_r90", base=name, bbox=turned(bounding(drawn)),
+                      ends=sorted((turned(end) for end in ends), key=lambda rect: rect.x0))
+
+
 def probe(variants, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -160,5 +198,6 @@ def probe(variants, folder):
         if not name or not path.is_file():
             raise LayoutError(f"magic did not generate {variant.model} {variant.parameters()}")
         layers = read_mag(path)
-        cells[variant] = (measure_cap if variant.is_cap else measure_mos)(variant, name, layers)
+        measure = measure_cap if variant.is_cap else measure_res if variant.is_res else measure_mos
+        cells[variant] = measure(variant, name, layers)
     return cells

@@ -8,7 +8,8 @@ import yaml
 from .netlist import LayoutError
 
 GROUP_KINDS = ("nmos", "pmos", "digital", "cap")
-DUMMY = "d"
+DUMMY = re.compile(r"d(\d*)(?::(.*))?")
+DRAWN_RESISTORS = ("sky130_fd_pr__res_xhigh_po_0p35",)
 
 
 @dataclass
@@ -16,6 +17,7 @@ class Slot:
     name: str
     device: str
     dummy: bool = False
+    fingers: int = None
 
 
 @dataclass
@@ -25,6 +27,8 @@ class Group:
     rows: list
     pattern: bool = False
     caps: list = field(default_factory=list)
+    column: str = None
+    free: int = 0
 
 
 @dataclass
@@ -64,34 +68,76 @@ def load_floorplan(source):
         if name in names:
             raise LayoutError(f"floorplan: group name {name} is used twice")
         names.add(name)
-        extra = set(entry) - {"name", "kind", "rows", "pattern", "caps"}
+        extra = set(entry) - {"name", "kind", "rows", "pattern", "caps", "column"}
         if extra:
             raise LayoutError(f"group {name}: unknown keys {', '.join(sorted(extra))}")
         kind = entry.get("kind")
         if kind not in GROUP_KINDS:
             raise LayoutError(f"group {name}: kind {kind!r} is not one of {', '.join(GROUP_KINDS)}")
-        if ("rows" in entry) == ("pattern" in entry):
-            raise LayoutError(f"group {name}: give either rows or pattern")
+        if "rows" not in entry and "pattern" not in entry:
+            raise LayoutError(f"group {name}: give either rows or pattern, or both")
         pattern = "pattern" in entry
         if pattern and kind in ("digital", "cap"):
             raise LayoutError(f"group {name}: a {kind} group takes rows, not a pattern")
-        raw_rows = entry["pattern" if pattern else "rows"]
-        if not isinstance(raw_rows, list) or not raw_rows:
-            raise LayoutError(f"group {name}: no rows")
-        rows = [_row(name, raw) for raw in raw_rows]
+        # free rows lie above the pattern, whose columns line up
+        raw_rows = {key: entry[key] for key in ("rows", "pattern") if key in entry}
+        for key, raw in raw_rows.items():
+            if not isinstance(raw, list) or not raw:
+                raise LayoutError(f"group {name}: no {key}")
+        free = [_row(name, raw) for raw in raw_rows.get("rows", [])]
+        aligned = [_row(name, raw) for raw in raw_rows.get("pattern", [])]
+        rows = free + aligned
         if any(not row for row in rows):
             raise LayoutError(f"group {name}: an empty row")
-        if pattern and len({len(row) for row in rows}) > 1:
-            lengths = ", ".join(str(len(row)) for row in rows)
+        if len({len(row) for row in aligned}) > 1:
+            lengths = ", ".join(str(len(row)) for row in aligned)
             raise LayoutError(f"group {name}: pattern rows differ in length ({lengths})")
         if kind == "cap" and len(rows) > 1:
             raise LayoutError(f"group {name}: a cap group takes one row, because the plate wires leave upwards and downwards")
         caps = [str(cap).lower() for cap in _names(entry.get("caps", []))]
         if caps and kind not in ("nmos", "pmos", "digital"):
             raise LayoutError(f"group {name}: caps over a group need a device group")
-        groups.append(Group(name=name, kind=kind, rows=rows, pattern=pattern, caps=caps))
+        column = entry.get("column")
+        if column is not None:
+            column = str(column)
+            if kind == "cap":
+                raise LayoutError(f"group {name}: a cap group stands alone, not in column {column}")
+        groups.append(Group(name=name, kind=kind, rows=rows, pattern=pattern, caps=caps, column=column,
+                            free=len(free) if pattern else 0))
+    _check_columns(groups)
     return Floorplan(groups=groups, cell=source.get("cell"),
                      vdd=str(supplies.get("vdd", "vdd")).lower(), vss=str(supplies.get("vss", "vss")).lower())
+
+
+def columns(groups):
+    """Groups in columns from left to right, each column listed from the bottom up."""
+    found = []
+    for group in groups:
+        if group.column is not None and found and found[-1][0].column == group.column:
+            found[-1].append(group)
+        else:
+            found.append([group])
+    return found
+
+
+def _check_columns(groups):
+    seen = set()
+    for column in columns(groups):
+        name = column[0].column
+        if name is None:
+            continue
+        if name in seen:
+            raise LayoutError(f"floorplan: the groups of column {name} must follow each other")
+        seen.add(name)
+        # ring straps run straight to the rails, so nothing may stand between a ring and its rail
+        for index, group in enumerate(column):
+            if group.kind == "nmos" and index > 0:
+                raise LayoutError(f"column {name}: nmos group {group.name} must be at the bottom, its ring is strapped down to vss")
+            if group.kind == "pmos" and index < len(column) - 1:
+                raise LayoutError(f"column {name}: pmos group {group.name} must be at the top, its ring is strapped up to vdd")
+        holders = [group.name for group in column if group.caps]
+        if len(holders) > 1:
+            raise LayoutError(f"column {name}: caps are given on {', '.join(holders)}, but one group of a column holds them all")
 
 
 def _names(raw):
@@ -106,8 +152,12 @@ def _row(group, raw):
     slots = []
     for item in _names(raw):
         text = item.strip().lower()
-        if text == DUMMY or text.startswith(DUMMY + ":"):
-            slots.append(Slot(name=text, device=text[2:], dummy=True))
+        match = DUMMY.fullmatch(text)
+        if match:
+            fingers = int(match.group(1)) if match.group(1) else None
+            if fingers == 0:
+                raise LayoutError(f"group {group}: dummy {text} has no fingers")
+            slots.append(Slot(name=text, device=match.group(2) or "", dummy=True, fingers=fingers))
         else:
             slots.append(Slot(name=text, device=text))
     return slots
@@ -116,8 +166,8 @@ def _row(group, raw):
 def check_floorplan(plan, circuit):
     devices = circuit.devices
     for name, device in devices.items():
-        if device.kind == "res":
-            raise LayoutError(f"{name}: {device.model} is read but resistors are not drawn yet")
+        if device.kind == "res" and device.model not in DRAWN_RESISTORS:
+            raise LayoutError(f"{name}: {device.model} is read but such resistors are not drawn yet, only {', '.join(DRAWN_RESISTORS)}")
     placed = Counter()
     for group in plan.groups:
         for row in group.rows:
@@ -154,6 +204,13 @@ def _check_group(plan, group, devices):
             else:
                 kind = devices[slot.device].kind
             kinds.add(kind)
+            if kind == "res":
+                if group.kind != "nmos":
+                    raise LayoutError(f"group {group.name}: {slot.device} is a resistor, which lies in an nmos group")
+                body = devices[slot.device].nets["b"]
+                if body != plan.vss:
+                    raise LayoutError(f"{slot.device}: body is {body}, the substrate under the resistor is {plan.vss}")
+                continue
             if group.kind == "cap" and kind != "cap":
                 raise LayoutError(f"group {group.name}: {slot.device} is not a capacitor")
             if group.kind in ("nmos", "pmos") and kind != group.kind:
@@ -165,7 +222,7 @@ def _check_group(plan, group, devices):
                 wanted = plan.vdd if kind == "pmos" else plan.vss
                 if body != wanted:
                     raise LayoutError(f"{slot.device}: body is {body}, the group ties it to {wanted}")
-        if len(kinds) > 1:
+        if len(kinds - {"res"}) > 1:
             raise LayoutError(f"group {group.name}: a row mixes {', '.join(sorted(kinds))}")
     for cap in group.caps:
         if devices[cap].kind != "cap":
@@ -177,10 +234,14 @@ def dummy_template(row, index, devices):
     if slot.device and slot.device not in ("nmos", "pmos"):
         if slot.device not in devices:
             raise LayoutError(f"dummy {slot.name} copies {slot.device}, which is not in the netlist")
+        if devices[slot.device].kind not in ("nmos", "pmos"):
+            raise LayoutError(f"dummy {slot.name} copies {slot.device}, which is no transistor")
         return slot.device
     order = sorted(range(len(row)), key=lambda other: (abs(other - index), other))
     for other in order:
         candidate = row[other]
-        if not candidate.dummy and (not slot.device or devices[candidate.device].kind == slot.device):
+        if candidate.dummy or devices[candidate.device].kind not in ("nmos", "pmos"):
+            continue
+        if not slot.device or devices[candidate.device].kind == slot.device:
             return candidate.device
     return None

@@ -22,6 +22,8 @@ MIN_LENGTH = {"sky130_fd_pr__pfet_01v8_lvt": 0.35}
 MOS_MIN_LENGTH = 0.15
 MOS_MIN_FINGER = 0.42
 CAP_SIDE = (2.0, 30.0)
+RES_WIDTH = {"sky130_fd_pr__res_high_po_0p35": 0.35, "sky130_fd_pr__res_xhigh_po_0p35": 0.35}
+RES_MIN_LENGTH = 0.5
 TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "cap": ("c0", "c1"), "res": ("r0", "r1", "b")}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -147,6 +149,8 @@ def _device(name, model, nodes, params):
     if len(nodes) != len(terminals):
         raise LayoutError(f"{name}: {model} takes {len(terminals)} nodes, found {len(nodes)}")
     device = Device(name=name, model=model, kind=kind, nets=dict(zip(terminals, nodes)))
+    if kind == "res":
+        params = {"w": str(RES_WIDTH[model]), **params}
     for key in ("w", "l"):
         if key not in params:
             raise LayoutError(f"{name}: parameter {key.upper()} is missing")
@@ -167,6 +171,13 @@ def _device(name, model, nodes, params):
             raise LayoutError(f"{name}: L={device.l:g} is under the {shortest:g} um that {model} allows")
         if device.w / device.nf < MOS_MIN_FINGER - 1e-9:
             raise LayoutError(f"{name}: W/nf={device.w / device.nf:g} is under {MOS_MIN_FINGER:g} um")
+    if kind == "res":
+        if abs(device.w - RES_WIDTH[model]) > 1e-6:
+            raise LayoutError(f"{name}: W={device.w:g} is not the {RES_WIDTH[model]:g} um that {model} is drawn at")
+        if device.l < RES_MIN_LENGTH - 1e-9:
+            raise LayoutError(f"{name}: L={device.l:g} is under the {RES_MIN_LENGTH:g} um that {model} allows")
+        if device.nf != 1:
+            raise LayoutError(f"{name}: a resistor takes no nf")
     if kind == "cap":
         for key in ("w", "l"):
             value = getattr(device, key)

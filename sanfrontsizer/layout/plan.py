@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from . import rules
 from .devices import Variant
-from .floorplan import dummy_template
+from .floorplan import columns, dummy_template
 from .geometry import Rect, bounding, centred, to_um
 from .netlist import LayoutError
 
@@ -30,6 +30,8 @@ class Unit:
     x: int = 0
     y: int = 0
     extent: Rect = None
+    drains: list = field(default_factory=list)
+    gate_pad: Rect = None
 
     def box(self):
         return self.extent.moved(self.x, self.y)
@@ -68,7 +70,6 @@ class GroupPlan:
     nets: dict
     spines: list = field(default_factory=list)
     spine_x: dict = field(default_factory=dict)
-    spine_top: dict = field(default_factory=dict)
     x0: int = 0
     x1: int = 0
     y0: int = 0
@@ -79,6 +80,21 @@ class GroupPlan:
         if self.group.kind in ("nmos", "pmos"):
             return rules.RING_WIDTH + rules.RING_CLEAR
         return rules.RING_CLEAR
+
+
+@dataclass
+class ColumnPlan:
+    entries: list
+    spines: list = field(default_factory=list)
+    spine_x: dict = field(default_factory=dict)
+    spine_top: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)
+    x0: int = 0
+    x1: int = 0
+
+    @property
+    def holder(self):
+        return next((entry for entry in self.entries if entry.caps), None)
 
 
 @dataclass
@@ -120,6 +136,25 @@ def mos_variant(device):
 
 def cap_variant(device):
     return Variant(device.model, device.w, device.l)
+
+
+def res_variant(device):
+    return Variant(device.model, device.w, device.l)
+
+
+def dummy_variant(device, fingers):
+    if fingers is None:
+        return mos_variant(device)
+    variant = mos_variant(device)
+    return Variant(variant.model, variant.w, variant.l, fingers)
+
+
+def slot_variant(row, index, devices):
+    slot = row[index]
+    if slot.dummy:
+        return dummy_variant(devices[dummy_template(row, index, devices)], slot.fingers)
+    device = devices[slot.device]
+    return {"cap": cap_variant, "res": res_variant}.get(device.kind, mos_variant)(device)
 
 
 def gate_geometry(cell):
@@ -192,14 +227,24 @@ class Planner:
 
     # units and rows
 
-    def mos_unit(self, name, dummy_of=None):
+    def mos_unit(self, name, dummy_of=None, fingers=None):
         device = self.devices[dummy_of or name]
-        cell = self.cells[mos_variant(device)]
+        cell = self.cells[dummy_variant(device, fingers) if dummy_of else mos_variant(device)]
+        pad = gate_geometry(cell)["pad"]
         if dummy_of:
             rail = self.rail_of(device.kind)
-            return Unit(name="dummy", cell=cell, nets=[rail] * len(cell.stripes), gate=rail, extent=unit_extent(cell))
+            return Unit(name="dummy", cell=cell, nets=[rail] * len(cell.stripes), gate=rail, extent=unit_extent(cell),
+                        drains=cell.stripes, gate_pad=pad)
         nets = [device.nets["d"] if number % 2 == 0 else device.nets["s"] for number in range(len(cell.stripes))]
-        return Unit(name=name, cell=cell, nets=nets, gate=device.nets["g"], extent=unit_extent(cell))
+        return Unit(name=name, cell=cell, nets=nets, gate=device.nets["g"], extent=unit_extent(cell), drains=cell.stripes, gate_pad=pad)
+
+    def res_unit(self, name):
+        # the left end joins the channel above the row and the right end the one below, like a drain and a gate
+        device = self.devices[name]
+        cell = self.cells[res_variant(device)]
+        left, right = cell.ends
+        return Unit(name=name, cell=cell, nets=[device.nets["r0"]], gate=device.nets["r1"], extent=cell.bbox,
+                    drains=[left], gate_pad=right)
 
     def cap_unit(self, name):
         device = self.devices[name]
@@ -215,11 +260,14 @@ class Planner:
             units = []
             for index, slot in enumerate(row):
                 if slot.dummy:
-                    units.append(self.mos_unit(None, dummy_of=dummy_template(row, index, self.devices)))
+                    units.append(self.mos_unit(None, dummy_of=dummy_template(row, index, self.devices), fingers=slot.fingers))
+                elif self.devices[slot.device].kind == "res":
+                    units.append(self.res_unit(slot.device))
                 else:
                     units.append(self.mos_unit(slot.device))
-            kind = self.devices[dummy_template(row, 0, self.devices) if row[0].dummy else row[0].device].kind
+            kind = group.kind
             if group.kind == "digital":
+                kind = self.devices[dummy_template(row, 0, self.devices) if row[0].dummy else row[0].device].kind
                 units = self.with_taps(units, kind)
             drains = sorted({net for unit in units for net in unit.nets})
             gates = sorted({unit.gate for unit in units if unit.gate})
@@ -263,19 +311,22 @@ class Planner:
     def drain_points(self, unit):
         if unit.tap:
             return [(unit.nets[0], unit.x + rules.TAP_WIDTH // 2)]
-        return [(net, stripe.cx + unit.x) for net, stripe in zip(unit.nets, unit.cell.stripes)]
+        return [(net, stripe.cx + unit.x) for net, stripe in zip(unit.nets, unit.drains)]
 
     def gate_point(self, unit):
-        return unit.gate, gate_geometry(unit.cell)["pad"].cx + unit.x
+        return unit.gate, unit.gate_pad.cx + unit.x
 
     # placement
 
-    def assign_spines(self, groups):
+    def assign_spines(self, stacks):
         presence = defaultdict(set)
-        for index, entry in enumerate(groups):
-            for net in entry.nets:
-                presence[net].add(index)
-        cap_nets = {net for entry in groups for unit in entry.caps for net in unit.nets}
+        for index, stack in enumerate(stacks):
+            stack.nets = defaultdict(int)
+            for entry in stack.entries:
+                for net, count in entry.nets.items():
+                    presence[net].add(index)
+                    stack.nets[net] += count
+        cap_nets = {net for stack in stacks for entry in stack.entries for unit in entry.caps for net in unit.nets}
         self.lane_nets = sorted(net for net in set(presence) | cap_nets
                                 if net not in self.rails and (len(presence[net]) > 1 or net in cap_nets))
         self.port_home = {}
@@ -288,26 +339,43 @@ class Planner:
                 raise LayoutError(f"port {net} connects to no device")
             self.port_home[net] = min(presence[net])
         self.edge_ports = [net for net in ("anode", "out") if net in self.port_home]
-        for index, entry in enumerate(groups):
-            entry.spines = [net for net, count in sorted(entry.nets.items())
+        for index, stack in enumerate(stacks):
+            stack.spines = [net for net, count in sorted(stack.nets.items())
                             if count > 1 or net in self.rails or net in self.lane_nets or self.port_home.get(net) == index]
 
     def place_columns(self, entry, x):
-        group = entry.group
         strip = 2 * rules.STRIP_MARGIN + len(entry.spines) * rules.SPINE_PITCH
         entry.spine_x = {net: x + rules.STRIP_MARGIN + number * rules.SPINE_PITCH + rules.SPINE_PITCH // 2
                          for number, net in enumerate(entry.spines)}
-        entry.x0 = x + strip
+        return self.place_units(entry, x + strip)
+
+    def place_stack(self, stack, x):
+        """Spine strip, then the groups of one column sharing their left and right edges."""
+        strip = 2 * rules.STRIP_MARGIN + len(stack.spines) * rules.SPINE_PITCH
+        stack.spine_x = {net: x + rules.STRIP_MARGIN + number * rules.SPINE_PITCH + rules.SPINE_PITCH // 2
+                         for number, net in enumerate(stack.spines)}
+        stack.x0 = x + strip
+        stack.x1 = max(self.place_units(entry, stack.x0) for entry in stack.entries)
+        for entry in stack.entries:
+            entry.spine_x = stack.spine_x
+            entry.x1 = stack.x1
+        return stack.x1
+
+    def place_units(self, entry, x0):
+        group = entry.group
+        entry.x0 = x0
         inner = entry.x0 + entry.margin
         widest = 0
-        if group.pattern:
-            columns = len(entry.rows[0].units)
-            widths = [max(row.units[column].extent.width for row in entry.rows) for column in range(columns)]
-        for row in entry.rows:
+        # rows are built bottom up, so the pattern rows come first
+        aligned = [group.pattern and number < len(entry.rows) - group.free for number in range(len(entry.rows))]
+        if any(aligned):
+            pattern = [row for row, flag in zip(entry.rows, aligned) if flag]
+            widths = [max(row.units[column].extent.width for row in pattern) for column in range(len(pattern[0].units))]
+        for row, flag in zip(entry.rows, aligned):
             cursor = inner
             for column, unit in enumerate(row.units):
-                span = widths[column] if group.pattern else unit.extent.width
-                offset = (span - unit.extent.width) // 2 if group.pattern else 0
+                span = widths[column] if flag else unit.extent.width
+                offset = (span - unit.extent.width) // 2 if flag else 0
                 unit.x = cursor + offset - unit.extent.x0
                 cursor += span + rules.SLOT_GAP
             widest = max(widest, cursor - rules.SLOT_GAP - inner)
@@ -337,15 +405,50 @@ class Planner:
                     channel.spans[net] = (min(xs) - rules.TRACK_END, max(xs) + rules.TRACK_END)
                 channel.lanes, channel.count = pack(channel.spans, rules.TRACK_SPACE)
 
-    def stack_height(self, entry):
+    def rows_height(self, entry):
         height = 0
         for row in entry.rows:
             row.band = max(unit.extent.height for unit in row.units)
             height += row.gates.height + row.band + row.drains.height + 2 * rules.BAND_GAP + rules.ROW_GAP
         if entry.rows:
             height -= rules.ROW_GAP
-        caps = max((unit.extent.height for unit in entry.caps), default=0)
-        return max(height, caps) + 2 * entry.margin
+        return height
+
+    def stack_offsets(self, stack):
+        """Where each group of a column starts above its foot, and the height of the column."""
+        holder = stack.holder
+        caps_top = 0
+        if holder:
+            caps_top = max(unit.extent.height for unit in holder.caps) + 2 * holder.margin
+        offsets = []
+        y = 0
+        for entry in stack.entries:
+            # the caps lie at the foot of the column and reach over its analog groups only
+            if entry.group.kind == "digital" and holder:
+                y = max(y, caps_top + rules.STACK_GAP)
+            offsets.append(y)
+            y += self.rows_height(entry) + 2 * entry.margin + rules.STACK_GAP
+        return offsets, max(y - rules.STACK_GAP, caps_top)
+
+    def column_height(self, stack):
+        return self.stack_offsets(stack)[1]
+
+    def place_stack_rows(self, stack, y0, y1):
+        # rings keep their own height so that no unit lies far from its taps, a pmos ring against the top
+        offsets, total = self.stack_offsets(stack)
+        heights = [self.rows_height(entry) + 2 * entry.margin for entry in stack.entries]
+        if len(stack.entries) == 1:
+            heights = [total]
+        last = len(stack.entries) - 1
+        for number, (entry, offset, height) in enumerate(zip(stack.entries, offsets, heights)):
+            y = y0 + offset
+            if number == last and (number or entry.group.kind == "pmos"):
+                y = y1 - height
+            self.place_rows(entry, y, y + height)
+        foot = y0 if last else stack.entries[0].y0
+        if stack.holder:
+            for unit in stack.holder.caps:
+                unit.y = foot + stack.holder.margin - unit.extent.y0
 
     def place_rows(self, entry, y0, y1):
         entry.y0, entry.y1 = y0, y1
@@ -371,21 +474,24 @@ class Planner:
     # the whole cell
 
     def draw(self):
-        groups = [self.build(group) for group in self.plan.groups]
-        self.assign_spines(groups)
+        built = {group.name: self.build(group) for group in self.plan.groups}
+        stacks = [ColumnPlan(entries=[built[group.name] for group in column]) for column in columns(self.plan.groups)]
+        groups = [entry for stack in stacks for entry in stack.entries]
+        self.assign_spines(stacks)
 
         x = rules.EDGE
-        for entry in groups:
-            x = self.place_columns(entry, x)
+        for stack in stacks:
+            x = self.place_stack(stack, x)
         width = x + rules.EDGE
         for entry in groups:
             self.route_channels(entry)
 
         lane_points = defaultdict(list)
-        for entry in groups:
-            for net, x in entry.spine_x.items():
+        for stack in stacks:
+            for net, x in stack.spine_x.items():
                 if net in self.lane_nets:
                     lane_points[net].append(x)
+        for entry in groups:
             for unit in entry.caps:
                 for net, x in zip(unit.nets, self.cap_tabs(unit)):
                     if net not in self.rails:
@@ -394,9 +500,9 @@ class Planner:
         lanes, lane_count = pack(lane_spans, rules.TRACK_SPACE)
 
         region_y0 = rules.RAIL_HEIGHT + rules.RAIL_GAP
-        region_y1 = region_y0 + max(self.stack_height(entry) for entry in groups)
-        for entry in groups:
-            self.place_rows(entry, region_y0, region_y1)
+        region_y1 = region_y0 + max(self.column_height(stack) for stack in stacks)
+        for stack in stacks:
+            self.place_stack_rows(stack, region_y0, region_y1)
         bus_y0 = region_y1 + rules.BUS_GAP
         self.lane_y = {net: bus_y0 + rules.CHANNEL_EDGE + rules.TRACK_WIDTH // 2 + number * rules.TRACK_PITCH
                        for net, number in lanes.items()}
@@ -410,18 +516,21 @@ class Planner:
         self.width, self.height = width, height
         self.rail_box = {self.plan.vss: Rect(0, 0, width, rules.RAIL_HEIGHT), self.plan.vdd: vdd_rail}
 
-        for index, entry in enumerate(groups):
-            self.check_tap_reach(entry)
-            self.draw_devices(entry)
-            self.draw_frame(entry)
-            self.draw_channels(entry, index)
-            for unit in entry.caps:
-                self.draw_cap(unit)
+        for index, stack in enumerate(stacks):
+            attach = defaultdict(list)
+            for entry in stack.entries:
+                self.check_tap_reach(entry)
+                self.draw_devices(entry)
+                self.draw_frame(entry)
+                self.draw_channels(entry, attach)
+                for unit in entry.caps:
+                    self.draw_cap(unit)
+            self.draw_spines(stack, index, attach)
         for net, (x0, x1) in lane_spans.items():
             y = self.lane_y[net]
             self.top.add("metal2", Rect(x0, y - rules.TRACK_WIDTH // 2, x1, y + rules.TRACK_WIDTH // 2))
         self.draw_rails()
-        self.draw_ports(groups)
+        self.draw_ports(stacks)
         return Drawing(cell=self.circuit.name, width=width, height=height, top=self.top, rings=self.rings,
                        ring_shapes=self.ring_shapes, labels=self.labels, comments=self.comments)
 
@@ -434,6 +543,8 @@ class Planner:
                     self.draw_tap(unit)
                     continue
                 self.top.instances.append((unit.cell.name, unit.x, unit.y, unit.name))
+                if unit.cell.variant.is_res:
+                    continue
                 for part, shape in gate_geometry(unit.cell).items():
                     layer = {"mcon": "viali", "pad": "metal1"}.get(part, "locali")
                     self.top.add(layer, shape.moved(unit.x, unit.y))
@@ -456,19 +567,18 @@ class Planner:
         self.top.add("metal1", Rect(x - half, min(low, track - reach), x + half, max(high, track + reach)))
         self.top.add("via1", centred(x, track, rules.VIA1, rules.VIA1))
 
-    def draw_channels(self, entry, index):
-        attach = defaultdict(list)
+    def draw_channels(self, entry, attach):
         for row in entry.rows:
             for unit in row.units:
                 if unit.tap:
                     net, x = self.drain_points(unit)[0]
                     self.stub(x, unit.y + rules.TAP_HEIGHT // 2 - rules.GATE_PAD_PAST_MCON, unit.y + rules.TAP_HEIGHT // 2, row.drains.track_y(net))
                     continue
-                for (net, x), stripe in zip(self.drain_points(unit), unit.cell.stripes):
+                for (net, x), stripe in zip(self.drain_points(unit), unit.drains):
                     top = stripe.y1 + unit.y
                     self.stub(x, top - 2 * rules.STUB_PAST_VIA, top, row.drains.track_y(net))
                 net, x = self.gate_point(unit)
-                pad = gate_geometry(unit.cell)["pad"].moved(unit.x, unit.y)
+                pad = unit.gate_pad.moved(unit.x, unit.y)
                 self.stub(x, pad.y0, pad.y1, row.gates.track_y(net))
             for channel in (row.gates, row.drains):
                 for net, (x0, x1) in channel.spans.items():
@@ -477,7 +587,9 @@ class Planner:
                     if net in entry.spine_x:
                         attach[net].append(y)
                         self.top.add("via2", centred(entry.spine_x[net], y, rules.VIA2, rules.VIA2))
-        for net, x in entry.spine_x.items():
+
+    def draw_spines(self, stack, index, attach):
+        for net, x in stack.spine_x.items():
             ys = list(attach[net])
             if net in self.lane_y:
                 ys.append(self.lane_y[net])
@@ -489,8 +601,8 @@ class Planner:
                 self.keepout.append(x)
             if self.port_home.get(net) == index:
                 ys.append(self.port_y[net] if net in self.port_y else self.height - rules.SPINE_END)
-            entry.spine_top[net] = max(ys) + rules.SPINE_END
-            self.top.add("metal3", Rect(x - rules.SPINE_WIDTH // 2, min(ys) - rules.SPINE_END, x + rules.SPINE_WIDTH // 2, entry.spine_top[net]))
+            stack.spine_top[net] = max(ys) + rules.SPINE_END
+            self.top.add("metal3", Rect(x - rules.SPINE_WIDTH // 2, min(ys) - rules.SPINE_END, x + rules.SPINE_WIDTH // 2, stack.spine_top[net]))
 
     def draw_frame(self, entry):
         group = entry.group
@@ -565,15 +677,15 @@ class Planner:
                     self.top.add("via1", Rect(cursor, inner.y0, stop, inner.y1))
                 cursor = max(cursor, x + rules.RAIL_VIA_KEEPOUT)
 
-    def draw_ports(self, groups):
+    def draw_ports(self, stacks):
         half = rules.PORT_WIRE // 2
         for number, port in enumerate(self.circuit.ports, start=1):
             net = port.lower()
             if net in self.rails:
                 self.labels.append((port, "metal1", self.rail_box[net], number))
                 continue
-            entry = groups[self.port_home[net]]
-            x = entry.spine_x[net]
+            stack = stacks[self.port_home[net]]
+            x = stack.spine_x[net]
             if net in self.port_y:
                 y = self.port_y[net]
                 self.top.add("via3", centred(x, y, rules.VIA3, rules.VIA3))
@@ -585,7 +697,7 @@ class Planner:
                     label = Rect(self.width - rules.PORT_LABEL, y - half, self.width, y + half)
                 self.labels.append((port, "metal4", label, number))
             else:
-                top = entry.spine_top[net]
+                top = stack.spine_top[net]
                 self.labels.append((port, "metal3", Rect(x - rules.SPINE_WIDTH // 2, top - rules.PORT_LABEL, x + rules.SPINE_WIDTH // 2, top), number))
 
 

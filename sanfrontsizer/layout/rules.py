@@ -28,6 +28,9 @@ SPINE_PITCH = um(0.7)
 SPINE_END = um(0.2)
 STRIP_MARGIN = um(0.5)
 
+# gap between groups stacked in a column, wide enough to keep two wells 1.27 um apart (nwell.2a)
+STACK_GAP = um(1.4)
+
 RING_WIDTH = um(0.41)
 RING_CLEAR = um(0.6)
 RING_STRAP = um(1.0)

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import jinja2
 
-from .devices import probe, read_mag, run_magic
-from .floorplan import check_floorplan, dummy_template, load_floorplan
+from .devices import mag_scale, probe, read_mag, run_magic
+from .floorplan import check_floorplan, load_floorplan
 from .geometry import Rect, bounding, to_um
 from .netlist import LayoutError, read_netlist
-from .plan import Planner, cap_variant, mos_variant
+from .plan import Planner, cap_variant, slot_variant
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates" / "layout"
 # contacts are painted last, so that a plain layer painted over one cannot replace it
@@ -36,10 +36,8 @@ def _variants(circuit, floorplan):
     found = set()
     for group in floorplan.groups:
         for row in group.rows:
-            for index, slot in enumerate(row):
-                name = dummy_template(row, index, devices) if slot.dummy else slot.device
-                device = devices[name]
-                found.add(cap_variant(device) if device.kind == "cap" else mos_variant(device))
+            for index in range(len(row)):
+                found.add(slot_variant(row, index, devices))
         for name in group.caps:
             found.add(cap_variant(devices[name]))
     return found
@@ -81,8 +79,9 @@ def _write(netlist_text, floorplan, out_folder):
     out_folder.mkdir(parents=True, exist_ok=True)
     drawing, cells = plan_layout(netlist_text, floorplan, out_folder)
     cell = drawing.cell
-    variants = [{"command": variant.makecell(), "name": made.name}
+    variants = [{"command": variant.makecell(), "name": made.base or made.name}
                 for variant, made in sorted(cells.items(), key=lambda item: item[1].name)]
+    turned = [{"name": made.name, "base": made.base} for made in sorted(cells.values(), key=lambda made: made.name) if made.base]
     instances = []
     seen = {}
     for name, x, y, label in drawing.top.instances:
@@ -100,8 +99,9 @@ def _write(netlist_text, floorplan, out_folder):
                                      lstrip_blocks=True, keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
     text = environment.get_template("cell.tcl.j2").render(
         cell=cell, width_um=drawing.width_um, height_um=drawing.height_um, comments=drawing.comments,
-        variants=variants, rings=rings, instances=instances, paint=_paint_lines(drawing.top), labels=labels,
-        saves=sorted({made.name for made in cells.values()}) + sorted(drawing.ring_shapes) + [cell])
+        variants=variants, turned=turned, rings=rings, instances=instances, paint=_paint_lines(drawing.top), labels=labels,
+        saves=sorted({made.name for made in cells.values()} | {made.base for made in cells.values() if made.base})
+        + sorted(drawing.ring_shapes) + [cell])
     tcl = out_folder / f"{cell}.tcl"
     tcl.write_text(text)
     rings_record = [ring.record() for ring in drawing.rings]
@@ -134,14 +134,18 @@ def mag_size_um(path):
     if not path.is_file():
         raise LayoutError(f"no layout at {path}")
     rects = [rect for name, found in read_mag(path).items() if name != "checkpaint" for rect in found]
+    text = path.read_text()
+    scale = mag_scale(text)
     transform = None
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if words[:1] == ["transform"]:
             transform = [int(value) for value in words[1:7]]
+            transform[2] *= scale
+            transform[5] *= scale
         elif words[:1] == ["box"] and transform:
             a, b, c, d, e, f = transform
-            x0, y0, x1, y1 = (int(value) for value in words[1:5])
+            x0, y0, x1, y1 = (int(value) * scale for value in words[1:5])
             xs = [a * x + b * y + c for x in (x0, x1) for y in (y0, y1)]
             ys = [d * x + e * y + f for x in (x0, x1) for y in (y0, y1)]
             rects.append(Rect(min(xs), min(ys), max(xs), max(ys)))

@@ -13,6 +13,15 @@ foreach name {{ "{" }}{{ saves|join(" ") }}{{ "}" }} {file delete -force $name.m
 set made [{{ variant.command }}]
 if {$made ne "{{ variant.name }}"} {puts "LAYOUT ERROR: the generator named a cell $made, not {{ variant.name }}"}
 {% endfor %}
+{% if turned %}
+
+# turned device cells
+{% for cell in turned %}
+load {{ cell.name }}
+box values 0 0 0 0
+getcell {{ cell.base }} 90 child 0 0 parent 0 0
+{% endfor %}
+{% endif %}
 
 # guard rings
 {% for ring in rings %}
