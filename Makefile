@@ -2,7 +2,7 @@ PYTHON ?= python3
 FLAVOUR ?= small
 FLAVOURS = small large
 
-.PHONY: all install tables build build-all test signoff clean
+.PHONY: all install tables build build-all test ring-check signoff clean
 
 all: install build
 
@@ -20,6 +20,9 @@ build-all: tables
 
 test:
 	$(PYTHON) -m pytest -q
+
+ring-check:
+	$(PYTHON) -m sanfrontsizer.layout.rings build/layout/*/channel_*.gds
 
 signoff: build
 	signoff run signoff/channel.toml -D flavour=$(FLAVOUR) -D top=channel_$(FLAVOUR)

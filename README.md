@@ -9,11 +9,11 @@ sanfrontsizer sizes, draws and characterises the readout channel under one SiPM 
 | `make` | installs the package and builds the default flavour (small): gm/ID tables, netlist, layout and benches under `build/`, and prints the sizing table |
 | `make test` | runs the tests (pytest) |
 
-`make build FLAVOUR=large` builds the large flavour, and `make signoff` runs the sign-off of the built flavour. `python3 -m sanfrontsizer size flavours/small.yaml` prints the sizing table alone.
+`make build FLAVOUR=large` builds the large flavour, `make ring-check` checks that every analog transistor of the built layouts lies inside a guard ring of its own type, and `make signoff` runs the sign-off of the built flavour. `python3 -m sanfrontsizer size flavours/small.yaml` prints the sizing table alone.
 
 ## Requirements
 
-ngspice 45, Magic 8.3, netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, and Python 3.10 or later with the packages in `pyproject.toml` (numpy, scipy, pandas, jinja2, spicelib, matplotlib, pytest and PyYAML). Every listed package is served by the registry and is installed as named.
+ngspice 45, Magic 8.3, netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, and Python 3.10 or later with the packages in `pyproject.toml` (numpy, scipy, pandas, jinja2, spicelib, matplotlib, pytest and PyYAML, and klayout for the guard-ring check). Every listed package is served by the registry and is installed as named.
 
 Sign-off needs the `signoff` command. It runs the kit's DRC and LVS, extracts the layout, runs the benches at the three corners of the specification and holds every row of `signoff/channel.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which lists every row, cell and fault not met or not built yet, with its reason.
 
