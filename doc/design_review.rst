@@ -86,4 +86,4 @@ The findings of the design review of the plan, and the cases of the second revie
      - The port allows vbl from 0.25 V to 0.40 V but the channel was sized and checked at 0.30 V only.
      - major
      - Headroom of 50 mV checked at 0.25, 0.30 and 0.40 V at every corner and in both modes. The timing sink's switch was widened and the pair moved to gm/ID 11 to pass at 0.25 V. No 0.45 V option is offered.
-     - ``tests/test_sizing.py::test_headroom_over_the_baseline_range``. The jitter, ToT and threshold benches at both ends of the range are not built.
+     - Own row ``headroom`` of the ``headroom`` bench on the extracted cell, at least 50 mV, and ``tests/test_sizing.py::test_headroom_over_the_baseline_range`` on the schematic. The jitter, ToT and threshold benches at both ends of the range are not built.

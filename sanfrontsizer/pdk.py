@@ -56,6 +56,8 @@ def model_header(corner="tt", res="typical", cap="typical"):
         if text.startswith(".include"):
             name = text.split(None, 1)[1].strip().strip('"')
             name = name.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+            if res != "typical":
+                name = name.replace("parameters_res_nom", f"parameters_res_{res}").replace("parameters_cap_nom", f"parameters_cap_{cap}")
             target = library.parent / name
             if not target.is_file():
                 raise PdkError(f"model file missing: {target}")

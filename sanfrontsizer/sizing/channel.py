@@ -26,7 +26,7 @@ class Targets:
     servo_length: float = 4.0
     servo_compensation: float = 1e-12
     timing_current: float = 10e-6
-    follower_gm_id: float = 20.0
+    follower_gm_id: float = 22.0
     replica_ratio: float = 0.5
     tot_reference: float = 1e-6
     tot_threshold_lsb: int = 2

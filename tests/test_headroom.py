@@ -1,0 +1,92 @@
+import pytest
+
+from sanfrontsizer import pdk
+from sanfrontsizer.layout.netlist import MOS_MODELS, read_netlist
+from sanfrontsizer.measure import headroom
+from sanfrontsizer.sizing import check
+
+
+def flat(text, cell):
+    """The schematic flattened as Magic names an extraction: one line a device, nets joined by underscores."""
+    circuit = read_netlist(text, cell)
+    lines = [f".subckt {cell} {' '.join(circuit.ports)}"]
+    for number, device in enumerate(circuit.devices.values()):
+        nets = [net.replace("/", "_") for net in device.nets.values()]
+        if device.model in MOS_MODELS:
+            lines.append(f"X{number} {' '.join(nets)} {device.model} w={device.w} l={device.l} nf={device.nf}")
+        elif device.kind == "cap":
+            lines.append(f"X{number} {' '.join(nets)} {device.model} W={device.w} L={device.l} m={device.m}")
+        else:
+            lines.append(f"X{number} {' '.join(nets)} {device.model} L={device.l}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def flattened(small, small_netlist, tmp_path_factory):
+    path = tmp_path_factory.mktemp("flat") / "channel_small.spice"
+    path.write_text(flat(small_netlist, "channel_small"))
+    return path
+
+
+def test_measure_agrees_with_the_operating_point_check(small, small_netlist, flattened, tmp_path, root):
+    margin, where, name = headroom.measure(pdk.model_header("tt"), flattened, tmp_path / "measure", 1.2, 27, root)
+    points, _ = check.operating_points(small, small_netlist, "channel_small", "tt", headroom.BASELINES, folder=tmp_path / "check")
+    expected = check.headroom(small, points, margin=1.0)[0][0]
+    assert margin == pytest.approx(expected, abs=1e-3)
+    assert margin > check.HEADROOM
+
+
+def devices():
+    return [
+        {"name": "x1", "d": "a", "g": "b", "s": "vss", "model": "sky130_fd_pr__nfet_01v8_lvt", "l": 0.5},
+        {"name": "x2", "d": "c", "g": "b", "s": "vss", "model": "sky130_fd_pr__nfet_01v8_lvt", "l": 0.5},
+    ]
+
+
+def table():
+    return {
+        headroom.signature("sky130_fd_pr__nfet_01v8_lvt", 0.5, "a", "b", "vss"): True,
+        headroom.signature("sky130_fd_pr__nfet_01v8_lvt", 0.5, "vss", "b", "c"): True,
+    }
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_picked_in_either_order(order):
+    rows = [("p", "x1", 1e-6, 0.30, 0.10), ("p", "x2", 1e-6, 0.15, 0.10)][::order]
+    margin, where, name = headroom.worst(rows, table(), devices())
+    assert name == "x2" and margin == pytest.approx(0.05)
+
+
+def test_drain_and_source_may_swap_and_idle_devices_are_left_out():
+    rows = [("p", "x2", 1e-6, 0.20, 0.10), ("p", "x1", 1e-9, 0.01, 0.10)]
+    assert headroom.worst(rows, table(), devices())[1:] == ("p", "x2")
+
+
+def test_unmatched_device_with_current_fails():
+    unknown = devices() + [{"name": "x3", "d": "q", "g": "r", "s": "vss", "model": "sky130_fd_pr__nfet_01v8_lvt", "l": 0.5}]
+    with pytest.raises(headroom.HeadroomError, match="x3"):
+        headroom.worst([("p", "x3", 1e-6, 0.3, 0.1)], table(), unknown)
+
+
+def test_nothing_measured_fails():
+    with pytest.raises(headroom.HeadroomError, match="no saturated device"):
+        headroom.worst([("p", "x1", 0.0, 0.3, 0.1)], table(), devices())
+
+
+def test_garbled_or_short_output_fails():
+    with pytest.raises(headroom.HeadroomError, match="unparsed"):
+        headroom.parse("point 0.3 0\ndev x1 1e-6 0.3\n", devices())
+    with pytest.raises(headroom.HeadroomError, match="came back"):
+        headroom.parse("point 0.3 0\ndev x1 1e-6 0.3 0.1\n", devices())
+
+
+def test_device_line_without_length_fails():
+    with pytest.raises(headroom.HeadroomError, match="no length"):
+        headroom.transistors("X1 a b c d sky130_fd_pr__nfet_01v8_lvt w=2\n")
+
+
+def test_main_fails_without_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert headroom.main() == 1
+    assert "headroom" in capsys.readouterr().err
