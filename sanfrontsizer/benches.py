@@ -4,6 +4,7 @@ from pathlib import Path
 from . import netlist, spice
 
 BENCHES = ("power", "hysteresis")
+FIGURES = {"power": ["supply_ua"], "hysteresis": ["fall_margin_mv", "hysteresis_mv"]}
 VBL = 0.30
 IBIAS = 10e-6
 
@@ -37,4 +38,4 @@ def standalone(deck, cell_netlist, corner="tt", temp=27, vdd=1.2, res="typical",
 def run(channel, name, cell_netlist, folder, **corner):
     deck = standalone(render(channel, name), cell_netlist, **corner)
     text, _ = spice.run(deck, folder, name=name)
-    return spice.values(text)
+    return spice.values(text, FIGURES[name])

@@ -47,3 +47,18 @@ def test_benches_render_for_both_flavours(small):
         text = benches.render(small, name)
         assert text.startswith("* ")
         assert "channel_small" in text and "{vdd}" in text
+
+
+@pytest.mark.parametrize("timing, tot", [(250e-6, 300e-6), (300e-6, 250e-6)])
+def test_power_takes_the_larger_mode_in_either_order(small, root, tmp_path, timing, tot):
+    text = (root / "tests" / "cases" / "power_standin.spice").read_text().replace(".param timing=250u tot=300u", f".param timing={timing} tot={tot}")
+    got = benches.run(small, "power", text, tmp_path)
+    assert got["supply_ua"] == pytest.approx(300.0, rel=1e-4)
+
+
+def test_power_bench_fails_without_its_figure(small, root, tmp_path, monkeypatch):
+    text = (root / "tests" / "cases" / "power_standin.spice").read_text()
+    original = benches.render
+    monkeypatch.setattr(benches, "render", lambda *args, **kwargs: original(*args, **kwargs).replace("print supply_ua", "print tot"))
+    with pytest.raises(spice.SimulationError, match="supply_ua"):
+        benches.run(small, "power", text, tmp_path)

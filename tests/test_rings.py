@@ -58,7 +58,7 @@ def test_pmos_in_nwell_needs_an_n_ring(tmp_path):
     assert rows[0][1] == pytest.approx(11.0)
 
 
-@pytest.mark.parametrize("length, flagged", [(0.15, 0), (0.35, 1)])
+@pytest.mark.parametrize("length, flagged", [(0.15, 0), (0.17, 1), (0.35, 1)])
 def test_digital_length_is_exempt_and_analog_is_not(tmp_path, length, flagged):
     def build(layout, top):
         transistor(layout, top, 2, 2, length)

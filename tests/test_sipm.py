@@ -11,7 +11,7 @@ def flavours(root):
 
 
 def test_step_formula_against_hand_values(flavours):
-    # charge division by hand: small 0.5 * 20f / (68 * 14.08f + 100f) = 9.45 mV, large 0.5 * 42f / (17 * 36.19f + 100f) = 29.37 mV
+    # charge division: small 0.5 * 20f / (68 * 14.08f + 100f) = 9.45 mV, large 0.5 * 42f / (17 * 36.19f + 100f) = 29.37 mV
     assert sipm.step_formula(flavours["small"], 100e-15) == pytest.approx(9.45e-3, rel=2e-3)
     assert sipm.step_formula(flavours["large"], 100e-15) == pytest.approx(29.37e-3, rel=2e-3)
 
@@ -28,6 +28,12 @@ def test_step_that_needs_no_c_in_is_refused(flavours):
     big_step = dataclasses.replace(flavours["small"], step=12e-3)
     with pytest.raises(sipm.SipmError, match="needs no c_in"):
         sipm.size_anode(big_step, 102.5e-15, 0.15e-12)
+
+
+def test_line_capacitance_against_hand_value(flavours, tmp_path):
+    # met5 to substrate in the kit's nominal extraction style: 6.32 aF/um2 over 4 x 992.8 um, 38.85 aF/um along 1993.6 um
+    by_hand = 6.32e-18 * 4.0 * 992.8 + 38.85e-18 * 2 * (4.0 + 992.8)
+    assert sipm.line_capacitance(flavours["small"], tmp_path) == pytest.approx(by_hand, rel=0.01)
 
 
 def test_line_capacitance_from_magic(flavours, tmp_path):
