@@ -80,8 +80,8 @@ The findings of the design review of the plan, and the cases of the second revie
    * - C2
      - Hysteresis of a few mV at the input puts the falling trip at code +1 below the anode's rest voltage, so ``out`` latches high.
      - major
-     - Cross-pair ratio 1.25 gives 0.45 to 0.56 mV of input hysteresis. The replica now switches mode with the anode, which removed a 2 mV ToT-mode offset that had put the falling trip 0.75 mV below rest.
-     - Own row ``fall_margin`` of the ``hysteresis`` bench, at least 0.5 mV in both modes at every corner (1.40 to 1.47 mV on the schematic).
+     - The gain stage's cross-pair ratio is 1.25, which bounds the input hysteresis to about half a millivolt. The replica now switches mode with the anode, which removed a 2 mV ToT-mode offset that had put the falling trip 0.75 mV below rest.
+     - Own row ``fall_margin`` of the ``hysteresis`` bench, at least 0.5 mV in both modes at every corner. After extraction the worst is 0.86 mV (small) and 1.06 mV (large), both at slow_hot (``signoff run signoff/channel.toml -v``, with ``-D flavour=large -D top=channel_large`` for the large flavour, at commit 8135029).
    * - C3
      - The port allows vbl from 0.25 V to 0.40 V but the channel was sized and checked at 0.30 V only.
      - major

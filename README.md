@@ -26,4 +26,4 @@ Sign-off needs the `signoff` command. It runs the kit's DRC and LVS, extracts th
 | `flavours/` | `small.yaml` and `large.yaml` |
 | `signoff/` | `channel.toml`, the locked limits files and `pending` |
 | `tests/` | pytest; `cases/` holds inputs written for the tests |
-| `doc/` | the design review table and the CI budget |
+| `doc/` | the channel datasheet, the design review table and the CI budget |
