@@ -71,9 +71,9 @@ def make(kind, width, length, finger_max=5.0, fingers=None, **extra):
     return Device(model=model, width=snap(finger * count), length=length, fingers=count, **extra)
 
 
-def from_gm_id(kind, length, gm_id, current, vds, vsb=0.0, finger_max=5.0, fingers=None, note=""):
+def from_gm_id(kind, length, gm_id, current, vds, vsb=0.0, fingers=None, note=""):
     point = gmid.size(MODELS[kind], length, gm_id, current, vds, vsb)
-    device = make(kind, point["width"], length, finger_max, fingers or point["fingers"], current=current, gm=point["gm"], note=note)
+    device = make(kind, point["width"], length, fingers=fingers or point["fingers"], current=current, gm=point["gm"], note=note)
     device.prediction = point
     return device
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from .. import sipm
-from . import Device, SizingError, from_gm_id, make, mim, poly, scaled
+from . import SizingError, from_gm_id, make, mim, poly, scaled
 
 VDD = 1.2
 VBL = 0.30
@@ -47,11 +47,6 @@ class Channel:
     i0: float = 0.0
     lsb: float = 0.0
 
-    def device(self, key):
-        if key not in self.devices:
-            raise SizingError(f"no sized device {key}")
-        return self.devices[key]
-
     def supply_estimate(self):
         t = self.targets
         comparator = t.preamp_current * (1 + t.gain_ratio * (1 + t.output_ratio))
@@ -65,10 +60,10 @@ def size_comparator(targets, devices):
     t = targets
     half = t.preamp_current / 2
     tail_node = VBL + 0.51
-    pair = from_gm_id("plvt", t.pair_length, t.pair_gm_id, half / t.pair_units, vds=tail_node - 0.55, vsb=VDD - tail_node, finger_max=5.0, note="input pair unit")
+    pair = from_gm_id("plvt", t.pair_length, t.pair_gm_id, half / t.pair_units, vds=tail_node - 0.55, vsb=VDD - tail_node, note="input pair unit")
     devices["comparator.pair"] = pair
     devices["comparator.XT"] = from_gm_id("plvt", 0.5, t.tail_gm_id, t.preamp_current / t.tail_units, vds=VDD - tail_node, note="preamplifier tail unit")
-    load = from_gm_id("nlvt", 0.5, t.load_gm_id, half, vds=0.55, finger_max=5.0, note="preamplifier load")
+    load = from_gm_id("nlvt", 0.5, t.load_gm_id, half, vds=0.55, note="preamplifier load")
     diode = scaled(load, 1.0 / (1.0 + t.load_cross_ratio), note="preamplifier diode load")
     devices["comparator.XLA"] = devices["comparator.XLB"] = diode
     devices["comparator.XCA"] = devices["comparator.XCB"] = scaled(load, t.load_cross_ratio / (1.0 + t.load_cross_ratio), note="preamplifier cross load")
@@ -94,8 +89,7 @@ def size_bias(targets, devices):
     devices["bias.XB0"] = reference
     devices["bias.XB1"] = scaled(reference, 1.0, note="preamplifier tail reference")
     tail = devices["comparator.XT"]
-    devices["bias.XB2"] = scaled(tail, BIAS_CURRENT / tail.current, note="preamplifier tail diode")
-    devices["bias.XB2"].current = BIAS_CURRENT
+    devices["bias.XB2"] = scaled(tail, BIAS_CURRENT / tail.current, current=BIAS_CURRENT, note="preamplifier tail diode")
     devices["bias.XSE"] = make("n", 2.0, 0.15, note="enable switch")
     devices["bias.XSP"] = make("p", 1.0, 0.15, note="disable pull-up")
     devices["bias.XB3"] = scaled(reference, t.servo_current / BIAS_CURRENT, note="servo bias reference")
@@ -116,7 +110,7 @@ def size_servo(targets, devices):
 
 def size_input_stage(flavour, targets, devices, line_cg):
     t = targets
-    follower = from_gm_id("nlvt", 0.5, t.follower_gm_id, t.timing_current, vds=VDD - VBL, vsb=VBL, finger_max=5.0, note="clamp follower")
+    follower = from_gm_id("nlvt", 0.5, t.follower_gm_id, t.timing_current, vds=VDD - VBL, vsb=VBL, note="clamp follower")
     devices["input_stage.XF"] = follower
     devices["input_stage.XRF"] = scaled(follower, t.replica_ratio, note="replica follower")
     reference = devices["bias.XB0"]
@@ -125,7 +119,7 @@ def size_input_stage(flavour, targets, devices, line_cg):
     for key in ("XKS", "XSS", "XRKS", "XRSS"):
         devices[f"input_stage.{key}"] = make("n", 4.0, 0.15, fingers=2, note="mode switch")
 
-    channel_c = sum(devices["comparator.pair"].prediction["cgg"] for _ in range(t.pair_units)) + follower.prediction["cgs"]
+    channel_c = t.pair_units * devices["comparator.pair"].prediction["cgg"] + follower.prediction["cgs"]
     anode = sipm.size_anode(flavour, line_cg, channel_c)
     lsb = flavour.step * t.lsb_fraction
     threshold = t.tot_threshold_lsb * lsb

@@ -1,5 +1,3 @@
-import re
-
 from .. import spice
 from .channel import VBL
 
@@ -18,7 +16,6 @@ SATURATED = ("input pair", "preamplifier tail", "preamplifier diode", "preamplif
 def instances(channel):
     """Simulator paths of every sized transistor, with its sizing key."""
     found = []
-    text = channel.rendered if hasattr(channel, "rendered") else None
     for key, device in channel.devices.items():
         block, name = key.split(".", 1)
         names = [name]
