@@ -12,7 +12,7 @@ IBIAS = 10e-6
 def render(channel, name, cell=None, vbl=VBL):
     cell = cell or f"channel_{channel.flavour.name}"
     template = netlist.environment().get_template(f"benches/{name}.sp.j2")
-    return template.render(cell=cell, vbl=vbl, ibias=f"{IBIAS:g}", lsb=channel.lsb, i0=channel.i0, flavour=channel.flavour.name)
+    return template.render(cell=cell, vbl=vbl, ibias=f"{IBIAS:g}", lsb=channel.lsb)
 
 
 def write_all(channel, folder, cell=None):

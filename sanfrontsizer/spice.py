@@ -14,7 +14,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder=None, timeout_count=None, name="deck"):
+def run(deck, folder=None, name="deck"):
     """Run one deck in batch in its own folder and return (stdout, folder).
 
     The deck must not load models itself; the caller puts model_header()

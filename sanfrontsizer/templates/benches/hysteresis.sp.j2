@@ -1,14 +1,6 @@
 * hysteresis: falling trip at threshold code +1 against the anode's rest voltage, in both modes
 * the anode is forced through a slow ramp; code +1 is the sized LSB of {{ "%.3f" % (lsb * 1e3) }} mV above the code-0 reference
-Xdut anode out en en_tot vbl ibias vdd vss {{ cell }}
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vbl vbl 0 {{ vbl }}
-Ib 0 ibias {{ ibias }}
-Ven en 0 {vdd}
-Bent en_tot 0 V = v(vdd) * v(mode)
-Vmode mode 0 0
-Rforce anode drive 1
+{% include "benches/channel.inc.j2" %}Rforce anode drive 1
 Vforce drive 0 dc 0 pwl(0 {{ vbl - 0.01 }} 2u {{ vbl + 0.01 }} 4u {{ vbl - 0.01 }})
 .control
 {% for mode in (0, 1) %}
