@@ -1,14 +1,20 @@
 import argparse
 import json
+import shutil
 import sys
+import tempfile
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import flavour as flavours
-from . import benches, netlist, sipm
+from . import benches, gmid, netlist, pdk, sipm, spice
+from .layout.netlist import LayoutError
 from .sizing import SizingError
 from .sizing.channel import size_channel
 
 BUILD = Path("build")
+TOOLS = ("ngspice", "magic")
+ERRORS = (flavours.FlavourError, SizingError, sipm.SipmError, pdk.PdkError, spice.SimulationError, gmid.TableError, LayoutError)
 
 
 def size(path, build=BUILD):
@@ -35,26 +41,50 @@ def table(channel):
     return "\n".join(lines)
 
 
-def build_channel(path, build=BUILD, layout=True):
-    channel = size(path, build)
-    cell = f"channel_{channel.flavour.name}"
-    text = netlist.render_channel(channel, cell)
-    written = {}
-    folder = build / "netlist"
-    folder.mkdir(parents=True, exist_ok=True)
-    spice_path = folder / f"{cell}.spice"
-    spice_path.write_text(text)
-    written["netlist"] = spice_path
-    written["benches"] = build / "benches" / channel.flavour.name
-    benches.write_all(channel, written["benches"], cell)
-    if layout:
-        from .layout import draw_layout
-        from .layout.floorplans import channel_floorplan
+@contextmanager
+def staged(build=BUILD):
+    """A scratch folder beside build whose parts replace those of build only when the block succeeds."""
+    build = Path(build)
+    build.parent.mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix=f".{build.name}-", dir=build.parent))
+    try:
+        yield scratch
+        for group in sorted(scratch.iterdir()):
+            for part in sorted(group.iterdir()):
+                target = build / group.name / part.name
+                target.parent.mkdir(parents=True, exist_ok=True)
+                if target.is_dir() and not target.is_symlink():
+                    shutil.rmtree(target)
+                elif target.exists() or target.is_symlink():
+                    target.unlink()
+                part.rename(target)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
 
-        drawn = draw_layout(text, channel_floorplan(channel, cell), build / "layout" / channel.flavour.name)
-        written["layout"] = drawn.mag
-        written["size"] = (drawn.width_um, drawn.height_um)
+
+def build_channel(path, build=BUILD, layout=True):
+    build = Path(build)
+    with staged(build) as scratch:
+        channel = size(path, scratch)
+        name = channel.flavour.name
+        cell = f"channel_{name}"
+        text = netlist.render_channel(channel, cell)
+        (scratch / "netlist").mkdir()
+        (scratch / "netlist" / f"{cell}.spice").write_text(text)
+        benches.write_all(channel, scratch / "benches" / name, cell)
+        written = {"netlist": build / "netlist" / f"{cell}.spice", "benches": build / "benches" / name}
+        if layout:
+            from .layout import draw_layout
+            from .layout.floorplans import channel_floorplan
+
+            drawn = draw_layout(text, channel_floorplan(channel, cell), scratch / "layout" / name)
+            written["layout"] = build / "layout" / name / drawn.mag.name
+            written["size"] = (drawn.width_um, drawn.height_um)
     return channel, written
+
+
+def missing_tools():
+    return [tool for tool in TOOLS if shutil.which(tool) is None]
 
 
 def main(argv=None):
@@ -66,16 +96,24 @@ def main(argv=None):
     command.add_argument("flavour")
     command.add_argument("--no-layout", action="store_true")
     arguments = parser.parse_args(argv)
+    missing = missing_tools()
+    if missing:
+        print(f"sanfrontsizer: {' and '.join(missing)} {'is' if len(missing) == 1 else 'are'} not on PATH", file=sys.stderr)
+        return 2
     try:
         if arguments.command == "size":
-            print(table(size(arguments.flavour)))
+            with staged() as scratch:
+                channel = size(arguments.flavour, scratch)
+            print(table(channel))
         else:
             channel, written = build_channel(arguments.flavour, layout=not arguments.no_layout)
             print(table(channel))
             for name, value in written.items():
                 print(f"{name}: {value}")
-    except (flavours.FlavourError, SizingError, sipm.SipmError) as error:
-        print(f"sanfrontsizer: {error}", file=sys.stderr)
+    except ERRORS as error:
+        # one line only, the rest of a tool error is the tail of its log
+        lines = str(error).strip().splitlines() or [type(error).__name__]
+        print(f"sanfrontsizer: {lines[0]}", file=sys.stderr)
         return 2
     return 0
 

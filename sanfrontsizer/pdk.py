@@ -13,9 +13,10 @@ def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise PdkError("PDK_ROOT is not set")
-    path = Path(root) / os.environ.get("PDK", "sky130A")
+    name = os.environ.get("PDK", "sky130A")
+    path = Path(root) / name
     if not path.is_dir():
-        raise PdkError(f"no kit at {path}")
+        raise PdkError(f"PDK {name}: no kit at {path}")
     return path
 
 

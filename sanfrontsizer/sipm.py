@@ -1,10 +1,11 @@
-import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .pdk import pdk_root
+from .sizing import MIM_SMALLEST
 
 LINE_TCL = """drc off
 cellname rename (UNNAMED) sipm_line
@@ -27,9 +28,16 @@ class SipmError(RuntimeError):
 def line_capacitance(flavour, folder):
     """Cg of the output line, drawn in Magic and extracted to substrate."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "line.tcl").write_text(LINE_TCL.format(width=flavour.line_width, length=flavour.line_length, layer=flavour.line_layer))
     rc = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
+    if shutil.which("magic") is None:
+        raise SipmError("magic is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # a run in which Magic draws nothing must not find the last run's netlist
+    for name in ("sipm_line.spice", "sipm_line.ext", "magic.out"):
+        (folder / name).unlink(missing_ok=True)
+
+    (folder / "line.tcl").write_text(LINE_TCL.format(width=flavour.line_width, length=flavour.line_length, layer=flavour.line_layer))
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "line.tcl"],
         cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
@@ -74,7 +82,10 @@ def size_anode(flavour, cg, c_channel):
     target = flavour.overvoltage * flavour.cq / flavour.step
     c_in = target - fast_capacitance(flavour, cg) - c_channel
     if c_in <= 0:
-        raise SipmError(f"{flavour.name}: the step of {flavour.step * 1e3:.2f} mV needs no c_in, the anode already has {target * 1e12:.3f} pF")
+        raise SipmError(f"{flavour.name}: anode.step_mv of {flavour.step * 1e3:.2f} mV needs no c_in, the anode already has {target * 1e12:.3f} pF")
+    if c_in < MIM_SMALLEST:
+        raise SipmError(f"{flavour.name}: anode.step_mv of {flavour.step * 1e3:.4g} mV needs a c_in of {c_in * 1e15:.3g} fF, "
+                        f"below the smallest MIM capacitor of {MIM_SMALLEST * 1e15:.2f} fF")
     c_slow = flavour.microcells * flavour.cd + cg + c_in + c_channel
     charge = (flavour.cd + flavour.cq) * flavour.overvoltage
     return Anode(cg=cg, c_in=c_in, c_channel=c_channel, c_fast=target, c_slow=c_slow, step=step_formula(flavour, cg, c_in + c_channel), charge=charge)

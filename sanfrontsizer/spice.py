@@ -1,5 +1,7 @@
+import math
 import os
 import re
+import shutil
 import subprocess
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -8,6 +10,7 @@ from pathlib import Path
 from .pdk import SPICEINIT, model_header
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(r"^[ \t]*([A-Za-z_][\w.\[\]]*)[ \t]*=[ \t]*(\S*)", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -20,6 +23,8 @@ def run(deck, folder=None, name="deck"):
     The deck must not load models itself; the caller puts model_header()
     in front. ngspice gets one thread through .spiceinit.
     """
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
     folder = Path(folder or tempfile.mkdtemp(prefix="sfs-"))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -48,15 +53,40 @@ def _tail(text, lines=25):
     return "\n".join(text.splitlines()[-lines:])
 
 
+def number(token):
+    """The token as a float when it is one whole, finite number, else None."""
+    if not re.fullmatch(NUMBER, token):
+        return None
+    value = float(token)
+    return value if math.isfinite(value) else None
+
+
 def values(text, names=None):
-    """Lines of the form 'name = number' from ngspice output."""
+    """Lines of the form 'name = number' from ngspice output.
+
+    A requested name must be printed with a whole, finite number, and with
+    the same value each time it is printed. Other names that fail this are
+    left out rather than refused.
+    """
+    printed = {}
+    for match in PRINTED.finditer(text):
+        printed.setdefault(match.group(1).lower(), []).append(match.group(2))
+    wanted = {name.lower() for name in names or ()}
     found = {}
-    for match in re.finditer(rf"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*({NUMBER})\b", text, re.MULTILINE):
-        found[match.group(1).lower()] = float(match.group(2))
-    if names:
-        missing = [n for n in names if n.lower() not in found]
-        if missing:
-            raise SimulationError(f"figures missing from the output: {', '.join(missing)}")
+    for name, tokens in printed.items():
+        numbers = [number(token) for token in tokens]
+        if None in numbers:
+            if name in wanted:
+                raise SimulationError(f"{name} = {tokens[numbers.index(None)]!r} is not a finite number")
+            continue
+        if len(set(numbers)) > 1:
+            if name in wanted:
+                raise SimulationError(f"{name} printed {len(numbers)} times with different values: {', '.join(tokens)}")
+            continue
+        found[name] = numbers[0]
+    missing = [name for name in names or () if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"figures missing from the output: {', '.join(missing)}")
     return found
 
 

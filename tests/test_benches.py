@@ -42,11 +42,13 @@ def test_comparator_that_never_falls_fails_the_bench(small, root, tmp_path):
         hysteresis(small, root, tmp_path, rest0=0, rest1=0, ref_offset=-0.05, half=0.5e-3)
 
 
-def test_benches_render_for_both_flavours(small):
-    for name in benches.BENCHES:
-        text = benches.render(small, name)
-        assert text.startswith("* ")
-        assert "channel_small" in text and "{vdd}" in text
+def test_benches_render_for_both_flavours(small, large):
+    for channel in (small, large):
+        for name in benches.BENCHES:
+            text = benches.render(channel, name)
+            assert text.startswith("* ")
+            assert f"channel_{channel.flavour.name}" in text and "{vdd}" in text
+    assert "channel_small" not in benches.render(large, "power")
 
 
 @pytest.mark.parametrize("timing, tot", [(250e-6, 300e-6), (300e-6, 250e-6)])

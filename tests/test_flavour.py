@@ -15,8 +15,8 @@ def test_both_flavours_load(root):
     small = flavour.load(root / "flavours" / "small.yaml")
     large = flavour.load(root / "flavours" / "large.yaml")
     assert (small.microcells, large.microcells) == (68, 17)
-    assert small.cd == pytest.approx(47.6e-15)
-    assert large.cd == pytest.approx(261.344e-15)
+    assert small.cd * 1e15 == pytest.approx(47.6)
+    assert large.cd * 1e15 == pytest.approx(261.344)
     assert large.fired[-1] == 17
 
 

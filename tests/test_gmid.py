@@ -53,7 +53,7 @@ def test_size_matches_operating_point(tables, tmp_path, device, gm_id, vds, vsb)
     )
     assert drain == pytest.approx(current, rel=0.05)
     assert transconductance == pytest.approx(sized["gm"], rel=0.05)
-    assert sized["gm"] == pytest.approx(gm_id * current)
+    assert sized["gm"] == pytest.approx(gm_id * current, abs=0)
 
 
 def test_tables_cover_grid(tables):
@@ -120,9 +120,15 @@ def test_vsb_outside_grid_fails(tables, vsb):
         gmid.lookup(PFET, 0.5, 12, 0.3, vsb)
 
 
-def test_grid_edges_pass(tables):
-    gmid.lookup(NFET, 0.5, 12, 1.2, 0.4)
-    gmid.lookup(NFET, 0.5, 12, 0.05, 0.0)
+@pytest.mark.parametrize("vds, vsb", [(1.2, 0.4), (0.05, 0.0)])
+def test_grid_edges_pass(tables, vds, vsb):
+    point = gmid.lookup(NFET, 0.5, 12, vds, vsb)
+    corner = tables[NFET].curves(gmid.LENGTHS.index(0.5), gmid.VSB.index(vsb), gmid.VDS.index(vds))
+    exact = gmid._at_gm_id(corner, 12, "grid corner")
+    for name in ("id_w", "vgs", "gm_w", "vdsat", "cgg_w"):
+        assert np.isfinite(point[name])
+        assert point[name] == pytest.approx(exact[name], rel=1e-9, abs=0)
+    assert point["id_w"] > 0 and 0 < point["vgs"] < 1.2
 
 
 def test_length_off_grid_fails(tables):

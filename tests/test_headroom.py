@@ -90,3 +90,46 @@ def test_main_fails_without_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert headroom.main() == 1
     assert "headroom" in capsys.readouterr().err
+
+
+def output(rows=None):
+    """Echo lines for both devices at every point, with rows[(point, name)] replacing a device's three fields."""
+    rows = rows or {}
+    lines = []
+    for baseline, mode in headroom.points():
+        tag = f"{baseline} {mode}"
+        lines.append(f"point {tag}")
+        for name in ("x1", "x2"):
+            lines.append(f"dev {name} {rows.get((tag, name), '1e-06 0.3 0.1')}")
+    return "\n".join(lines) + "\n"
+
+
+def test_full_output_parses():
+    rows = headroom.parse(output(), devices())
+    assert len(rows) == 2 * len(headroom.points())
+    assert rows[0] == ("vbl 0.25 V, en_tot 0", "x1", 1e-6, 0.3, 0.1)
+
+
+@pytest.mark.parametrize("name", ["x1", "x2"])
+@pytest.mark.parametrize("fields", ["nan 0.3 0.1", "1e-06 -nan 0.1", "1e-06 0.3 inf", "1e-06 0.3 1.5x", "1e-06 0.3 1.5e"])
+def test_device_line_that_is_not_a_number_fails(name, fields):
+    with pytest.raises(headroom.HeadroomError, match=f"{name} at point 0.25 0: not a finite number"):
+        headroom.parse(output({("0.25 0", name): fields}), devices())
+
+
+def test_devices_are_checked_by_name_and_point():
+    twice = output().replace("dev x2 1e-06 0.3 0.1", "dev x1 1e-06 0.3 0.1", 1)
+    with pytest.raises(headroom.HeadroomError, match="x1 came back twice at point 0.25 0"):
+        headroom.parse(twice, devices())
+    stranger = output().replace("dev x2 1e-06 0.3 0.1", "dev x9 1e-06 0.3 0.1", 1)
+    with pytest.raises(headroom.HeadroomError, match="unknown device x9"):
+        headroom.parse(stranger, devices())
+    lost = output().split("point 0.4 1")[0]
+    with pytest.raises(headroom.HeadroomError, match="x1 at point 0.4 1 is missing"):
+        headroom.parse(lost, devices())
+
+
+def test_worst_refuses_a_nan_row():
+    rows = [("p", "x1", 1e-6, 0.30, 0.10), ("p", "x2", 1e-6, 0.15, float("nan"))]
+    with pytest.raises(headroom.HeadroomError, match="x2 at p: non-finite"):
+        headroom.worst(rows, table(), devices())

@@ -3,6 +3,7 @@ import dataclasses
 import pytest
 
 from sanfrontsizer import flavour, sipm
+from sanfrontsizer.sizing import MIM_SMALLEST
 
 
 @pytest.fixture(scope="module")
@@ -20,20 +21,33 @@ def test_c_in_gives_the_target_step(flavours):
     for name, expected in (("small", 0.79e-12), ("large", 3.33e-12)):
         anode = sipm.size_anode(flavours[name], 102.5e-15, 0.15e-12)
         assert anode.step == pytest.approx(5e-3, rel=1e-6)
-        assert anode.c_in == pytest.approx(expected, rel=0.02)
-    assert sipm.size_anode(flavours["small"], 102.5e-15, 0.15e-12).c_slow == pytest.approx(4.28e-12, rel=0.01)
+        assert anode.c_in == pytest.approx(expected, rel=0.02, abs=0)
+    assert sipm.size_anode(flavours["small"], 102.5e-15, 0.15e-12).c_slow == pytest.approx(4.28e-12, rel=0.01, abs=0)
 
 
 def test_step_that_needs_no_c_in_is_refused(flavours):
     big_step = dataclasses.replace(flavours["small"], step=12e-3)
-    with pytest.raises(sipm.SipmError, match="needs no c_in"):
+    with pytest.raises(sipm.SipmError, match="anode.step_mv .* needs no c_in"):
         sipm.size_anode(big_step, 102.5e-15, 0.15e-12)
+
+
+def step_for(flavour, cg, c_channel, c_in):
+    return flavour.overvoltage * flavour.cq / (sipm.fast_capacitance(flavour, cg) + c_channel + c_in)
+
+
+def test_c_in_just_above_and_just_below_the_smallest_mim(flavours):
+    small = flavours["small"]
+    inside = dataclasses.replace(small, step=step_for(small, 102.5e-15, 0.15e-12, MIM_SMALLEST * 1.001))
+    assert sipm.size_anode(inside, 102.5e-15, 0.15e-12).c_in == pytest.approx(MIM_SMALLEST * 1.001, rel=1e-6, abs=0)
+    past = dataclasses.replace(small, step=step_for(small, 102.5e-15, 0.15e-12, MIM_SMALLEST * 0.999))
+    with pytest.raises(sipm.SipmError, match="anode.step_mv .* below the smallest MIM capacitor"):
+        sipm.size_anode(past, 102.5e-15, 0.15e-12)
 
 
 def test_line_capacitance_against_hand_value(flavours, tmp_path):
     # met5 to substrate in the kit's nominal extraction style: 6.32 aF/um2 over 4 x 992.8 um, 38.85 aF/um along 1993.6 um
     by_hand = 6.32e-18 * 4.0 * 992.8 + 38.85e-18 * 2 * (4.0 + 992.8)
-    assert sipm.line_capacitance(flavours["small"], tmp_path) == pytest.approx(by_hand, rel=0.01)
+    assert sipm.line_capacitance(flavours["small"], tmp_path) == pytest.approx(by_hand, rel=0.01, abs=0)
 
 
 def test_line_capacitance_from_magic(flavours, tmp_path):
@@ -47,3 +61,19 @@ def test_line_extraction_failure_is_an_error(flavours, tmp_path, monkeypatch):
     monkeypatch.setattr(sipm, "LINE_TCL", "quit -noprompt\n")
     with pytest.raises(sipm.SipmError, match="did not extract"):
         sipm.line_capacitance(flavours["small"], tmp_path)
+
+
+def test_stale_line_netlist_is_not_read(flavours, tmp_path, monkeypatch):
+    stale = "* stale\nC0 anode VSUBS 999f\n"
+    (tmp_path / "sipm_line.spice").write_text(stale)
+    assert 80e-15 < sipm.line_capacitance(flavours["small"], tmp_path) < 130e-15
+    (tmp_path / "sipm_line.spice").write_text(stale)
+    monkeypatch.setattr(sipm, "LINE_TCL", "quit -noprompt\n")
+    with pytest.raises(sipm.SipmError, match="did not extract"):
+        sipm.line_capacitance(flavours["small"], tmp_path)
+
+
+def test_missing_magic_is_named(flavours, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(sipm.SipmError, match="magic is not on PATH"):
+        sipm.line_capacitance(flavours["small"], tmp_path / "line")

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -55,15 +56,19 @@ def roles(channel, cell):
     return table
 
 
+def points(baselines=BASELINES):
+    """The (baseline, mode) operating points in the order the deck visits them."""
+    return [(baseline, mode) for baseline in baselines for mode in (0, 1)]
+
+
 def deck(header, extracted, cell, devices, vdd, temp, baselines=BASELINES):
     lines = [f"headroom of {cell}", header, f".temp {temp}", extracted, f"Xdut anode out en en_tot vbl ibias vdd vss {cell}",
              f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vbl vbl 0 0.3", "Ib 0 ibias 10u", f"Ven en 0 {vdd}", "Vent en_tot 0 0", ".control"]
-    for baseline in baselines:
-        for mode in (0, 1):
-            lines += [f"alter Vbl dc = {baseline}", f"alter Vent dc = {vdd * mode}", "op", f"echo point {baseline} {mode}"]
-            for device in devices:
-                inner = f"@m.xdut.{device['name']}.m{device['model']}"
-                lines += [f"let q = {inner}[id]", f"let d = {inner}[vds]", f"let s = {inner}[vdsat]", f"echo dev {device['name']} $&q $&d $&s"]
+    for baseline, mode in points(baselines):
+        lines += [f"alter Vbl dc = {baseline}", f"alter Vent dc = {vdd * mode}", "op", f"echo point {baseline} {mode}"]
+        for device in devices:
+            inner = f"@m.xdut.{device['name']}.m{device['model']}"
+            lines += [f"let q = {inner}[id]", f"let d = {inner}[vds]", f"let s = {inner}[vdsat]", f"echo dev {device['name']} $&q $&d $&s"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -73,6 +78,8 @@ def worst(rows, table, devices):
     by_name = {device["name"]: device for device in devices}
     best = None
     for where, name, current, vds, vdsat in rows:
+        if not all(math.isfinite(value) for value in (current, vds, vdsat)):
+            raise HeadroomError(f"{name} at {where}: non-finite operating point {current}, {vds}, {vdsat}")
         device = by_name[name]
         key = signature(device["model"], device["l"], device["d"], device["g"], device["s"])
         if abs(current) < MINIMUM_CURRENT:
@@ -90,19 +97,38 @@ def worst(rows, table, devices):
 
 
 def parse(text, devices, baselines=BASELINES):
-    rows = []
-    where = None
+    """Rows of (point, device, id, vds, vdsat), one for each device at each point."""
+    tags = [f"{baseline} {mode}" for baseline, mode in points(baselines)]
+    names = [device["name"] for device in devices]
+    found = {}
+    tag = None
     for line in text.splitlines():
         fields = line.split()
         if fields[:1] == ["point"]:
-            where = f"vbl {fields[1]} V, en_tot {fields[2]}"
+            tag = " ".join(fields[1:])
+            if tag not in tags:
+                raise HeadroomError(f"unexpected point: {line}")
         elif fields[:1] == ["dev"]:
-            if len(fields) != 5 or where is None:
+            if len(fields) != 5 or tag is None:
                 raise HeadroomError(f"unparsed line: {line}")
-            rows.append((where, fields[1], *map(float, fields[2:])))
-    expected = len(baselines) * 2 * len(devices)
-    if len(rows) != expected:
-        raise HeadroomError(f"{len(rows)} of {expected} device points came back")
+            name = fields[1]
+            if name not in names:
+                raise HeadroomError(f"unknown device {name}: {line}")
+            if (tag, name) in found:
+                raise HeadroomError(f"{name} came back twice at point {tag}")
+            numbers = [spice.number(field) for field in fields[2:]]
+            if None in numbers:
+                raise HeadroomError(f"{name} at point {tag}: not a finite number in: {line}")
+            found[(tag, name)] = numbers
+
+    missing = [(tag, name) for tag in tags for name in names if (tag, name) not in found]
+    if missing:
+        tag, name = missing[0]
+        raise HeadroomError(f"{len(found)} of {len(tags) * len(names)} device points came back, {name} at point {tag} is missing")
+    rows = []
+    for tag in tags:
+        baseline, mode = tag.split()
+        rows += [(f"vbl {baseline} V, en_tot {mode}", name, *found[(tag, name)]) for name in names]
     return rows
 
 

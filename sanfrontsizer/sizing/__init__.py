@@ -13,6 +13,9 @@ GRID = 0.01
 MIM_DENSITY = 2e-15
 MIM_EDGE = 0.15
 MIM_MAX_SIDE = 30.0
+# the kit's generator draws a side below its 2 um minimum at 2 um, although capm.1 alone allows 1 um
+MIM_MIN_SIDE = 2.0
+MIM_SMALLEST = MIM_DENSITY * (MIM_MIN_SIDE + MIM_EDGE) ** 2
 
 
 class SizingError(ValueError):
@@ -92,6 +95,8 @@ def scaled(device, ratio, fingers=None, current=None, note=""):
 
 
 def mim(target, max_side=MIM_MAX_SIDE):
+    if not target >= MIM_SMALLEST:
+        raise SizingError(f"cap_mim_m3_1: {target * 1e15:.3g} fF is below the smallest MIM capacitor, {MIM_SMALLEST * 1e15:.2f} fF at {MIM_MIN_SIDE:.2f} um")
     area = target / MIM_DENSITY
     count = max(1, math.ceil(area / (max_side + MIM_EDGE) ** 2))
     side = snap(math.sqrt(area / count) - MIM_EDGE, 0.05)

@@ -1,3 +1,5 @@
+import math
+
 from .. import spice
 from .channel import VBL
 
@@ -60,20 +62,42 @@ def operating_points(channel, cell_netlist, cell, corner="tt", vbl_values=(VBL,)
     process, temp, vdd = CORNERS[corner]
     deck = spice.deck(op_deck(channel, cell_netlist, cell, vdd, vbl_values, modes), process, temp)
     text, _ = spice.run(deck, f"{folder}/{corner}", name="op")
+    return read_points(text, channel, vbl_values, modes)
+
+
+def read_points(text, channel, vbl_values=(VBL,), modes=(0, 1)):
+    """Operating points by (tag, path) and supplies by tag, each expected one present, once and finite."""
+    tags = [f"v{round(vbl * 1000)}m{mode}" for vbl in vbl_values for mode in modes]
+    paths = [path for _, path, _ in instances(channel)]
     points = {}
     supplies = {}
     for line in text.splitlines():
         fields = line.split()
-        if fields[:1] == ["point"] and len(fields) == 4:
-            supplies[fields[1]] = float(fields[3])
-        elif fields[:1] == ["dev"]:
-            if len(fields) != 7:
+        if fields[:1] == ["point"]:
+            if len(fields) != 4 or fields[1] not in tags or fields[2] != "supply":
                 raise spice.SimulationError(f"unparsed operating point line: {line}")
-            points[(fields[1], fields[2])] = dict(zip(("id", "gm", "vds", "vdsat"), map(float, fields[3:])))
-    expected = len(vbl_values) * len(modes)
-    if len(supplies) != expected or len(points) != expected * len(instances(channel)):
-        raise spice.SimulationError(f"operating points incomplete: {len(supplies)} of {expected} points, {len(points)} device entries")
+            if fields[1] in supplies:
+                raise spice.SimulationError(f"point {fields[1]} came back twice")
+            supplies[fields[1]] = _finite(fields[3], line)
+        elif fields[:1] == ["dev"]:
+            if len(fields) != 7 or fields[1] not in tags or fields[2] not in paths:
+                raise spice.SimulationError(f"unparsed operating point line: {line}")
+            if (fields[1], fields[2]) in points:
+                raise spice.SimulationError(f"{fields[2]} came back twice at {fields[1]}")
+            points[(fields[1], fields[2])] = dict(zip(("id", "gm", "vds", "vdsat"), (_finite(field, line) for field in fields[3:])))
+
+    missing = [tag for tag in tags if tag not in supplies]
+    missing += [f"{path} at {tag}" for tag in tags for path in paths if (tag, path) not in points]
+    if missing:
+        raise spice.SimulationError(f"operating points incomplete: {len(missing)} missing, first {missing[0]}")
     return points, supplies
+
+
+def _finite(token, line):
+    value = spice.number(token)
+    if value is None:
+        raise spice.SimulationError(f"{token!r} is not a finite number: {line}")
+    return value
 
 
 def headroom(channel, points, margin=HEADROOM):
@@ -83,7 +107,11 @@ def headroom(channel, points, margin=HEADROOM):
         if not any(role in device.note for role in SATURATED):
             continue
         for (tag, where), point in points.items():
-            if where != path or abs(point["id"]) < 1e-9:
+            if where != path:
+                continue
+            if not all(math.isfinite(point[name]) for name in ("id", "vds", "vdsat")):
+                raise spice.SimulationError(f"{path} at {tag}: non-finite operating point {point}")
+            if abs(point["id"]) < 1e-9:
                 continue
             spare = abs(point["vds"]) - abs(point["vdsat"])
             if spare < margin:
