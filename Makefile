@@ -2,7 +2,7 @@ PYTHON ?= python3
 FLAVOUR ?= small
 FLAVOURS = small large
 
-.PHONY: all install tables build build-all test ring-check signoff clean
+.PHONY: all install tables build build-all extract test ring-check signoff clean
 
 all: install build
 
@@ -18,13 +18,20 @@ build: tables
 build-all: tables
 	for flavour in $(FLAVOURS); do $(PYTHON) -m sanfrontsizer build flavours/$$flavour.yaml || exit 1; done
 
+# signoff's extraction, with the fingers that Magic writes one by one merged into parallel groups for the benches
+extract:
+	for flavour in $(FLAVOURS); do \
+		signoff extract signoff/extraction.toml -D flavour=$$flavour -D top=channel_$$flavour || exit 1; \
+		$(PYTHON) -m sanfrontsizer.extract build/extracted/channel_$$flavour.spice build/extracted/channel_$$flavour.merged.spice || exit 1; \
+	done
+
 test:
 	$(PYTHON) -m pytest -q
 
 ring-check:
 	$(PYTHON) -m sanfrontsizer.layout.rings build/layout/*/channel_*.gds
 
-signoff: build
+signoff: build extract
 	signoff run signoff/channel.toml -D flavour=$(FLAVOUR) -D top=channel_$(FLAVOUR)
 
 clean:

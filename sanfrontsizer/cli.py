@@ -1,5 +1,4 @@
 import argparse
-import json
 import shutil
 import sys
 import tempfile
@@ -10,7 +9,7 @@ from . import flavour as flavours
 from . import benches, gmid, netlist, pdk, sipm, spice
 from .layout.netlist import LayoutError
 from .sizing import SizingError
-from .sizing.channel import size_channel
+from .sizing.channel import calibrate, size_channel
 
 BUILD = Path("build")
 TOOLS = ("ngspice", "magic")
@@ -20,7 +19,7 @@ ERRORS = (flavours.FlavourError, SizingError, sipm.SipmError, pdk.PdkError, spic
 def size(path, build=BUILD):
     flavour = flavours.load(path)
     cg = sipm.line_capacitance(flavour, build / "sipm" / flavour.name)
-    return size_channel(flavour, cg)
+    return calibrate(size_channel(flavour, cg), build / "calibrate" / flavour.name)
 
 
 def table(channel):
@@ -31,13 +30,21 @@ def table(channel):
     for key, capacitor in channel.capacitors.items():
         lines.append(f"{key:<22} {'cap_mim_m3_1':<14} {capacitor.side:>8.2f} {capacitor.side:>6.2f} {capacitor.count:>4d} {'':>8}  {capacitor.value * 1e12:.3f} pF")
     for key, resistor in channel.resistors.items():
-        lines.append(f"{key:<22} {'res_xhigh_po':<14} {0.35:>8.2f} {resistor.length:>6.2f} {1:>4d} {'':>8}  {resistor.value / 1e3:.1f} kOhm")
+        model = resistor.model.replace("sky130_fd_pr__", "").replace("_0p35", "")
+        lines.append(f"{key:<22} {model:<14} {0.35:>8.2f} {resistor.length:>6.2f} {1:>4d} {'':>8}  {resistor.value / 1e3:.1f} kOhm")
     anode = channel.anode
     lines.append(
         f"Cg {anode.cg * 1e15:.1f} fF, c_in {anode.c_in * 1e12:.3f} pF, step {anode.step * 1e3:.2f} mV, "
         f"C slow {anode.c_slow * 1e12:.2f} pF, I0 {channel.i0 * 1e6:.4f} uA, LSB {channel.lsb * 1e3:.3f} mV, "
         f"supply estimate {channel.supply_estimate() * 1e6:.0f} uA"
     )
+    if channel.operating:
+        operating = channel.operating
+        lines.append(
+            f"at tt: I0 {operating['i0'] * 1e6:.4f} uA, ToT step {operating['istep'] * 1e9:.2f} nA, code 31 "
+            f"{(operating['i0'] + 31 * operating['istep']) * 1e6:.3f} uA, threshold step {operating['threshold_positive'] * 1e9:.2f} nA "
+            f"and {operating['threshold_negative'] * 1e9:.2f} nA, predicted 1-photon ToT {channel.predicted_tot() * 1e9:.1f} ns at code 0"
+        )
     return "\n".join(lines)
 
 
@@ -71,8 +78,11 @@ def build_channel(path, build=BUILD, layout=True):
         text = netlist.render_channel(channel, cell)
         (scratch / "netlist").mkdir()
         (scratch / "netlist" / f"{cell}.spice").write_text(text)
-        benches.write_all(channel, scratch / "benches" / name, cell)
-        written = {"netlist": build / "netlist" / f"{cell}.spice", "benches": build / "benches" / name}
+        record = netlist.record(channel, cell)
+        netlist.write_record(channel, scratch / "netlist" / f"{cell}.json", cell)
+        benches.write_all(record, scratch / "benches" / name)
+        written = {"netlist": build / "netlist" / f"{cell}.spice", "record": build / "netlist" / f"{cell}.json",
+                   "benches": build / "benches" / name}
         if layout:
             from .layout import draw_layout
             from .layout.floorplans import channel_floorplan

@@ -37,6 +37,27 @@ def small_netlist(small):
     return netlist.render_channel(small)
 
 
+@pytest.fixture(scope="session")
+def large_netlist(large):
+    from sanfrontsizer import netlist
+
+    return netlist.render_channel(large)
+
+
+@pytest.fixture(scope="session")
+def small_record(small):
+    from sanfrontsizer import netlist
+
+    return netlist.record(small)
+
+
+@pytest.fixture(scope="session")
+def large_record(large):
+    from sanfrontsizer import netlist
+
+    return netlist.record(large)
+
+
 def copy_project(folder):
     """A copy of the project in folder that reads the gm/ID tables of this tree, so that none is rebuilt."""
     folder.mkdir(parents=True)

@@ -6,7 +6,7 @@ import sys
 import pytest
 import yaml
 
-from sanfrontsizer import cli, layout
+from sanfrontsizer import benches, cli, layout, netlist
 from sanfrontsizer.layout import LayoutError
 from sanfrontsizer.sizing import MIM_SMALLEST
 
@@ -39,7 +39,12 @@ def flavour_with_c_in(root, small, c_in, folder):
 def test_c_in_just_above_the_smallest_mim_builds(root, small, run, tmp_path):
     path = flavour_with_c_in(root, small, MIM_SMALLEST * 1.01, tmp_path)
     assert cli.main(["build", str(path), "--no-layout"]) == 0
-    assert "XCIN anode vss sky130_fd_pr__cap_mim_m3_1 W=2.00 L=2.00\n" in (run / "build" / "netlist" / "channel_small.spice").read_text()
+    built = run / "build"
+    assert "XCIN anode vss sky130_fd_pr__cap_mim_m3_1 W=2.00 L=2.00\n" in (built / "netlist" / "channel_small.spice").read_text()
+    record = netlist.read_record(built / "netlist" / "channel_small.json")
+    assert record["capacitors"]["input_stage.XCIN"]["side"] == 2.0
+    assert record["ports"] == list(netlist.PORTS) and record["operating"]["i0"] > 0
+    assert sorted(item.name for item in (built / "benches" / "small").iterdir()) == sorted(f"{name}.sp" for name in benches.BENCHES)
     assert sorted(item.name for item in run.iterdir()) == ["build"]
 
 

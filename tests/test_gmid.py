@@ -51,8 +51,8 @@ def test_size_matches_operating_point(tables, tmp_path, device, gm_id, vds, vsb)
     drain, transconductance = operating_point(
         device, sized["width"], sized["fingers"], 0.5, sized["vgs"], vds, vsb, tmp_path
     )
-    assert drain == pytest.approx(current, rel=0.05)
-    assert transconductance == pytest.approx(sized["gm"], rel=0.05)
+    assert drain == pytest.approx(current, rel=0.05, abs=0)
+    assert transconductance == pytest.approx(sized["gm"], rel=0.05, abs=0)
     assert sized["gm"] == pytest.approx(gm_id * current, abs=0)
 
 
@@ -78,7 +78,7 @@ def test_lookup_is_linear_in_vds(tables):
     low = gmid.lookup(NFET, 1.0, 15, 0.4)
     high = gmid.lookup(NFET, 1.0, 15, 0.6)
     middle = gmid.lookup(NFET, 1.0, 15, 0.5)
-    assert middle["id_w"] == pytest.approx((low["id_w"] + high["id_w"]) / 2)
+    assert middle["id_w"] == pytest.approx((low["id_w"] + high["id_w"]) / 2, abs=0)
     assert middle["vgs"] == pytest.approx((low["vgs"] + high["vgs"]) / 2)
 
 

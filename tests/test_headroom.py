@@ -1,9 +1,12 @@
+import copy
+import json
+
 import pytest
 
 from sanfrontsizer import pdk
 from sanfrontsizer.layout.netlist import MOS_MODELS, read_netlist
 from sanfrontsizer.measure import headroom
-from sanfrontsizer.sizing import check
+from sanfrontsizer.sizing import SizingError, check
 
 
 def flat(text, cell):
@@ -23,18 +26,40 @@ def flat(text, cell):
 
 
 @pytest.fixture(scope="module")
-def flattened(small, small_netlist, tmp_path_factory):
-    path = tmp_path_factory.mktemp("flat") / "channel_small.spice"
-    path.write_text(flat(small_netlist, "channel_small"))
-    return path
+def built(small_record, small_netlist, tmp_path_factory):
+    """A project root whose build holds the small channel's record and schematic, beside a flattened copy."""
+    root = tmp_path_factory.mktemp("built")
+    folder = root / "build" / "netlist"
+    folder.mkdir(parents=True)
+    (folder / "channel_small.json").write_text(json.dumps(small_record))
+    (folder / "channel_small.spice").write_text(small_netlist)
+    (root / "flat.spice").write_text(flat(small_netlist, "channel_small"))
+    return root
 
 
-def test_measure_agrees_with_the_operating_point_check(small, small_netlist, flattened, tmp_path, root):
-    margin, where, name = headroom.measure(pdk.model_header("tt"), flattened, tmp_path / "measure", 1.2, 27, root)
-    points, _ = check.operating_points(small, small_netlist, "channel_small", "tt", headroom.BASELINES, folder=tmp_path / "check")
-    expected = check.headroom(small, points, margin=1.0)[0][0]
+def test_measure_agrees_with_the_operating_point_check(small_record, small_netlist, built, tmp_path):
+    margin, where, name = headroom.measure(pdk.model_header("tt"), built / "flat.spice", tmp_path / "measure", 1.2, 27, built)
+    points, _ = check.operating_points(small_record, small_netlist, "tt", headroom.points(), tmp_path / "check")
+    expected = check.headroom(small_record, points, margin=1.0)[0][0]
     assert margin == pytest.approx(expected, abs=1e-3)
     assert margin > check.HEADROOM
+
+
+def test_measure_without_a_record_fails(built, tmp_path):
+    with pytest.raises(SizingError, match="no sizing record"):
+        headroom.measure(pdk.model_header("tt"), built / "flat.spice", tmp_path, 1.2, 27, tmp_path)
+
+
+def test_schematic_device_missing_from_the_record_fails(small_record, small_netlist):
+    record = copy.deepcopy(small_record)
+    record["devices"]["comparator.XOE"]["instances"] = []
+    with pytest.raises(headroom.HeadroomError, match="xcomp/xoe"):
+        headroom.roles(record, small_netlist)
+
+
+def test_net_drops_the_piece_suffix():
+    assert headroom.net("XInput_FS__12") == "xinput_fs"
+    assert headroom.net("xinput_fs") == "xinput_fs"
 
 
 def devices():
@@ -75,10 +100,13 @@ def test_nothing_measured_fails():
 
 
 def test_garbled_or_short_output_fails():
+    first = " ".join(str(value) for value in headroom.points()[0])
     with pytest.raises(headroom.HeadroomError, match="unparsed"):
-        headroom.parse("point 0.3 0\ndev x1 1e-6 0.3\n", devices())
+        headroom.parse(f"point {first}\ndev x1 1e-6 0.3\n", devices())
     with pytest.raises(headroom.HeadroomError, match="came back"):
-        headroom.parse("point 0.3 0\ndev x1 1e-6 0.3 0.1\n", devices())
+        headroom.parse(f"point {first}\ndev x1 1e-6 0.3 0.1\n", devices())
+    with pytest.raises(headroom.HeadroomError, match="unexpected point"):
+        headroom.parse("point 0.3 0\n", devices())
 
 
 def test_device_line_without_length_fails():
@@ -96,8 +124,8 @@ def output(rows=None):
     """Echo lines for both devices at every point, with rows[(point, name)] replacing a device's three fields."""
     rows = rows or {}
     lines = []
-    for baseline, mode in headroom.points():
-        tag = f"{baseline} {mode}"
+    for values in headroom.points():
+        tag = " ".join(str(value) for value in values)
         lines.append(f"point {tag}")
         for name in ("x1", "x2"):
             lines.append(f"dev {name} {rows.get((tag, name), '1e-06 0.3 0.1')}")
@@ -107,25 +135,29 @@ def output(rows=None):
 def test_full_output_parses():
     rows = headroom.parse(output(), devices())
     assert len(rows) == 2 * len(headroom.points())
-    assert rows[0] == ("vbl 0.25 V, en_tot 0", "x1", 1e-6, 0.3, 0.1)
+    baseline, mode, tot, thr = headroom.points()[0]
+    assert rows[0] == (f"vbl {baseline} V, en_tot {mode}, ToT code {tot}, threshold code {thr}", "x1", 1e-6, 0.3, 0.1)
 
 
 @pytest.mark.parametrize("name", ["x1", "x2"])
 @pytest.mark.parametrize("fields", ["nan 0.3 0.1", "1e-06 -nan 0.1", "1e-06 0.3 inf", "1e-06 0.3 1.5x", "1e-06 0.3 1.5e"])
 def test_device_line_that_is_not_a_number_fails(name, fields):
-    with pytest.raises(headroom.HeadroomError, match=f"{name} at point 0.25 0: not a finite number"):
-        headroom.parse(output({("0.25 0", name): fields}), devices())
+    first = " ".join(str(value) for value in headroom.points()[0])
+    with pytest.raises(headroom.HeadroomError, match=f"{name} at point {first}: not a finite number"):
+        headroom.parse(output({(first, name): fields}), devices())
 
 
 def test_devices_are_checked_by_name_and_point():
+    first = " ".join(str(value) for value in headroom.points()[0])
+    last = " ".join(str(value) for value in headroom.points()[-1])
     twice = output().replace("dev x2 1e-06 0.3 0.1", "dev x1 1e-06 0.3 0.1", 1)
-    with pytest.raises(headroom.HeadroomError, match="x1 came back twice at point 0.25 0"):
+    with pytest.raises(headroom.HeadroomError, match=f"x1 came back twice at point {first}"):
         headroom.parse(twice, devices())
     stranger = output().replace("dev x2 1e-06 0.3 0.1", "dev x9 1e-06 0.3 0.1", 1)
     with pytest.raises(headroom.HeadroomError, match="unknown device x9"):
         headroom.parse(stranger, devices())
-    lost = output().split("point 0.4 1")[0]
-    with pytest.raises(headroom.HeadroomError, match="x1 at point 0.4 1 is missing"):
+    lost = output().split(f"point {last}")[0]
+    with pytest.raises(headroom.HeadroomError, match=f"x1 at point {last} is missing"):
         headroom.parse(lost, devices())
 
 

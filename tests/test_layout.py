@@ -497,10 +497,36 @@ def test_channel_within_height(channels, flavour, tmp_path):
     channel, cell, text = channels[flavour]
     drawing, _ = plan_layout(text, channel_floorplan(channel, cell), tmp_path)
     assert drawing.height_um <= rules.MAX_HEIGHT_UM
-    assert drawing.width_um < 290
-    assert {ring.group for ring in drawing.rings} >= {"servo_n", "servo_p", "input_n", "bias_n", "load", "pair", "gain"}
-    ports = {name: layer for name, layer, _, _ in drawing.labels}
-    assert ports["anode"] == ports["out"] == "metal4"
+    assert drawing.width_um < 700
+    assert {ring.group for ring in drawing.rings} == {"servo_n", "servo_p", "input_n", "blank", "tot", "lsb_n", "lsb_p", "msb_n",
+                                                      "msb_p", "bias_n", "bias_p", "load", "pair", "gain"}
+    ports = [(name, layer) for name, layer, _, _ in drawing.labels]
+    assert [name for name, _ in ports] == read_netlist(text, cell).ports
+    layers = dict(ports)
+    assert layers.pop("anode") == layers.pop("out") == "metal4"
+    assert layers.pop("vdd") == layers.pop("vss") == "metal1"
+    assert set(layers.values()) == {"metal3"}
+    assert {"tot0", "tot4", "thr0", "thr5", "en", "en_tot", "vbl", "ibias"} <= set(layers)
+
+
+@pytest.mark.parametrize("flavour", ["small", "large"])
+def test_channel_tot_mirror_pattern(channels, flavour):
+    from sanfrontsizer.layout.floorplans import channel_groups
+    _, cell, text = channels[flavour]
+    devices = read_netlist(text, cell).devices
+    tot = next(group for group in channel_groups(devices) if group["name"] == "tot")
+    rows = [line.split() for line in tot["pattern"]]
+    mirror = sorted(name for name in devices if re.fullmatch(r"xtot/x[riu]\d+", name))
+    assert sorted(name for row in rows for name in row if name in devices) == mirror
+    reference = {"xtot/xr1", "xtot/xr2"}
+    for row in rows:
+        assert re.fullmatch(r"D\d+", row[0]) and re.fullmatch(r"D\d+", row[-1])
+        for column, name in enumerate(row):
+            if name in reference:
+                assert row[column - 1] in devices and row[column + 1] in devices
+                assert row[column - 1] not in reference and row[column + 1] not in reference
+    first, second = ((number, row.index(name)) for number, row in enumerate(rows) for name in row if name in reference)
+    assert first[0] != second[0] and first[1] + second[1] == len(rows[0]) - 1
 
 
 def test_channel_takes_a_new_device(channels):
@@ -510,6 +536,14 @@ def test_channel_takes_a_new_device(channels):
     groups = channel_groups(read_netlist(text, cell).devices)
     load = next(group for group in groups if group["name"] == "load")
     assert "xcomp/xnew" in " ".join(load["rows"])
+
+
+def test_channel_device_without_a_group(channels):
+    from sanfrontsizer.layout.floorplans import channel_parts
+    _, cell, text = channels["small"]
+    text = text.replace("XW0 md tot0 d0 vss", "XPNEW md tot0 d0 vss sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1\nXW0 md tot0 d0 vss")
+    with pytest.raises(LayoutError, match="no pmos group in the tot block for xtot/xpnew"):
+        channel_parts(read_netlist(text, cell).devices)
 
 
 def test_channel_pair_needs_four_units():
@@ -569,8 +603,108 @@ def test_channel_top_gates_join_their_nets(channels):
     from sanfrontsizer.layout.floorplans import channel_groups
     _, cell, text = channels["small"]
     groups = {group["name"]: " ".join(group.get("rows", [])).split() for group in channel_groups(read_netlist(text, cell).devices)}
-    assert {"xie1", "xie2", "xbias/xse", "xcomp/xoe"} <= set(groups["output_logic"])
-    assert {"xit1", "xit2", "xinput/xks", "xinput/xss"} <= set(groups["logic"])
+    assert {"xie1", "xie2", "xbias/xse", "xbias/xsp"} <= set(groups["bias_switches"])
+    assert {"xit1", "xit2", "xlogic/xsteer/xn1"} <= set(groups["logic"])
     swapped = text.replace("XIE1 en_b en vdd vdd", "XIE1 en_tot_b en_tot vdd vdd").replace("XIT1 en_tot_b en_tot vdd vdd", "XIT1 en_b en vdd vdd")
     groups = {group["name"]: " ".join(group.get("rows", [])).split() for group in channel_groups(read_netlist(swapped, cell).devices)}
-    assert "xit1" in groups["output_logic"] and "xie1" in groups["logic"]
+    assert "xit1" in groups["bias_switches"] and "xie1" in groups["logic"]
+
+
+MIRROR = """.subckt mirror ref vss {outputs}
+XR1 ref ref vss vss sky130_fd_pr__nfet_01v8_lvt W={halves[0]} L=4 nf={halves[0]}
+XR2 ref ref vss vss sky130_fd_pr__nfet_01v8_lvt W={halves[1]} L=4 nf={halves[1]}
+{lines}
+.ends
+"""
+
+
+def mirror_devices(fingers, halves=(4, 4)):
+    lines = "\n".join(f"XU{bit} d{bit} ref vss vss sky130_fd_pr__nfet_01v8_lvt W={count} L=4 nf={count}"
+                      for bit, count in enumerate(fingers))
+    outputs = " ".join(f"d{bit}" for bit in range(len(fingers)))
+    return read_netlist(MIRROR.format(outputs=outputs, halves=halves, lines=lines)).devices
+
+
+@pytest.mark.parametrize("fingers", [(1, 2, 4, 8, 16, 3), (16, 8, 4, 3, 2, 1)])
+def test_mirror_centre_takes_the_largest(fingers):
+    from sanfrontsizer.layout.floorplans import mirror_pattern
+    devices = mirror_devices(fingers)
+    outputs = [f"xu{bit}" for bit in range(len(fingers))]
+    rows = mirror_pattern(devices, ["xr1", "xr2"], outputs)
+    centre = {row[len(row) // 2] for row in rows}
+    assert {devices[name].nf for name in centre} == {16, 8}
+    assert mirror_pattern(devices, ["xr1", "xr2"], outputs[::-1]) == rows
+
+
+def test_mirror_limits():
+    from sanfrontsizer.layout.floorplans import mirror_pattern
+    devices = mirror_devices((1, 2, 4, 8, 16, 3))
+    outputs = [f"xu{bit}" for bit in range(6)]
+    assert len(mirror_pattern(devices, ["xr1", "xr2"], outputs)) == 2
+    with pytest.raises(LayoutError, match="two reference halves and six outputs, found 2 and 5"):
+        mirror_pattern(devices, ["xr1", "xr2"], outputs[:5])
+    with pytest.raises(LayoutError, match="found 1 and 6"):
+        mirror_pattern(devices, ["xr1"], outputs)
+    uneven = mirror_devices((1, 2, 4, 8, 16, 3), halves=(4, 5))
+    with pytest.raises(LayoutError, match="reference halves differ, 4 and 5 fingers"):
+        mirror_pattern(uneven, ["xr1", "xr2"], outputs)
+
+
+@pytest.mark.parametrize("order", [("near", "far"), ("far", "near")])
+def test_cap_goes_beside_its_net_when_widths_tie(order):
+    from sanfrontsizer.layout.floorplans import Part, place_caps
+    text = (".subckt caps a b vss\nXA a a vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=24\n"
+            "XB b b vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=24\nXC b vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20\n.ends\n")
+    devices = read_netlist(text).devices
+
+    def placed(hosts=None):
+        parts = {"far": Part("far", "nmos", "far", [("xa",)], rows=[["xa"]]),
+                 "near": Part("near", "nmos", "near", [("xb",)], rows=[["xb"]])}
+        place_caps(devices, {name: [parts[name]] for name in order}, ["xc"], hosts)
+        return parts["near"].caps, parts["far"].caps
+
+    assert placed() == (["xc"], [])
+    assert placed(hosts=["far"]) == ([], ["xc"])
+
+
+@pytest.mark.parametrize("rows", [[["xu0", "xu4"], ["xu4", "xu0"]], [["xu4", "xu0"], ["xu0", "xu4"]]])
+def test_rough_pattern_width_takes_the_widest_of_each_column(rows):
+    from sanfrontsizer.layout.floorplans import pattern_width, row_width
+    devices = mirror_devices((1, 2, 4, 8, 16, 3))
+    assert pattern_width(devices, rows) == pytest.approx(row_width(devices, ["xu4", "xu4"]))
+    assert pattern_width(devices, []) == 0.0
+
+
+def test_rough_spines_of_a_column():
+    from sanfrontsizer.layout.floorplans import Part, shared_nets
+    text = (".subckt two g vss\nXA x1/n g vss vss sky130_fd_pr__nfet_01v8 W=1 L=1\n"
+            "XB x1/n g vss vss sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends\n")
+    devices = read_netlist(text).devices
+    assert shared_nets(devices, [Part("a", "nmos", "a", rows=[["xa", "xb"]])]) == {"g", "vss"}
+    assert shared_nets(devices, [Part("a", "nmos", "a", rows=[["xa"], ["xb"]])]) == {"g", "vss", "x1/n"}
+    assert shared_nets(devices, [Part("a", "nmos", "a", rows=[["xa"]])]) == {"g", "vss", "x1/n"}
+
+
+def test_rough_tracks_share_only_local_nets():
+    from sanfrontsizer.layout.floorplans import tracks
+    apart = {"a": [0.0, 1.0], "b": [5.0, 6.0]}
+    assert tracks(apart, set()) == 1
+    assert tracks(apart, {"a"}) == 1
+    assert tracks(apart, {"b"}) == 2
+    assert tracks({"a": [0.0, 5.1], "b": [6.0, 7.0]}, set()) == 1
+    assert tracks({"a": [0.0, 5.3], "b": [6.0, 7.0]}, set()) == 2
+    assert tracks({}, set()) == 0
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_spines_face_their_lanes(flip):
+    from sanfrontsizer.layout.plan import ColumnPlan
+    planner = object.__new__(Planner)
+    planner.rails = {"vdd", "vss"}
+    planner.ports = []
+    left, right = ("a_left", "z_right") if flip else ("z_left", "a_right")
+    group = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["X1"]}]}).groups[0]
+    nets = [{left: 1}, {left: 1, right: 1, "vss": 2}, {right: 1}]
+    stacks = [ColumnPlan(entries=[GroupPlan(group=group, rows=[], caps=[], nets=found)]) for found in nets]
+    planner.assign_spines(stacks)
+    assert stacks[1].spines == [left, "vss", right]

@@ -27,7 +27,7 @@ def test_header_loads_the_same_models_as_lib(corner, tmp_path):
     slow = spice.values(spice.run(with_lib, tmp_path / "lib", name="lib")[0], ["idn", "idp"])
     fast = spice.values(spice.run(with_header, tmp_path / "header", name="header")[0], ["idn", "idp"])
     for name in ("idn", "idp"):
-        assert fast[name] == pytest.approx(slow[name], rel=1e-9)
+        assert fast[name] == pytest.approx(slow[name], rel=1e-9, abs=0)
         assert abs(fast[name]) > 1e-7
 
 

@@ -2,32 +2,42 @@ import copy
 
 import pytest
 
-from sanfrontsizer import netlist, spice
+from sanfrontsizer import netlist, passives, spice
+from sanfrontsizer.measure import headroom
 from sanfrontsizer.sizing import MIM_MIN_SIDE, MIM_SMALLEST, SizingError, check, mim, poly
 from sanfrontsizer.sizing.channel import VBL
 
 ACCEPTANCE = 0.15
+TYPICAL = check.grid((VBL,), (0,))
+TAG = check.tag(*TYPICAL[0])
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 
 
 @pytest.fixture(scope="module")
-def typical(small, small_netlist, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("op")
-    return check.operating_points(small, small_netlist, "channel_small", "tt", (VBL,), (0,), folder=folder)
+def typical(small_record, small_netlist, tmp_path_factory):
+    return check.operating_points(small_record, small_netlist, "tt", TYPICAL, tmp_path_factory.mktemp("op"))
 
 
-def predicted(small):
-    for key, path, device in check.instances(small):
-        if hasattr(device, "prediction") and device.current > 0:
+@pytest.fixture(scope="module", params=["small", "large"])
+def dac(request, tmp_path_factory):
+    record = request.getfixturevalue(f"{request.param}_record")
+    cell = request.getfixturevalue(f"{request.param}_netlist")
+    return record, check.dac_currents(record, cell, "tt", tmp_path_factory.mktemp(f"dac_{request.param}"))
+
+
+def predicted(channel, record):
+    for key, path, device in check.instances(record):
+        if hasattr(channel.devices[key], "prediction") and device["current"] > 0:
             yield key, path, device
 
 
-def test_gm_and_currents_within_acceptance(small, typical):
+def test_gm_and_currents_within_acceptance(small, small_record, typical):
     points, _ = typical
     checked = 0
     misses = []
-    for key, path, device in predicted(small):
-        point = points[("v300m0", path)]
-        for name, want, got in (("id", device.current, abs(point["id"])), ("gm", device.gm, abs(point["gm"]))):
+    for key, path, device in predicted(small, small_record):
+        point = points[(TAG, path)]
+        for name, want, got in (("id", device["current"], abs(point["id"])), ("gm", device["gm"], abs(point["gm"]))):
             if abs(got / want - 1) > ACCEPTANCE:
                 misses.append(f"{path} {name} predicted {want:.4g} simulated {got:.4g}")
         checked += 1
@@ -37,48 +47,94 @@ def test_gm_and_currents_within_acceptance(small, typical):
 
 def test_branch_currents(small, typical):
     points, supplies = typical
-    tail = sum(abs(points[("v300m0", f"xdut.xcomp.xt{unit}")]["id"]) for unit in range(1, 5))
-    assert tail == pytest.approx(small.targets.preamp_current, rel=ACCEPTANCE)
-    assert supplies["v300m0"] == pytest.approx(small.supply_estimate(), rel=ACCEPTANCE)
+    tail = sum(abs(points[(TAG, f"xdut.xcomp.xt{unit}")]["id"]) for unit in range(1, 5))
+    assert tail == pytest.approx(small.targets.preamp_current, rel=ACCEPTANCE, abs=0)
+    assert supplies[TAG] == pytest.approx(small.supply_estimate(), rel=ACCEPTANCE, abs=0)
 
 
-@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
-def test_headroom_over_the_baseline_range(small, small_netlist, corner, tmp_path):
-    points, _ = check.operating_points(small, small_netlist, "channel_small", corner, (0.25, 0.30, 0.40), folder=tmp_path)
-    short = check.headroom(small, points)
+def test_dac_currents_against_the_operating_point(dac):
+    record, found = dac
+    sized = {"i0": record["i0"], "istep": record["istep"], "reference": record["devices"]["bias.XB6"]["current"],
+             "threshold_positive": record["threshold_lsb_current"], "threshold_negative": record["threshold_lsb_current"]}
+    misses = [f"{name}: sized {want * 1e9:.2f} nA, simulated {found[name] * 1e9:.2f} nA"
+              for name, want in sized.items() if abs(found[name] / want - 1) > ACCEPTANCE]
+    assert not misses, "\n".join(misses)
+    for name, value in found.items():
+        assert record["operating"][name] == pytest.approx(value, rel=1e-3, abs=0), name
+
+
+def test_threshold_lsb_is_a_third_of_the_step(dac):
+    record, found = dac
+    step = (found["threshold_positive"] + found["threshold_negative"]) / 2
+    lsb = record["resistors"]["input_stage.XRT"]["value"] * step
+    assert lsb * 1e3 == pytest.approx(record["anode"]["step"] * 1e3 / 3, rel=0.05)
+
+
+def test_threshold_resistor_against_its_own_operating_point(small_record, tmp_path):
+    resistor = small_record["resistors"]["input_stage.XRT"]
+    volts = 1e-6 * resistor["value"]
+    body = f"Vr r 0 {volts:g}\nXR r 0 0 {resistor['model']} L={resistor['length']:g}\n.control\nop\nlet ohm = -{volts:g} / i(Vr)\nprint ohm\n.endc"
+    text, _ = spice.run(spice.deck(body, title="threshold resistor"), tmp_path)
+    assert spice.values(text, ["ohm"])["ohm"] == pytest.approx(resistor["value"], rel=0.01)
+
+
+def test_length_for_refuses_a_target_outside_the_sweep():
+    table = passives.resistances(RESISTOR)
+    shortest, longest = table[min(table)], table[max(table)]
+    assert min(table) <= passives.length_for(RESISTOR, shortest * 1.001)
+    assert passives.length_for(RESISTOR, longest * 0.999) <= max(table)
+    for target in (shortest * 0.999, longest * 1.001):
+        with pytest.raises(passives.PassiveError, match="outside"):
+            passives.length_for(RESISTOR, target)
+
+
+@pytest.mark.parametrize("corner", list(check.CORNERS))
+def test_headroom_over_the_baseline_range(small_record, small_netlist, corner, tmp_path):
+    points, _ = check.operating_points(small_record, small_netlist, corner, headroom.points(), tmp_path)
+    short = check.headroom(small_record, points)
     assert not short, "\n".join(f"{tag} {path}: {spare * 1e3:.1f} mV above VDSAT" for spare, tag, path, _ in short)
 
 
-def test_headroom_picks_the_worst_in_either_order(small):
-    path = next(path for key, path, device in check.instances(small) if key == "comparator.pair")
-    points = {("a", path): {"id": 1e-6, "gm": 0, "vds": 0.20, "vdsat": 0.16}, ("b", path): {"id": 1e-6, "gm": 0, "vds": 0.30, "vdsat": 0.16}}
-    assert [row[1] for row in check.headroom(small, points)] == ["a"]
-    points = {("b", path): {"id": 1e-6, "gm": 0, "vds": 0.30, "vdsat": 0.16}, ("a", path): {"id": 1e-6, "gm": 0, "vds": 0.20, "vdsat": 0.16}}
-    assert [row[1] for row in check.headroom(small, points)] == ["a"]
-    just = {("a", path): {"id": 1e-6, "gm": 0, "vds": 0.2101, "vdsat": 0.16}}
-    assert check.headroom(small, just) == []
-    short = {("a", path): {"id": 1e-6, "gm": 0, "vds": 0.2099, "vdsat": 0.16}}
-    assert len(check.headroom(small, short)) == 1
+def pair(record):
+    return next(path for key, path, _ in check.instances(record) if key == "comparator.pair")
 
 
-def test_operating_point_output_must_parse(small, small_netlist, tmp_path, monkeypatch):
+def point(vds, vdsat=0.16):
+    return {"id": 1e-6, "gm": 0, "vds": vds, "vdsat": vdsat}
+
+
+def test_headroom_picks_the_worst_in_either_order(small_record):
+    path = pair(small_record)
+    assert [row[1] for row in check.headroom(small_record, {("a", path): point(0.20), ("b", path): point(0.30)})] == ["a"]
+    assert [row[1] for row in check.headroom(small_record, {("b", path): point(0.30), ("a", path): point(0.20)})] == ["a"]
+    assert check.headroom(small_record, {("a", path): point(0.2101)}) == []
+    assert len(check.headroom(small_record, {("a", path): point(0.2099)})) == 1
+
+
+def test_headroom_leaves_out_switches(small_record):
+    switch = next(path for key, path, _ in check.instances(small_record) if key == "input_stage.XST")
+    assert check.headroom(small_record, {("a", switch): point(0.01)}) == []
+
+
+def test_operating_point_output_must_parse(small_record, small_netlist, tmp_path, monkeypatch):
     original = check.op_deck
 
     def garbled(*args, **kwargs):
         return original(*args, **kwargs).replace("echo dev", "echo dev broken", 1)
 
     monkeypatch.setattr(check, "op_deck", garbled)
-    with pytest.raises(Exception, match="unparsed|incomplete"):
-        check.operating_points(small, small_netlist, "channel_small", "tt", (VBL,), (0,), folder=tmp_path)
+    with pytest.raises(spice.SimulationError, match="unparsed|incomplete"):
+        check.operating_points(small_record, small_netlist, "tt", TYPICAL, tmp_path)
 
 
 def test_supply_estimate_within_budget(small):
     assert small.supply_estimate() < 400e-6
 
 
-def test_passives(small):
-    assert small.capacitors["input_stage.XCIN"].value == pytest.approx(small.anode.c_in, rel=0.01, abs=0)
-    assert small.capacitors["input_stage.XCREF"].value >= 2e-12 * 0.99
+def test_passives(small_record):
+    capacitors = small_record["capacitors"]
+    assert capacitors["input_stage.XCIN"]["value"] == pytest.approx(small_record["anode"]["c_in"], rel=0.01, abs=0)
+    assert capacitors["input_stage.XCREF"]["value"] >= 2e-12 * 0.99
     assert mim(3.3e-12).count == 2
     assert poly(16.7e3).value == pytest.approx(16.7e3, rel=0.02)
     with pytest.raises(SizingError):
@@ -93,9 +149,9 @@ def test_mim_just_above_and_just_below_the_smallest():
             mim(target)
 
 
-def test_i0_from_threshold_code_two(small):
+def test_i0_from_threshold_code_two(small_record):
     # (47.6 fF + 20 fF) x 0.5 V = 33.8 fC, less 4.28 pF x 2 x 5 mV / 3 = 14.27 fC, over 180 ns = 0.1085 uA
-    assert small.i0 * 1e6 == pytest.approx(0.1085, rel=0.02)
+    assert small_record["i0"] * 1e6 == pytest.approx(0.1085, rel=0.02)
 
 
 def test_template_and_sizer_agree(small):
@@ -108,44 +164,42 @@ def test_template_and_sizer_agree(small):
     assert "comparator.XOE" in small.devices
 
 
-def op_text(small, tags=("v300m0",)):
+def op_text(record, tags=(TAG,)):
     lines = []
     for tag in tags:
         lines.append(f"point {tag} supply 3.2e-04")
-        lines += [f"dev {tag} {path} 1e-06 1e-05 0.3 0.1" for _, path, _ in check.instances(small)]
+        lines += [f"dev {tag} {path} 1e-06 1e-05 0.3 0.1" for _, path, _ in check.instances(record)]
     return "\n".join(lines) + "\n"
 
 
-def test_operating_points_read_back(small):
-    points, supplies = check.read_points(op_text(small), small, (VBL,), (0,))
-    assert supplies == {"v300m0": pytest.approx(3.2e-4, abs=0)}
-    assert len(points) == len(check.instances(small))
+def test_operating_points_read_back(small_record):
+    points, supplies = check.read_points(op_text(small_record), small_record, TYPICAL)
+    assert supplies == {TAG: pytest.approx(3.2e-4, abs=0)}
+    assert len(points) == len(check.instances(small_record))
 
 
 @pytest.mark.parametrize("field", ["nan", "-nan", "inf", "0.1x", "1.5e"])
-def test_operating_point_that_is_not_a_number_fails(small, field):
-    text = op_text(small).replace(" 0.3 0.1\n", f" 0.3 {field}\n", 1)
+def test_operating_point_that_is_not_a_number_fails(small_record, field):
+    text = op_text(small_record).replace(" 0.3 0.1\n", f" 0.3 {field}\n", 1)
     with pytest.raises(spice.SimulationError, match="not a finite number"):
-        check.read_points(text, small, (VBL,), (0,))
-    supply = op_text(small).replace("supply 3.2e-04", f"supply {field}")
+        check.read_points(text, small_record, TYPICAL)
+    supply = op_text(small_record).replace("supply 3.2e-04", f"supply {field}")
     with pytest.raises(spice.SimulationError, match="not a finite number"):
-        check.read_points(supply, small, (VBL,), (0,))
+        check.read_points(supply, small_record, TYPICAL)
 
 
-def test_operating_points_are_checked_by_name_not_count(small):
-    lines = op_text(small).splitlines()
+def test_operating_points_are_checked_by_name_not_count(small_record):
+    lines = op_text(small_record).splitlines()
     first, second = lines[1], lines[2]
     with pytest.raises(spice.SimulationError, match="came back twice"):
-        check.read_points("\n".join(lines).replace(second, first), small, (VBL,), (0,))
+        check.read_points("\n".join(lines).replace(second, first), small_record, TYPICAL)
     missing = second.split()[2]
-    with pytest.raises(spice.SimulationError, match=f"first {missing} at v300m0"):
-        check.read_points("\n".join(line for line in lines if line != second), small, (VBL,), (0,))
+    with pytest.raises(spice.SimulationError, match=f"first {missing} at {TAG}"):
+        check.read_points("\n".join(line for line in lines if line != second), small_record, TYPICAL)
     with pytest.raises(spice.SimulationError, match="incomplete"):
-        check.read_points(op_text(small), small, (VBL,), (0, 1))
+        check.read_points(op_text(small_record), small_record, check.grid((VBL,), (0, 1)))
 
 
-def test_headroom_refuses_a_nan_vdsat(small):
-    path = next(path for key, path, device in check.instances(small) if key == "comparator.pair")
-    points = {("a", path): {"id": 1e-6, "gm": 0, "vds": 0.30, "vdsat": float("nan")}}
+def test_headroom_refuses_a_nan_vdsat(small_record):
     with pytest.raises(spice.SimulationError, match="non-finite"):
-        check.headroom(small, points)
+        check.headroom(small_record, {("a", pair(small_record)): point(0.30, float("nan"))})

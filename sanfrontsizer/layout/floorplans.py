@@ -1,4 +1,5 @@
 import re
+from collections import Counter
 from dataclasses import dataclass, field
 
 from .. import netlist
@@ -6,17 +7,58 @@ from . import rules
 from .floorplan import load_floorplan
 from .geometry import to_um
 from .netlist import LayoutError, read_netlist
+from .plan import pack as track_pack
 
 SERVO = "xinput/xservo/"
 REPLICA_SERVO = "xinput/xrservo/"
 INPUT = "xinput/"
 BIAS = "xbias/"
+TOT = "xtot/"
+THRESHOLD = "xthr/"
+LOGIC = "xlogic/"
 COMPARATOR = "xcomp/"
+BLOCKS = (("servo", (SERVO, REPLICA_SERVO)), ("input", INPUT), ("bias", BIAS), ("tot", TOT), ("threshold", THRESHOLD),
+          ("logic", LOGIC), ("comparator", COMPARATOR))
 DIGITAL_LENGTH = 0.15
+
+# groups from left to right, each column from the bottom up
+CHANNEL_PLAN = (
+    ("servo_n", "nmos", "servo"),
+    ("servo_p", "pmos", "servo"),
+    ("input_n", "nmos", "input"),
+    ("blank", "pmos", "input"),
+    ("input_switches", "digital", "logic"),
+    ("logic", "digital", "logic"),
+    ("tot", "nmos", "tot"),
+    ("tot_switches", "digital", "tot"),
+    ("lsb_n", "nmos", "threshold_lsb"),
+    ("lsb_switches", "digital", "threshold_lsb"),
+    ("lsb_p", "pmos", "threshold_lsb"),
+    ("msb_n", "nmos", "threshold_msb"),
+    ("msb_switches", "digital", "threshold_msb"),
+    ("msb_p", "pmos", "threshold_msb"),
+    ("bias_n", "nmos", "bias"),
+    ("bias_switches", "digital", "bias"),
+    ("bias_p", "pmos", "bias"),
+    ("load", "nmos", "front"),
+    ("pair", "pmos", "front"),
+    ("output_logic", "digital", "back"),
+    ("gain", "pmos", "back"),
+)
+HOMES = {("servo", "nmos"): "servo_n", ("servo", "pmos"): "servo_p", ("servo", "digital"): "input_switches",
+         ("input", "nmos"): "input_n", ("input", "pmos"): "servo_p", ("input", "digital"): "input_switches",
+         ("tot", "nmos"): "tot", ("tot", "digital"): "tot_switches",
+         ("threshold", "nmos"): "lsb_n", ("threshold", "pmos"): "lsb_p", ("threshold", "digital"): "lsb_switches",
+         ("bias", "nmos"): "bias_n", ("bias", "pmos"): "bias_p", ("bias", "digital"): "bias_switches",
+         ("logic", "pmos"): "blank", ("logic", "digital"): "logic",
+         ("comparator", "nmos"): "load", ("comparator", "pmos"): "gain", ("comparator", "digital"): "output_logic"}
+CAP_COLUMNS = ("servo", "input", "tot", "threshold_lsb", "threshold_msb")
+# the two largest threshold bits take a column of their own, as one column of all five would be too tall for its switches
+THRESHOLD_MSB_BITS = 2
 
 # rough sizes in um, a little over what the planner draws, and a column height that leaves room for the lanes above
 COLUMN_HEIGHT = 44.5
-WIDEST_COLUMN = 160.0
+WIDEST_COLUMN = 240.0
 WIDTH_STEP = 0.5
 FINGER_SPACE = 0.33
 UNIT_EDGE = 0.55
@@ -45,9 +87,7 @@ class Part:
 
 
 def block_of(name):
-    if name.startswith((SERVO, REPLICA_SERVO)):
-        return "servo"
-    for block, prefix in (("input", INPUT), ("bias", BIAS), ("comparator", COMPARATOR)):
+    for block, prefix in BLOCKS:
         if name.startswith(prefix):
             return block
     return "top"
@@ -101,36 +141,90 @@ def row_width(devices, row):
     return sum(unit_size(devices, name)[0] for name in row) + gap * (len(row) - 1)
 
 
+def pattern_width(devices, pattern):
+    """Width of pattern rows, whose columns line up and take the widest unit of each."""
+    if not pattern:
+        return 0.0
+    widths = [max(unit_size(devices, row[column])[0] for row in pattern) for column in range(len(pattern[0]))]
+    return sum(widths) + to_um(rules.SLOT_GAP) * (len(widths) - 1)
+
+
 def channel_height(count):
     return to_um(rules.CHANNEL_EDGE * 2 + rules.TRACK_WIDTH + rules.TRACK_PITCH * (count - 1)) if count else 0.0
 
 
-def row_height(devices, row, rails):
-    gates, drains = set(), set()
-    for name in row:
-        if name not in devices:
-            gates.add("rail")
-            drains.add("rail")
-            continue
-        device = devices[name]
-        if device.kind == "res":
-            drains.add(device.nets["r0"])
-            gates.add(device.nets["r1"])
+def row_kind(devices, row):
+    return next(devices[name].kind for name in row if name in devices)
+
+
+def row_terminals(devices, row, digital):
+    """Rough x of the gate and drain terminals of a row, by net, and the height of its band."""
+    rail = "vdd" if row_kind(devices, row) == "pmos" else "vss"
+    gates, drains = {}, {}
+    gap = to_um(rules.SLOT_GAP)
+    reach = to_um(rules.TAP_REACH)
+    x = run = 0.0
+    band = to_um(rules.TAP_HEIGHT) if digital else 0.0
+    for number, name in enumerate(row):
+        width, height = unit_size(devices, name)
+        band = max(band, height)
+        if digital and (number == 0 or run + gap + width > reach):
+            drains.setdefault(rail, []).append(x)
+            x += to_um(rules.TAP_WIDTH) + gap
+            run = 0.0
+        device = devices.get(name)
+        if device is None:
+            gates.setdefault(rail, []).append(x + width / 2)
+            drains.setdefault(rail, []).extend((x, x + width))
+        elif device.kind == "res":
+            drains.setdefault(device.nets["r0"], []).append(x)
+            gates.setdefault(device.nets["r1"], []).append(x + width)
         else:
-            gates.add(device.nets["g"])
-            drains.update((device.nets["d"], device.nets["s"]))
-    if rails:
-        drains.add("rail")
-    band = max(unit_size(devices, name)[1] for name in row)
-    return channel_height(len(gates)) + band + channel_height(len(drains)) + 2 * to_um(rules.BAND_GAP)
+            gates.setdefault(device.nets["g"], []).append(x + width / 2)
+            pitch = device.l + FINGER_SPACE
+            for stripe in range(device.nf + 1):
+                net = device.nets["d"] if stripe % 2 == 0 else device.nets["s"]
+                drains.setdefault(net, []).append(x + UNIT_EDGE / 2 + stripe * pitch)
+        x += width + gap
+        run += width + gap
+    return gates, drains, band
 
 
-def part_height(devices, part):
-    rows = (part.pattern or []) + part.rows
+def tracks(points, shared):
+    """Tracks of one channel: a net with a spine runs from the left edge, the others share tracks where they do not overlap."""
+    end = to_um(rules.TRACK_END)
+    spans = {net: (-1.0 if net in shared else min(xs) - end, max(xs) + end) for net, xs in points.items()}
+    return track_pack(spans, to_um(rules.TRACK_SPACE))[1]
+
+
+def row_height(devices, row, digital, shared):
+    gates, drains, band = row_terminals(devices, row, digital)
+    return channel_height(tracks(gates, shared)) + band + channel_height(tracks(drains, shared)) + 2 * to_um(rules.BAND_GAP)
+
+
+def part_rows(part):
+    return (part.pattern or []) + part.rows
+
+
+def shared_nets(devices, parts):
+    """Nets that reach a spine: the rails and nets of the top cell, nets in two channels of the column or outside it."""
+    members = {name for part in parts for row in part_rows(part) for name in row}
+    outside = {net for name, device in devices.items() if name not in members for net in device.nets.values()}
+    counts = Counter()
+    for part in parts:
+        for row in part_rows(part):
+            gates, drains, _ = row_terminals(devices, row, part.kind == "digital")
+            counts.update(gates.keys())
+            counts.update(drains.keys())
+    return {net for net, count in counts.items() if count > 1 or "/" not in net or net in outside}
+
+
+def part_height(devices, part, shared):
+    rows = part_rows(part)
     if not rows:
         return 0.0
     digital = part.kind == "digital"
-    height = sum(row_height(devices, row, digital) for row in rows) + to_um(rules.ROW_GAP) * (len(rows) - 1)
+    height = sum(row_height(devices, row, digital, shared) for row in rows) + to_um(rules.ROW_GAP) * (len(rows) - 1)
     return height + 2 * part.margin
 
 
@@ -177,6 +271,7 @@ def holder(parts):
 
 
 def column_height(devices, parts):
+    shared = shared_nets(devices, parts)
     caps = cap_band(devices, [name for part in parts for name in part.caps])[1]
     caps_top = caps + 2 * holder(parts).margin if caps else 0.0
     gap = to_um(rules.STACK_GAP)
@@ -184,13 +279,14 @@ def column_height(devices, parts):
     for part in parts:
         if part.kind == "digital" and caps:
             y = max(y, caps_top + gap)
-        y += part_height(devices, part) + gap
+        y += part_height(devices, part, shared) + gap
     return max(y - gap, caps_top)
 
 
 def column_fits(devices, parts):
+    shared = shared_nets(devices, parts)
     for part in parts:
-        if part.kind in ("nmos", "pmos") and part_height(devices, part) - 2 * to_um(rules.RING_WIDTH) > RING_INNER:
+        if part.kind in ("nmos", "pmos") and part_height(devices, part, shared) - 2 * to_um(rules.RING_WIDTH) > RING_INNER:
             return False
     return column_height(devices, parts) <= COLUMN_HEIGHT
 
@@ -198,7 +294,7 @@ def column_fits(devices, parts):
 def fit_column(devices, parts):
     """The narrowest row limit at which the column keeps within its height, leaving the parts packed at it."""
     widest_item = max((row_width(devices, item) for part in parts for item in part.items), default=0.0)
-    fixed = max((row_width(devices, row) for part in parts for row in part.pattern or []), default=0.0)
+    fixed = max((pattern_width(devices, part.pattern) for part in parts), default=0.0)
     limit = max(widest_item, fixed, 1.0)
     while limit <= WIDEST_COLUMN:
         fill(devices, parts, limit)
@@ -210,27 +306,32 @@ def fit_column(devices, parts):
 
 
 def column_width(devices, parts):
-    rows = [row for part in parts for row in (part.pattern or []) + part.rows]
-    return max(row_width(devices, row) for row in rows)
+    rows = [row for part in parts for row in part.rows]
+    return max([row_width(devices, row) for row in rows] + [pattern_width(devices, part.pattern) for part in parts])
 
 
-def place_caps(devices, columns, caps):
-    """Caps to columns, the widest first, each where it widens the cell least. A column holds its caps at its foot."""
+def place_caps(devices, columns, caps, hosts=None):
+    """Caps to columns (to those named in hosts, if given), the widest first, each where it widens the cell least and,
+    among those, next to its own nets. A column holds its caps at its foot."""
     widths = {name: column_width(devices, parts) for name, parts in columns.items()}
     held = {name: [] for name in columns}
     for cap in sorted(caps, key=lambda name: -cap_band(devices, [name])[0]):
-        growth = {}
+        nets = set(devices[cap].nets.values())
+        cost = {}
         for name, parts in columns.items():
             owner = holder(parts)
-            if owner is None:
+            if owner is None or hosts is not None and name not in hosts:
                 continue
             owner.caps = held[name] + [cap]
             if column_fits(devices, parts):
-                growth[name] = max(widths[name], cap_band(devices, owner.caps)[0]) - max(widths[name], cap_band(devices, held[name])[0])
+                growth = max(widths[name], cap_band(devices, owner.caps)[0]) - max(widths[name], cap_band(devices, held[name])[0])
+                members = [member for part in parts for row in part_rows(part) for member in row if member in devices]
+                apart = not nets & {net for member in members for net in devices[member].nets.values()} - {"vdd", "vss"}
+                cost[name] = (growth, apart)
             owner.caps = held[name]
-        if not growth:
+        if not cost:
             raise LayoutError(f"the capacitor {cap} fits under no column")
-        held[min(growth, key=growth.get)].append(cap)
+        held[min(cost, key=cost.get)].append(cap)
     for name, parts in columns.items():
         if held[name]:
             holder(parts).caps = held[name]
@@ -242,51 +343,109 @@ def pairs(devices, prefix, *couples):
     return [tuple(prefix + name for name in couple if prefix + name in devices) for couple in couples]
 
 
-def channel_parts(devices):
+def gate_items(devices, prefix):
+    """The pull-up and the pull-down of each gate instance under prefix, each kept side by side."""
+    found = {}
+    for name, device in devices.items():
+        if name.startswith(prefix) and "/" in name[len(prefix):]:
+            found.setdefault((name.rsplit("/", 1)[0], device.kind), []).append(name)
+    return [tuple(sorted(names)) for _, names in sorted(found.items())]
+
+
+def mirror_pattern(devices, reference, outputs):
+    """Two rows of a mirror. The two largest outputs share the centre column, the reference halves stand point symmetric
+    beside it, each between two outputs, the smaller outputs lie further out, a slot left over takes a dummy as wide as
+    its column, and a one-finger dummy ends each row."""
+    if len(reference) != 2 or len(outputs) < 6:
+        raise LayoutError(f"the ToT mirror needs two reference halves and six outputs, found {len(reference)} and {len(outputs)}")
+    first, second = (devices[name].nf for name in reference)
+    if first != second:
+        raise LayoutError(f"the ToT reference halves differ, {first} and {second} fingers")
+    ordered = sorted(outputs, key=lambda name: (-devices[name].nf, name))
+    rest = ordered[4:]
+    depth = -(-len(rest) // 4)
+    left = [[None, None] for _ in range(depth)]
+    right = [[None, None] for _ in range(depth)]
+    # the slots beside the reference halves come first
+    slots = [slot for column in range(depth) for slot in ((left[column], 0), (right[column], 1), (left[column], 1), (right[column], 0))]
+    for name, (column, row) in zip(rest, slots):
+        column[row] = name
+
+    def filled(column):
+        fingers = max((devices[name].nf for name in column if name), default=1)
+        return [name or f"D{fingers}" for name in column]
+
+    left = [filled(column) for column in left[::-1]]
+    right = [filled(column) for column in right]
+    top = [column[0] for column in left] + [reference[0], ordered[0], ordered[3]] + [column[0] for column in right]
+    bottom = [column[1] for column in left] + [ordered[2], ordered[1], reference[1]] + [column[1] for column in right]
+    return [["D1"] + top + ["D1"], ["D1"] + bottom + ["D1"]]
+
+
+def single(names):
+    return [(name,) for name in names]
+
+
+def channel_items(devices):
+    """Devices of each group of the channel, in the order they are packed, and the patterns of the matched groups."""
     servo_n, servo_p = [], []
     for prefix in (SERVO, REPLICA_SERVO):
         servo_n += pairs(devices, prefix, ("xna", "xnb"), ("xnc", "xnf"))
         servo_p += pairs(devices, prefix, ("xt", "xp1", "xp2"), ("xpd", "xpe"))
-    input_n = pairs(devices, INPUT, ("xf", "xrf"), ("xrt",), ("xk", "xrk"), ("xs", "xrs"))
-    bias_n = pairs(devices, BIAS, ("xb0", "xb1"), ("xb3",), ("xb5",), ("xb8",))
-    bias_p = pairs(devices, BIAS, ("xb2",), ("xb4",), ("xb6", "xb7"))
-    load = pairs(devices, COMPARATOR, ("xla", "xlb"), ("xca", "xcb"), ("xga", "xgb"), ("xoc", "xod"))
-    tails = [(name,) for name in numbered(devices, COMPARATOR + "xt")]
-    gain = pairs(devices, COMPARATOR, ("xha", "xhb"), ("xxa", "xxb"), ("xoa", "xob"))
-    pattern = pair_pattern(numbered(devices, COMPARATOR + "xma"), numbered(devices, COMPARATOR + "xmb"))
-    parts = [
-        Part("servo_n", "nmos", "servo", servo_n),
-        Part("servo_p", "pmos", "servo", servo_p),
-        Part("input_n", "nmos", "input", input_n),
-        Part("logic", "digital", "input"),
-        Part("bias_n", "nmos", "bias", bias_n),
-        Part("bias_p", "pmos", "bias", bias_p),
-        Part("load", "nmos", "front", load),
-        Part("pair", "pmos", "front", pattern=pattern),
-        Part("output_logic", "digital", "back"),
-        Part("gain", "pmos", "back", tails + gain),
-    ]
-    for part in parts:
-        part.items = [item for item in part.items if item]
+    bits = len(numbered(devices, THRESHOLD + "xp"))
+    inverters = gate_items(devices, THRESHOLD)
+    threshold = {}
+    for bit in range(bits):
+        side = "msb" if bit >= bits - THRESHOLD_MSB_BITS else "lsb"
+        threshold.setdefault(f"{side}_n", []).extend(pairs(devices, THRESHOLD, (f"xn{bit}",)))
+        threshold.setdefault(f"{side}_p", []).extend(pairs(devices, THRESHOLD, (f"xp{bit}",)))
+        switches = threshold.setdefault(f"{side}_switches", [])
+        switches += [item for item in inverters if item[0].startswith(f"{THRESHOLD}xi{bit}/")]
+        switches += pairs(devices, THRESHOLD, (f"xpa{bit}", f"xpb{bit}"), (f"xna{bit}", f"xnb{bit}"))
+    items = {
+        "servo_n": servo_n,
+        "servo_p": servo_p,
+        "input_n": pairs(devices, INPUT, ("xf", "xrf"), ("xrt",), ("xk", "xrk")),
+        "input_switches": pairs(devices, INPUT, ("xsa", "xsb")),
+        "tot_switches": single(numbered(devices, TOT + "xw")),
+        **threshold,
+        "bias_n": pairs(devices, BIAS, ("xb0", "xb1"), ("xb3",), ("xb5",)),
+        "bias_p": pairs(devices, BIAS, ("xb6",), ("xb7",), ("xb2",), ("xb4",)),
+        "logic": gate_items(devices, LOGIC),
+        "load": pairs(devices, COMPARATOR, ("xla", "xlb"), ("xca", "xcb"), ("xga", "xgb"), ("xoc", "xod")),
+        "gain": single(numbered(devices, COMPARATOR + "xt")) + pairs(devices, COMPARATOR, ("xha", "xhb"), ("xxa", "xxb"), ("xoa", "xob")),
+    }
+    patterns = {
+        "tot": mirror_pattern(devices, numbered(devices, TOT + "xr"), numbered(devices, TOT + "xi") + numbered(devices, TOT + "xu")),
+        "pair": pair_pattern(numbered(devices, COMPARATOR + "xma"), numbered(devices, COMPARATOR + "xmb")),
+    }
+    return items, patterns
 
-    # whatever the lists above leave out goes to the group of its block and kind
-    homes = {("servo", "nmos"): "servo_n", ("servo", "pmos"): "servo_p", ("servo", "digital"): "logic",
-             ("input", "nmos"): "input_n", ("input", "pmos"): "servo_p", ("input", "digital"): "logic",
-             ("bias", "nmos"): "bias_n", ("bias", "pmos"): "bias_p", ("bias", "digital"): "output_logic",
-             ("comparator", "nmos"): "load", ("comparator", "pmos"): "gain", ("comparator", "digital"): "output_logic"}
+
+def channel_parts(devices):
+    items, patterns = channel_items(devices)
+    parts = []
+    for name, kind, column in CHANNEL_PLAN:
+        parts.append(Part(name, kind, column, [item for item in items.get(name, []) if item], pattern=patterns.get(name)))
+
+    # whatever channel_items leaves out goes to the group of its block and kind
     by_name = {part.name: part for part in parts}
-    placed = {name for part in parts for item in part.items for name in item} | {name for row in pattern for name in row}
+    placed = {name for part in parts for item in part.items for name in item}
+    placed |= {name for part in parts for row in part.pattern or [] for name in row}
     caps = []
     top = []
     for name, device in devices.items():
         if name in placed:
             continue
+        home = HOMES.get((block_of(name), role_of(device)))
         if device.kind == "cap":
             caps.append(name)
         elif block_of(name) == "top":
             top.append(name)
+        elif home is None:
+            raise LayoutError(f"the channel floorplan has no {role_of(device)} group in the {block_of(name)} block for {name}")
         else:
-            by_name[homes[block_of(name), role_of(device)]].items.append((name,))
+            by_name[home].items.append((name,))
 
     # a device of the top cell joins the group of its kind that shares most nets with it
     for name in top:
@@ -310,7 +469,7 @@ def channel_groups(devices):
         columns.setdefault(part.column, []).append(part)
     for column in columns.values():
         fit_column(devices, column)
-    place_caps(devices, columns, caps)
+    place_caps(devices, columns, caps, CAP_COLUMNS)
     for column in columns.values():
         limit = max(fit_column(devices, column), cap_band(devices, [name for part in column for name in part.caps])[0])
         fill(devices, column, limit)

@@ -188,6 +188,13 @@ def channel_height(count):
     return 2 * rules.CHANNEL_EDGE + (count - 1) * rules.TRACK_PITCH + rules.TRACK_WIDTH
 
 
+def lane_side(columns, index, capped):
+    """0 for a lane that leaves column index only to the left, 2 only to the right, 1 for both ways or none."""
+    left = any(column < index for column in columns)
+    right = capped or any(column > index for column in columns)
+    return 1 if left == right else 0 if left else 2
+
+
 def pack(spans, gap):
     """Left-edge assignment of spans (net -> (x0, x1)) to shared tracks."""
     ends = []
@@ -339,9 +346,17 @@ class Planner:
                 raise LayoutError(f"port {net} connects to no device")
             self.port_home[net] = min(presence[net])
         self.edge_ports = [net for net in ("anode", "out") if net in self.port_home]
+        capped = defaultdict(set)
         for index, stack in enumerate(stacks):
-            stack.spines = [net for net, count in sorted(stack.nets.items())
-                            if count > 1 or net in self.rails or net in self.lane_nets or self.port_home.get(net) == index]
+            for entry in stack.entries:
+                for unit in entry.caps:
+                    for net in unit.nets:
+                        capped[net].add(index)
+        for index, stack in enumerate(stacks):
+            chosen = [net for net, count in stack.nets.items()
+                      if count > 1 or net in self.rails or net in self.lane_nets or self.port_home.get(net) == index]
+            # a spine whose lane leaves to the left stands left of one whose lane leaves to the right, so the two can share a lane
+            stack.spines = sorted(chosen, key=lambda net: (lane_side(presence[net] | capped[net], index, index in capped[net]), net))
 
     def place_columns(self, entry, x):
         strip = 2 * rules.STRIP_MARGIN + len(entry.spines) * rules.SPINE_PITCH

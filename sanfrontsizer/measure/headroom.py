@@ -4,19 +4,22 @@ import re
 import sys
 from pathlib import Path
 
-from .. import flavour as flavours
-from .. import netlist as render
-from .. import sipm, spice
-from ..layout.netlist import MOS_MODELS, read_netlist
-from ..sizing import check
-from ..sizing.channel import size_channel
+from .. import benches, netlist, spice
+from ..layout.netlist import MOS_MODELS, LayoutError, read_netlist
+from ..sizing import SizingError, check
 
 BASELINES = (0.25, 0.30, 0.40)
-MINIMUM_CURRENT = 1e-7
+# the comparator stays near its balance at threshold code +1 and -1, as it does in use
+CODES = ((31, 1), (31, -1))
 
 
 class HeadroomError(RuntimeError):
     pass
+
+
+def net(name):
+    """a net's name without the piece suffix that resistance extraction adds"""
+    return re.sub(r"__.*$", "", name.lower())
 
 
 def transistors(text):
@@ -29,7 +32,7 @@ def transistors(text):
         length = re.search(r"\bl\s*=\s*([\d.eE+-]+)", line, re.IGNORECASE)
         if not length:
             raise HeadroomError(f"no length on the device line: {line}")
-        found.append({"name": fields[0].lower(), "d": fields[1].lower(), "g": fields[2].lower(), "s": fields[3].lower(),
+        found.append({"name": fields[0].lower(), "d": net(fields[1]), "g": net(fields[2]), "s": net(fields[3]),
                       "model": fields[5].lower(), "l": round(float(length.group(1)), 3)})
     return found
 
@@ -38,34 +41,36 @@ def signature(model, length, drain, gate, source):
     return (model, round(length, 3), gate, frozenset((drain, source)))
 
 
-def roles(channel, cell):
+def roles(record, schematic):
     """Saturated-role signatures of the schematic, with flattened net names as Magic writes them."""
-    text = render.render_channel(channel, cell)
-    circuit = read_netlist(text, cell)
-    noted = {}
-    for key, path, device in check.instances(channel):
-        flat = "/".join(path.split(".")[1:])
-        noted[flat] = any(role in device.note for role in check.SATURATED)
+    circuit = read_netlist(schematic, record["cell"])
+    saturated = {}
+    for device in record["devices"].values():
+        for path in device["instances"]:
+            saturated[path.replace(".", "/")] = device["role"] == "saturated"
     table = {}
     for name, device in circuit.devices.items():
         if device.model not in MOS_MODELS:
             continue
-        nets = {terminal: net.replace("/", "_") for terminal, net in device.nets.items()}
+        if name not in saturated:
+            raise HeadroomError(f"{name} of the schematic is not in the sizing record")
+        nets = {terminal: value.replace("/", "_") for terminal, value in device.nets.items()}
         key = signature(device.model, device.l, nets["d"], nets["g"], nets["s"])
-        table[key] = table.get(key, False) or noted.get(name, False)
+        table[key] = table.get(key, False) or saturated[name]
     return table
 
 
 def points(baselines=BASELINES):
-    """The (baseline, mode) operating points in the order the deck visits them."""
-    return [(baseline, mode) for baseline in baselines for mode in (0, 1)]
+    """The (baseline, mode, ToT code, threshold code) operating points in the order the deck visits them."""
+    return [(baseline, mode, tot, thr) for baseline in baselines for mode in (0, 1) for tot, thr in CODES]
 
 
-def deck(header, extracted, cell, devices, vdd, temp, baselines=BASELINES):
-    lines = [f"headroom of {cell}", header, f".temp {temp}", extracted, f"Xdut anode out en en_tot vbl ibias vdd vss {cell}",
-             f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vbl vbl 0 0.3", "Ib 0 ibias 10u", f"Ven en 0 {vdd}", "Vent en_tot 0 0", ".control"]
-    for baseline, mode in points(baselines):
-        lines += [f"alter Vbl dc = {baseline}", f"alter Vent dc = {vdd * mode}", "op", f"echo point {baseline} {mode}"]
+def deck(header, extracted, record, devices, vdd, temp, baselines=BASELINES):
+    lines = [f"headroom of {record['cell']}", header, f".temp {temp}", extracted,
+             benches.preamble(record).replace("{vdd}", f"{vdd:g}"), ".control"]
+    for baseline, mode, tot, thr in points(baselines):
+        lines += [f"alter Vbl dc = {baseline}", benches.set_code(tot=tot, thr=thr, mode=mode), "op",
+                  f"echo point {baseline} {mode} {tot} {thr}"]
         for device in devices:
             inner = f"@m.xdut.{device['name']}.m{device['model']}"
             lines += [f"let q = {inner}[id]", f"let d = {inner}[vds]", f"let s = {inner}[vdsat]", f"echo dev {device['name']} $&q $&d $&s"]
@@ -82,7 +87,7 @@ def worst(rows, table, devices):
             raise HeadroomError(f"{name} at {where}: non-finite operating point {current}, {vds}, {vdsat}")
         device = by_name[name]
         key = signature(device["model"], device["l"], device["d"], device["g"], device["s"])
-        if abs(current) < MINIMUM_CURRENT:
+        if abs(current) < check.MINIMUM_CURRENT:
             continue
         if key not in table:
             raise HeadroomError(f"{name} ({device['model']}, gate {device['g']}) carries {abs(current):.3g} A and matches no schematic device")
@@ -98,7 +103,7 @@ def worst(rows, table, devices):
 
 def parse(text, devices, baselines=BASELINES):
     """Rows of (point, device, id, vds, vdsat), one for each device at each point."""
-    tags = [f"{baseline} {mode}" for baseline, mode in points(baselines)]
+    tags = [" ".join(str(value) for value in point) for point in points(baselines)]
     names = [device["name"] for device in devices]
     found = {}
     tag = None
@@ -127,24 +132,26 @@ def parse(text, devices, baselines=BASELINES):
         raise HeadroomError(f"{len(found)} of {len(tags) * len(names)} device points came back, {name} at point {tag} is missing")
     rows = []
     for tag in tags:
-        baseline, mode = tag.split()
-        rows += [(f"vbl {baseline} V, en_tot {mode}", name, *found[(tag, name)]) for name in names]
+        baseline, mode, tot, thr = tag.split()
+        rows += [(f"vbl {baseline} V, en_tot {mode}, ToT code {tot}, threshold code {thr}", name, *found[(tag, name)]) for name in names]
     return rows
 
 
 def measure(header, netlist_path, folder, vdd, temp, root=Path(".")):
     extracted = Path(netlist_path).read_text()
-    match = re.search(r"^\.subckt\s+(channel_(\w+))\s", extracted, re.MULTILINE | re.IGNORECASE)
+    match = re.search(r"^\.subckt\s+(channel_\w+)\s", extracted, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise HeadroomError(f"no channel subcircuit in {netlist_path}")
-    cell, name = match.group(1), match.group(2)
-    flavour = flavours.load(root / "flavours" / f"{name}.yaml")
-    channel = size_channel(flavour, sipm.line_capacitance(flavour, Path(folder) / "line"))
-    table = roles(channel, cell)
+    cell = match.group(1)
+    record = netlist.read_record(root / "build" / "netlist" / f"{cell}.json")
+    schematic = root / "build" / "netlist" / f"{cell}.spice"
+    if not schematic.is_file():
+        raise HeadroomError(f"no schematic netlist at {schematic}")
+    table = roles(record, schematic.read_text())
     devices = transistors(extracted)
     if not devices:
         raise HeadroomError(f"no transistors in {netlist_path}")
-    text, _ = spice.run(deck(header, extracted, cell, devices, vdd, temp), folder, name="headroom")
+    text, _ = spice.run(deck(header, extracted, record, devices, vdd, temp), folder, name="headroom")
     return worst(parse(text, devices), table, devices)
 
 
@@ -152,7 +159,7 @@ def main():
     try:
         header = f'.include "{os.environ["SIGNOFF_HEADER"]}"'
         margin, where, name = measure(header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except (KeyError, HeadroomError, spice.SimulationError, flavours.FlavourError, sipm.SipmError) as error:
+    except (KeyError, HeadroomError, spice.SimulationError, SizingError, LayoutError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
     print(f"worst device: {name} at {where}")

@@ -22,6 +22,9 @@ class SizingError(ValueError):
     pass
 
 
+ROLES = ("saturated", "swing", "switch", "logic", "cross")
+
+
 @dataclass
 class Device:
     model: str
@@ -31,6 +34,11 @@ class Device:
     current: float = 0.0
     gm: float = 0.0
     note: str = ""
+    role: str = "saturated"
+
+    def __post_init__(self):
+        if self.role not in ROLES:
+            raise SizingError(f"{self.model}: unknown role {self.role!r}, expected one of {', '.join(ROLES)}")
 
     @property
     def finger(self):
@@ -74,21 +82,21 @@ def make(kind, width, length, finger_max=5.0, fingers=None, **extra):
     return Device(model=model, width=snap(finger * count), length=length, fingers=count, **extra)
 
 
-def from_gm_id(kind, length, gm_id, current, vds, vsb=0.0, fingers=None, note=""):
+def from_gm_id(kind, length, gm_id, current, vds, vsb=0.0, fingers=None, note="", role="saturated"):
     point = gmid.size(MODELS[kind], length, gm_id, current, vds, vsb)
-    device = make(kind, point["width"], length, fingers=fingers or point["fingers"], current=current, gm=point["gm"], note=note)
+    device = make(kind, point["width"], length, fingers=fingers or point["fingers"], current=current, gm=point["gm"], note=note, role=role)
     device.prediction = point
     return device
 
 
-def scaled(device, ratio, fingers=None, current=None, note=""):
+def scaled(device, ratio, fingers=None, current=None, note="", role=None):
     """A copy at ratio times the width, with fingers close to the source's finger width."""
     kind = next(key for key, model in MODELS.items() if model == device.model)
     width = device.width * ratio
     count = fingers or max(1, round(width / device.finger))
     if width / count < 0.42:
         count = max(1, math.floor(width / 0.42))
-    result = make(kind, width, device.length, fingers=count, note=note)
+    result = make(kind, width, device.length, fingers=count, note=note, role=role or device.role)
     result.current = device.current * ratio if current is None else current
     result.gm = device.gm * result.current / device.current if device.current else 0.0
     return result
@@ -103,14 +111,12 @@ def mim(target, max_side=MIM_MAX_SIDE):
     return Capacitor(model="sky130_fd_pr__cap_mim_m3_1", side=side, count=count, target=target)
 
 
-POLY_SHEET = {"sky130_fd_pr__res_xhigh_po_0p35": 2000.0, "sky130_fd_pr__res_high_po_0p35": 319.8}
-
-
 @dataclass
 class Resistor:
     model: str
     length: float
     target: float = 0.0
+    simulated: float = 0.0
 
     @property
     def width(self):
@@ -118,14 +124,18 @@ class Resistor:
 
     @property
     def value(self):
-        return POLY_SHEET[self.model] * self.length / self.width
+        """the resistance of the kit's model at the drawn length, tt and 27 C"""
+        return self.simulated
 
     def params(self):
         return f"L={self.length:.2f}"
 
 
 def poly(target, model="sky130_fd_pr__res_xhigh_po_0p35"):
-    length = snap(target / POLY_SHEET[model] * 0.35, 0.05)
-    if length < 0.5:
-        raise SizingError(f"{model}: {target:g} Ohm needs a body of {length:.2f} um, below 0.5 um")
-    return Resistor(model=model, length=length, target=target)
+    from .. import passives
+
+    try:
+        length = passives.length_for(model, target)
+    except passives.PassiveError as error:
+        raise SizingError(str(error)) from None
+    return Resistor(model=model, length=length, target=target, simulated=passives.resistance(model, length))

@@ -1,11 +1,15 @@
+import math
 from dataclasses import dataclass, field
 
-from .. import sipm
-from . import SizingError, from_gm_id, make, mim, poly, scaled
+from .. import gmid, sipm
+from . import MODELS, SizingError, from_gm_id, make, mim, poly, scaled
 
 VDD = 1.2
 VBL = 0.30
 BIAS_CURRENT = 10e-6
+TOT_BITS = 5
+THRESHOLD_BITS = 5
+THRESHOLD_RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 
 
 @dataclass
@@ -25,15 +29,28 @@ class Targets:
     servo_current: float = 2e-6
     servo_length: float = 4.0
     servo_compensation: float = 1e-12
-    timing_current: float = 10e-6
+    clamp_current: float = 20e-6
     follower_gm_id: float = 22.0
-    replica_ratio: float = 0.5
-    tot_reference: float = 1e-6
+    replica_ratio: float = 0.25
+    timing_switch_width: float = 8.0
+    hold_switch_width: float = 0.42
+    restore_switch_width: float = 1.5
     tot_threshold_lsb: int = 2
     tot_time: float = 180e-9
+    tot_fastest_time: float = 11e-9
+    # the comparator's delay from the threshold crossing to out, which starts the sink late
+    decision_delay: float = 5e-9
+    tot_unit_gm_id: float = 22.0
+    tot_unit_length: float = 2.0
+    tot_reference_units: int = 4
     lsb_fraction: float = 1.0 / 3.0
-    threshold_lsb_current: float = 100e-9
+    threshold_lsb_current: float = 50e-9
+    threshold_unit_gm_id: float = 15.0
+    threshold_unit_length: float = 2.0
     reference_capacitance: float = 2e-12
+    blanking_time: float = 100e-9
+    blanking_current: float = 0.5e-6
+    blanking_trip: float = 0.6
 
 
 @dataclass
@@ -45,14 +62,42 @@ class Channel:
     resistors: dict = field(default_factory=dict)
     anode: object = None
     i0: float = 0.0
+    istep: float = 0.0
+    i0_units: int = 0
     lsb: float = 0.0
+    threshold_lsb_current: float = 0.0
+    operating: dict = field(default_factory=dict)
+
+    @property
+    def threshold(self):
+        """the comparator's threshold at the ToT benches' code, above the replica"""
+        return self.targets.tot_threshold_lsb * self.lsb
+
+    def tot_current(self, code):
+        if not 0 <= code < 2 ** TOT_BITS:
+            raise SizingError(f"ToT code {code} is outside 0 to {2 ** TOT_BITS - 1}")
+        return self.i0 + code * self.istep
+
+    def predicted_tot(self, code=0):
+        """1-photon ToT: the charge above threshold, left on the slow anode capacitance, over the sink current.
+
+        The fired cell recharges while the anode stands between the fast step and the photon's charge on the slow
+        capacitance, so it sees that much less overvoltage, taken at the mean of the two. The simulated currents
+        replace the sized ones once the sizer has run its operating point.
+        """
+        current = self.operating.get("i0", self.i0) + code * self.operating.get("istep", self.istep)
+        anode = self.anode
+        rise = (anode.step + anode.charge / anode.c_slow) / 2
+        charge = anode.charge * (1 - rise / self.flavour.overvoltage)
+        return (charge - anode.c_slow * self.threshold) / current
 
     def supply_estimate(self):
         t = self.targets
         comparator = t.preamp_current * (1 + t.gain_ratio * (1 + t.output_ratio))
         servo = 2 * 2 * t.servo_current
-        clamp = t.timing_current * (1 + t.replica_ratio)
-        bias = BIAS_CURRENT + t.servo_current + t.tot_reference
+        clamp = t.clamp_current * (1 + t.replica_ratio)
+        reference = 2 * t.tot_reference_units * self.istep
+        bias = BIAS_CURRENT + t.servo_current + reference
         return comparator + servo + clamp + bias
 
 
@@ -73,14 +118,14 @@ def size_comparator(targets, devices):
     split = gain.current / (1.0 + t.hysteresis_ratio)
     diode = from_gm_id("plvt", t.gain_length, 10.0, split, vds=0.6, note="gain stage diode")
     devices["comparator.XHA"] = devices["comparator.XHB"] = diode
-    devices["comparator.XXA"] = devices["comparator.XXB"] = scaled(diode, t.hysteresis_ratio, current=0.0, note="hysteresis cross pair")
-    output = scaled(diode, t.output_ratio * gain.current / split, note="output stage source")
+    devices["comparator.XXA"] = devices["comparator.XXB"] = scaled(diode, t.hysteresis_ratio, current=0.0, note="hysteresis cross pair", role="cross")
+    output = scaled(diode, t.output_ratio * gain.current / split, note="output stage source", role="swing")
     devices["comparator.XOA"] = devices["comparator.XOB"] = output
-    mirror = from_gm_id("nlvt", 0.5, 10.0, output.current, vds=0.55, note="output stage mirror")
+    mirror = from_gm_id("nlvt", 0.5, 10.0, output.current, vds=0.55, note="output stage mirror", role="swing")
     devices["comparator.XOC"] = devices["comparator.XOD"] = mirror
-    devices["comparator.XOE"] = make("n", 1.0, 0.15, note="disable pull-down")
-    devices["comparator.XNP1"] = devices["comparator.XNP2"] = make("p", 2.0, 0.15, note="output gate")
-    devices["comparator.XNN1"] = devices["comparator.XNN2"] = make("n", 1.0, 0.15, note="output gate")
+    devices["comparator.XOE"] = make("n", 1.0, 0.15, note="disable pull-down", role="switch")
+    devices["comparator.XNP"] = make("p", 3.0, 0.15, note="output gate", role="logic")
+    devices["comparator.XNN"] = make("n", 1.0, 0.15, note="output gate", role="logic")
 
 
 def size_bias(targets, devices):
@@ -90,12 +135,9 @@ def size_bias(targets, devices):
     devices["bias.XB1"] = scaled(reference, 1.0, note="preamplifier tail reference")
     tail = devices["comparator.XT"]
     devices["bias.XB2"] = scaled(tail, BIAS_CURRENT / tail.current, current=BIAS_CURRENT, note="preamplifier tail diode")
-    devices["bias.XSE"] = make("n", 2.0, 0.15, note="enable switch")
-    devices["bias.XSP"] = make("p", 1.0, 0.15, note="disable pull-up")
+    devices["bias.XSE"] = make("n", 2.0, 0.15, note="enable switch", role="switch")
+    devices["bias.XSP"] = make("p", 1.0, 0.15, note="disable pull-up", role="switch")
     devices["bias.XB3"] = scaled(reference, t.servo_current / BIAS_CURRENT, note="servo bias reference")
-    devices["bias.XB5"] = scaled(reference, t.tot_reference / BIAS_CURRENT, note="ToT reference")
-    ptot = from_gm_id("plvt", 1.0, 12.0, t.tot_reference, vds=0.5, note="ToT reference diode")
-    devices["bias.XB6"] = devices["bias.XB7"] = ptot
 
 
 def size_servo(targets, devices):
@@ -110,29 +152,106 @@ def size_servo(targets, devices):
 
 def size_input_stage(flavour, targets, devices, line_cg):
     t = targets
-    follower = from_gm_id("nlvt", 0.5, t.follower_gm_id, t.timing_current, vds=VDD - VBL, vsb=VBL, note="clamp follower")
+    follower = from_gm_id("nlvt", 0.5, t.follower_gm_id, t.clamp_current, vds=VDD - VBL, vsb=VBL, note="clamp follower")
     devices["input_stage.XF"] = follower
     devices["input_stage.XRF"] = scaled(follower, t.replica_ratio, note="replica follower")
     reference = devices["bias.XB0"]
-    devices["input_stage.XK"] = scaled(reference, t.timing_current / BIAS_CURRENT, note="timing sink")
-    devices["input_stage.XRK"] = scaled(reference, t.replica_ratio * t.timing_current / BIAS_CURRENT, note="replica timing sink")
-    for key in ("XKS", "XSS", "XRKS", "XRSS"):
-        devices[f"input_stage.{key}"] = make("n", 4.0, 0.15, fingers=2, note="mode switch")
+    devices["input_stage.XK"] = scaled(reference, t.clamp_current / BIAS_CURRENT, note="clamp sink")
+    devices["input_stage.XRK"] = scaled(reference, t.replica_ratio * t.clamp_current / BIAS_CURRENT, note="replica sink")
+    devices["input_stage.XST"] = make("nlvt", t.timing_switch_width, 0.15, fingers=4, note="timing-mode anode switch", role="switch")
+    devices["input_stage.XSH"] = make("n", t.hold_switch_width, 0.15, note="ToT-mode hold switch", role="switch")
+    devices["input_stage.XSR"] = make("n", t.restore_switch_width, 0.15, note="ToT-mode restore switch, while out is blanked", role="switch")
+    # the steering switch as wide as the two that close when it opens, so that their charges cancel
+    steering = t.hold_switch_width + t.restore_switch_width
+    devices["input_stage.XSA"] = make("n", steering, 0.15, note="ToT sink steering to the anode", role="switch")
+    devices["input_stage.XSB"] = make("n", steering, 0.15, note="ToT sink steering to the supply", role="switch")
 
-    channel_c = t.pair_units * devices["comparator.pair"].prediction["cgg"] + follower.prediction["cgs"]
-    anode = sipm.size_anode(flavour, line_cg, channel_c)
-    lsb = flavour.step * t.lsb_fraction
+    switches = t.timing_switch_width + t.hold_switch_width + t.restore_switch_width + steering
+    channel_c = t.pair_units * devices["comparator.pair"].prediction["cgg"] + follower.prediction["cgs"] + switches * 0.6e-15
+    return sipm.size_anode(flavour, line_cg, channel_c)
+
+
+def unit_width(kind, length, gm_id, current, vds):
+    point = gmid.lookup(MODELS[kind], length, gm_id, vds)
+    return max(0.42, round(current / point["id_w"] / 0.01) * 0.01)
+
+
+def shortest_tot_current(flavour, anode, threshold, time, delay):
+    """Sink current that brings one photon back to threshold after time, with the fired cell still recharging.
+
+    The fast step's charge sits on the fast capacitance, and the recharge through Rq adds the rest of the
+    photon's charge with the cell's time constant. The sink starts the comparator's delay after the event.
+    """
+    fast = anode.c_fast * anode.step
+    recharge = flavour.rq * (flavour.cd + flavour.cq)
+    slow = anode.charge - fast
+    return (fast + slow * (1 - math.exp(-time / recharge)) - anode.c_fast * threshold) / (time - delay)
+
+
+def size_tot_dac(flavour, targets, devices, anode, lsb):
+    t = targets
     threshold = t.tot_threshold_lsb * lsb
     i0 = (anode.charge - anode.c_slow * threshold) / t.tot_time
     if i0 <= 0:
         raise SizingError(f"{flavour.name}: the threshold holds more charge than one photon, no ToT current is left")
+    fastest = shortest_tot_current(flavour, anode, threshold, t.tot_fastest_time, t.decision_delay)
+    ratio = fastest / i0
+    if ratio <= 1.5:
+        raise SizingError(f"{flavour.name}: code 31 needs only {ratio:.2f} times I0, the DAC has no range")
+    units = max(1, round((2 ** TOT_BITS - 1) / (ratio - 1)))
+    istep = i0 / units
+    width = unit_width("nlvt", t.tot_unit_length, t.tot_unit_gm_id, istep, vds=0.2)
 
-    sink = make("nlvt", 1.0, 4.0, current=i0, note="ToT sink, code 0")
-    ratio = t.tot_reference / i0
-    devices["input_stage.XS"] = sink
-    devices["input_stage.XRS"] = scaled(sink, t.replica_ratio, note="replica ToT sink")
-    devices["bias.XB8"] = scaled(sink, ratio, current=t.tot_reference, note="ToT diode")
-    return anode, i0, lsb
+    def unit(count, note):
+        return make("nlvt", width * count, t.tot_unit_length, fingers=count, current=istep * count, note=note)
+
+    half = t.tot_reference_units // 2
+    devices["tot_dac.XR1"] = devices["tot_dac.XR2"] = unit(half, "ToT reference diode")
+    devices["tot_dac.XI0"] = unit(units, "ToT sink I0")
+    for bit in range(TOT_BITS):
+        devices[f"tot_dac.XU{bit}"] = unit(2 ** bit, f"ToT sink bit {bit}")
+        devices[f"tot_dac.XW{bit}"] = make("n", 0.42, 0.15, note=f"ToT bit {bit} switch", role="switch")
+    return i0, istep, units
+
+
+def size_references(targets, devices, istep):
+    t = targets
+    current = t.tot_reference_units * istep
+    devices["bias.XB5"] = scaled(devices["bias.XB0"], current / BIAS_CURRENT, current=current, note="DAC reference")
+    devices["bias.XSR"] = make("n", 0.42, 0.15, note="DAC reference enable", role="switch")
+    devices["bias.XSRP"] = make("p", 0.42, 0.15, note="DAC reference pull-up", role="switch")
+    diode = from_gm_id("plvt", t.threshold_unit_length, t.threshold_unit_gm_id, current, vds=0.5, note="DAC reference diode")
+    devices["bias.XB6"] = diode
+    devices["bias.XB7"] = scaled(diode, 1.0, note="DAC reference mirror")
+    return unit_width("plvt", t.threshold_unit_length, t.threshold_unit_gm_id, t.threshold_lsb_current, vds=0.6)
+
+
+def size_threshold_dac(targets, devices, p_width, istep):
+    """sign-magnitude: PMOS units source into vth for positive codes, NMOS units sink from it for negative ones"""
+    t = targets
+    n_unit = devices["tot_dac.XI0"]
+    n_width = max(0.42, round(n_unit.finger * t.threshold_lsb_current / istep / 0.01) * 0.01)
+    length = t.threshold_unit_length
+    for bit in range(THRESHOLD_BITS):
+        count = 2 ** bit
+        current = t.threshold_lsb_current * count
+        devices[f"threshold_dac.XP{bit}"] = make("plvt", p_width * count, length, fingers=count, current=current, note=f"positive threshold bit {bit}")
+        devices[f"threshold_dac.XN{bit}"] = make("nlvt", n_width * count, length, fingers=count, current=current, note=f"negative threshold bit {bit}")
+        for key in ("XPA", "XPB"):
+            devices[f"threshold_dac.{key}{bit}"] = make("p", 0.42, 0.15, note="threshold switch", role="switch")
+        for key in ("XNA", "XNB"):
+            devices[f"threshold_dac.{key}{bit}"] = make("n", 0.42, 0.15, note="threshold switch", role="switch")
+
+
+def size_logic(targets, devices):
+    t = targets
+    devices["gates.XP"] = make("p", 1.0, 0.15, note="logic", role="logic")
+    devices["gates.XN"] = make("n", 0.5, 0.15, note="logic", role="logic")
+    devices["gates.XPS"] = make("p", 2.0, 0.15, note="logic, series", role="logic")
+    devices["gates.XNS"] = make("n", 1.0, 0.15, note="logic, series", role="logic")
+    devices["tot_logic.XQR"] = make("n", 1.0, 0.15, note="blanking reset", role="switch")
+    servo_tail = devices["bias.XB4"]
+    devices["tot_logic.XQC"] = scaled(servo_tail, t.blanking_current / servo_tail.current, fingers=1, current=t.blanking_current, note="blanking charge", role="swing")
 
 
 def size_channel(flavour, line_cg, targets=None):
@@ -141,9 +260,57 @@ def size_channel(flavour, line_cg, targets=None):
     size_comparator(targets, devices)
     size_bias(targets, devices)
     size_servo(targets, devices)
-    anode, i0, lsb = size_input_stage(flavour, targets, devices, line_cg)
-    devices["top.XIE1"] = devices["top.XIT1"] = make("p", 1.0, 0.15, note="inverter")
-    devices["top.XIE2"] = devices["top.XIT2"] = make("n", 0.5, 0.15, note="inverter")
-    capacitors = {"servo.XCC": mim(targets.servo_compensation), "input_stage.XCIN": mim(anode.c_in), "input_stage.XCREF": mim(targets.reference_capacitance)}
-    resistors = {"input_stage.XRT": poly(lsb / targets.threshold_lsb_current)}
-    return Channel(flavour=flavour, targets=targets, devices=devices, capacitors=capacitors, resistors=resistors, anode=anode, i0=i0, lsb=lsb)
+    anode = size_input_stage(flavour, targets, devices, line_cg)
+    lsb = flavour.step * targets.lsb_fraction
+    i0, istep, units = size_tot_dac(flavour, targets, devices, anode, lsb)
+    p_width = size_references(targets, devices, istep)
+    size_threshold_dac(targets, devices, p_width, istep)
+    size_logic(targets, devices)
+    devices["top.XIP"] = make("p", 1.0, 0.15, note="input inverter", role="logic")
+    devices["top.XIN"] = make("n", 0.5, 0.15, note="input inverter", role="logic")
+
+    blanking = mim(targets.blanking_current * targets.blanking_time / targets.blanking_trip)
+    capacitors = {"servo.XCC": mim(targets.servo_compensation), "input_stage.XCIN": mim(anode.c_in),
+                  "input_stage.XCREF": mim(targets.reference_capacitance), "tot_logic.XCQ": blanking}
+    resistors = {"input_stage.XRT": poly(lsb / targets.threshold_lsb_current, THRESHOLD_RESISTOR)}
+    return Channel(flavour=flavour, targets=targets, devices=devices, capacitors=capacitors, resistors=resistors, anode=anode,
+                   i0=i0, istep=istep, i0_units=units, lsb=lsb, threshold_lsb_current=targets.threshold_lsb_current)
+
+
+def calibrate(channel, folder):
+    """Trim the DAC reference and the threshold resistor from the currents of an operating point at tt.
+
+    The reference mirror from ibias is the one ratio between unlike devices, so its error shows in I0.
+    """
+    from .. import netlist
+    from . import check
+
+    def measure(name):
+        return check.dac_currents(netlist.record(channel), netlist.render_channel(channel), "tt", folder=f"{folder}/{name}")
+
+    reference = channel.devices["bias.XB5"]
+    for attempt in range(4):
+        found = measure(f"reference{attempt}")
+        if abs(found["i0"] / channel.i0 - 1) < 0.01:
+            break
+        width = reference.width * channel.i0 / found["i0"]
+        reference = make("nlvt", width, reference.length, fingers=reference.fingers, current=reference.current,
+                         note=reference.note, role=reference.role)
+        channel.devices["bias.XB5"] = reference
+    else:
+        raise SizingError(f"I0 is {found['i0'] * 1e9:.1f} nA after four trims of the DAC reference, against {channel.i0 * 1e9:.1f} nA")
+
+    # the threshold units are not the references' fingers, so their widths are trimmed to the sized step
+    target = channel.threshold_lsb_current
+    for side, key in (("P", "threshold_positive"), ("N", "threshold_negative")):
+        ratio = target / found[key]
+        kind = "plvt" if side == "P" else "nlvt"
+        for bit in range(THRESHOLD_BITS):
+            unit = channel.devices[f"threshold_dac.X{side}{bit}"]
+            channel.devices[f"threshold_dac.X{side}{bit}"] = make(kind, unit.width * ratio, unit.length, fingers=unit.fingers,
+                                                                  current=unit.current, note=unit.note, role=unit.role)
+    found = measure("threshold")
+    step = (found["threshold_positive"] + found["threshold_negative"]) / 2
+    channel.resistors["input_stage.XRT"] = poly(channel.lsb / step, THRESHOLD_RESISTOR)
+    channel.operating = measure("final")
+    return channel

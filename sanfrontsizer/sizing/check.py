@@ -1,75 +1,61 @@
 import math
 
-from .. import spice
-from .channel import VBL
+from .. import benches, spice
 
-INSTANCES = {
-    "comparator": ["xcomp"],
-    "servo": ["xinput.xservo", "xinput.xrservo"],
-    "input_stage": ["xinput"],
-    "bias": ["xbias"],
-    "top": [""],
-}
 CORNERS = {"tt": ("tt", 27, 1.2), "slow_hot": ("ss", 85, 1.14), "fast_cold": ("ff", -40, 1.26)}
 HEADROOM = 0.05
-SATURATED = ("input pair", "preamplifier tail", "preamplifier diode", "preamplifier cross", "clamp follower", "replica follower", "servo", "ToT sink", "timing sink", "ibias diode", "tail reference", "ToT reference", "gain stage diode", "gain stage mirror")
+# a device below this current is off at that point and needs no margin
+MINIMUM_CURRENT = 1e-8
+MOS = ("nfet", "pfet")
 
 
-def instances(channel):
-    """Simulator paths of every sized transistor, with its sizing key."""
+def instances(record):
+    """Simulator paths of every sized transistor, with its sizing key and its record entry."""
     found = []
-    for key, device in channel.devices.items():
-        block, name = key.split(".", 1)
-        names = [name]
-        if name == "pair":
-            names = [f"XM{side}{unit + 1}" for side in "AB" for unit in range(channel.targets.pair_units)]
-        elif block == "comparator" and name == "XT":
-            names = [f"XT{unit + 1}" for unit in range(channel.targets.tail_units)]
-        for prefix in INSTANCES[block]:
-            for instance in names:
-                path = ".".join(part for part in ("xdut", prefix, instance.lower()) if part)
-                found.append((key, path, device))
+    for key, device in sorted(record["devices"].items()):
+        if not any(kind in device["model"] for kind in MOS):
+            continue
+        for path in device["instances"]:
+            found.append((key, f"xdut.{path}", device))
     return found
 
 
-def op_deck(channel, cell_netlist, cell, vdd, vbl_values, modes=(0, 1)):
-    lines = [
-        cell_netlist,
-        f"Xdut anode out en en_tot vbl ibias vdd vss {cell}",
-        f"Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        f"Vbl vbl 0 {VBL}",
-        "Ib 0 ibias 10u",
-        f"Ven en 0 {vdd}",
-        "Vent en_tot 0 0",
-        ".control",
-    ]
-    probes = instances(channel)
-    for vbl in vbl_values:
-        for mode in modes:
-            tag = f"v{round(vbl * 1000)}m{mode}"
-            lines += [f"alter Vbl dc = {vbl}", f"alter Vent dc = {vdd * mode}", "op", f"let supply = -i(Vdd)", f"echo point {tag} supply $&supply"]
-            for _, path, device in probes:
-                model = device.model
-                inner = f"@m.{path}.m{model}"
-                lines += [f"let q = {inner}[id]", f"let g = {inner}[gm]", f"let d = {inner}[vds]", f"let s = {inner}[vdsat]",
-                          f"echo dev {tag} {path} $&q $&g $&d $&s"]
+def tag(vbl, mode, tot=0, thr=0):
+    return f"v{round(vbl * 1000)}m{mode}t{tot}h{thr}"
+
+
+def op_deck(record, cell_netlist, points):
+    """One op at each (vbl, mode, ToT code, threshold code) point, with every transistor's figures echoed."""
+    lines = [cell_netlist, benches.preamble(record), ".control"]
+    probes = instances(record)
+    for vbl, mode, tot, thr in points:
+        lines += [f"alter Vbl dc = {vbl}", benches.set_code(tot=tot, thr=thr, mode=mode), "op", "let supply = -i(Vdd)",
+                  f"echo point {tag(vbl, mode, tot, thr)} supply $&supply"]
+        for _, path, device in probes:
+            inner = f"@m.{path}.m{device['model']}"
+            lines += [f"let q = {inner}[id]", f"let g = {inner}[gm]", f"let d = {inner}[vds]", f"let s = {inner}[vdsat]",
+                      f"echo dev {tag(vbl, mode, tot, thr)} {path} $&q $&g $&d $&s"]
     lines += [".endc"]
     return "\n".join(lines)
 
 
-def operating_points(channel, cell_netlist, cell, corner="tt", vbl_values=(VBL,), modes=(0, 1), folder="build/check"):
+def grid(vbl_values, modes=(0, 1), codes=((0, 0),)):
+    return [(vbl, mode, tot, thr) for vbl in vbl_values for mode in modes for tot, thr in codes]
+
+
+def operating_points(record, cell_netlist, corner="tt", points=None, folder="build/check"):
     process, temp, vdd = CORNERS[corner]
-    deck = spice.deck(op_deck(channel, cell_netlist, cell, vdd, vbl_values, modes), process, temp)
+    points = points or grid((record["vbl"],))
+    deck = spice.deck(op_deck(record, cell_netlist, points).replace("{vdd}", f"{vdd:g}"), process, temp)
     text, _ = spice.run(deck, f"{folder}/{corner}", name="op")
-    return read_points(text, channel, vbl_values, modes)
+    return read_points(text, record, points)
 
 
-def read_points(text, channel, vbl_values=(VBL,), modes=(0, 1)):
+def read_points(text, record, points):
     """Operating points by (tag, path) and supplies by tag, each expected one present, once and finite."""
-    tags = [f"v{round(vbl * 1000)}m{mode}" for vbl in vbl_values for mode in modes]
-    paths = [path for _, path, _ in instances(channel)]
-    points = {}
+    tags = [tag(*point) for point in points]
+    paths = [path for _, path, _ in instances(record)]
+    found = {}
     supplies = {}
     for line in text.splitlines():
         fields = line.split()
@@ -82,15 +68,15 @@ def read_points(text, channel, vbl_values=(VBL,), modes=(0, 1)):
         elif fields[:1] == ["dev"]:
             if len(fields) != 7 or fields[1] not in tags or fields[2] not in paths:
                 raise spice.SimulationError(f"unparsed operating point line: {line}")
-            if (fields[1], fields[2]) in points:
+            if (fields[1], fields[2]) in found:
                 raise spice.SimulationError(f"{fields[2]} came back twice at {fields[1]}")
-            points[(fields[1], fields[2])] = dict(zip(("id", "gm", "vds", "vdsat"), (_finite(field, line) for field in fields[3:])))
+            found[(fields[1], fields[2])] = dict(zip(("id", "gm", "vds", "vdsat"), (_finite(field, line) for field in fields[3:])))
 
-    missing = [tag for tag in tags if tag not in supplies]
-    missing += [f"{path} at {tag}" for tag in tags for path in paths if (tag, path) not in points]
+    missing = [name for name in tags if name not in supplies]
+    missing += [f"{path} at {name}" for name in tags for path in paths if (name, path) not in found]
     if missing:
         raise spice.SimulationError(f"operating points incomplete: {len(missing)} missing, first {missing[0]}")
-    return points, supplies
+    return found, supplies
 
 
 def _finite(token, line):
@@ -100,20 +86,38 @@ def _finite(token, line):
     return value
 
 
-def headroom(channel, points, margin=HEADROOM):
+def headroom(record, points, margin=HEADROOM):
     """Devices in a saturated role with less than margin between |VDS| and VDSAT, worst first."""
     short = []
-    for key, path, device in instances(channel):
-        if not any(role in device.note for role in SATURATED):
+    for key, path, device in instances(record):
+        if device["role"] != "saturated":
             continue
-        for (tag, where), point in points.items():
+        for (name, where), point in points.items():
             if where != path:
                 continue
-            if not all(math.isfinite(point[name]) for name in ("id", "vds", "vdsat")):
-                raise spice.SimulationError(f"{path} at {tag}: non-finite operating point {point}")
-            if abs(point["id"]) < 1e-9:
+            if not all(math.isfinite(point[field]) for field in ("id", "vds", "vdsat")):
+                raise spice.SimulationError(f"{path} at {name}: non-finite operating point {point}")
+            if abs(point["id"]) < MINIMUM_CURRENT:
                 continue
             spare = abs(point["vds"]) - abs(point["vdsat"])
             if spare < margin:
-                short.append((spare, tag, path, key))
+                short.append((spare, name, path, key))
     return sorted(short)
+
+
+def dac_currents(record, cell_netlist, corner="tt", folder="build/check"):
+    """I0, the ToT step and the threshold steps of both signs, from the operating point with every bit on."""
+    points = [(record["vbl"], 1, 31, 31), (record["vbl"], 1, 31, -31)]
+    found, _ = operating_points(record, cell_netlist, corner, points, folder)
+    positive, negative = tag(*points[0]), tag(*points[1])
+
+    def current(key, where):
+        return sum(abs(found[(where, f"xdut.{path}")]["id"]) for path in record["devices"][key]["instances"])
+
+    return {
+        "i0": current("tot_dac.XI0", positive),
+        "istep": current("tot_dac.XU4", positive) / 16,
+        "reference": current("bias.XB6", positive),
+        "threshold_positive": current("threshold_dac.XP4", positive) / 16,
+        "threshold_negative": current("threshold_dac.XN4", negative) / 16,
+    }

@@ -1,30 +1,41 @@
-* hysteresis: falling trip at threshold code +1 against the anode's rest voltage, in both modes
-* the anode is forced through a slow ramp; code +1 is the sized LSB of {{ "%.3f" % (lsb * 1e3) }} mV above the code-0 reference
-{% include "benches/channel.inc.j2" %}Rforce anode drive 1
-Vforce drive 0 dc 0 pwl(0 {{ vbl - 0.01 }} 2u {{ vbl + 0.01 }} 4u {{ vbl - 0.01 }})
+* hysteresis: static trip points of the comparator at threshold code +1, in both modes and over the baseline range
+* the anode is forced through a DC sweep up and then down, so that the comparator's delay adds nothing;
+* every analysis opens a new plot, so the figures are carried from one to the next in set variables
+{{ preamble(thr=1) }}Rforce anode drive 1e12
+Vforce drive 0 {{ vbl }}
 .control
+set fall_margin = 1e3
+set hysteresis = -1e3
+set out_rest = 0
+{% for baseline in baselines %}
 {% for mode in (0, 1) %}
-alter Vmode dc = {{ mode }}
+alter Vbl dc = {{ baseline }}
+{{ set_code(mode=mode) }}
 alter Rforce r = 1e12
 op
-let rest = v(anode)
-set rest = "$&rest"
+let value = v(anode)
+set rest = "$&value"
+let value = (v(out) + $out_rest + abs(v(out) - $out_rest)) / 2
+set out_rest = "$&value"
+let value = v(vdd) / 2
+set half = "$&value"
 alter Rforce r = 1
-tran 2n 4u
-let offset = v(anode) - v(xdut.vth)
-let half = v(vdd)[0] / 2
-meas tran rise_at when v(out) = half rise = 1
-meas tran fall_at when v(out) = half fall = 1
-meas tran up find offset at = rise_at
-meas tran down find offset at = fall_at
-meas tran reference find v(xdut.vth) at = fall_at
-let margin = 1e3 * (reference + down + {{ lsb }} - $rest)
-let width = 1e3 * (up - down)
-set margin{{ mode }} = "$&margin"
-set width{{ mode }} = "$&width"
+dc Vforce {{ baseline + below }} {{ baseline + above }} {{ step }}
+meas dc rise_at when v(out) = $half rise = 1
+set up = "$&rise_at"
+dc Vforce {{ baseline + above }} {{ baseline + below }} -{{ step }}
+meas dc fall_at when v(out) = $half fall = 1
+let margin = 1e3 * (fall_at - $rest)
+let value = (margin + $fall_margin - abs(margin - $fall_margin)) / 2
+set fall_margin = "$&value"
+let width = 1e3 * ($up - fall_at)
+let value = (width + $hysteresis + abs(width - $hysteresis)) / 2
+set hysteresis = "$&value"
 {% endfor %}
-let fall_margin_mv = ($margin0 + $margin1 - abs($margin0 - $margin1)) / 2
-let hysteresis_mv = ($width0 + $width1 + abs($width0 - $width1)) / 2
-print fall_margin_mv hysteresis_mv
+{% endfor %}
+let fall_margin_mv = $fall_margin
+let hysteresis_mv = $hysteresis
+let out_rest_v = $out_rest
+print fall_margin_mv hysteresis_mv out_rest_v
 .endc
 .end

@@ -1,13 +1,20 @@
-* power: supply current from the rail in timing mode and in ToT mode, the larger of the two
-{% include "benches/channel.inc.j2" %}.control
+* power: supply current from the rail at ToT code 31, worst of the modes, the threshold's sign and the baseline range
+* every op opens a new plot, so the largest current is carried in a set variable
+{{ preamble(tot=31, thr=31) }}.control
+set largest = 0
+{% for baseline in baselines %}
+alter Vbl dc = {{ baseline }}
+{% for mode in (0, 1) %}
+{% for threshold in (31, -31) %}
+{{ set_code(mode=mode, thr=threshold) }}
 op
-let timing = -i(Vdd)
-set timing = "$&timing"
-alter Vmode dc = 1
-op
-let tot = -i(Vdd)
-let timing = $timing
-let supply_ua = 1e6 * (timing + tot + abs(timing - tot)) / 2
+let supply = -1e6 * i(Vdd)
+let value = (supply + $largest + abs(supply - $largest)) / 2
+set largest = "$&value"
+{% endfor %}
+{% endfor %}
+{% endfor %}
+let supply_ua = $largest
 print supply_ua
 .endc
 .end
