@@ -1,7 +1,10 @@
 Design review
 =============
 
-The findings of the design review of the plan, and the cases of the second review, with the fix taken and the test or run that covers each. A run that does not exist yet is marked as not built.
+The findings of the design reviews of the plan, the cases measured on the first channel, and the repairs that the review of the first channel asked for, each with the fix taken and the test or run that covers it. A run that does not exist yet is marked as not built. Sign-off figures come from the runs named in the channel datasheet.
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +18,18 @@ The findings of the design review of the plan, and the cases of the second revie
    * - R1
      - ToT LSB sized as Q1 over 180 ns ignores the charge left below threshold on the low-frequency anode capacitance, so code 1 gives 121 ns, under the 127 ns floor.
      - blocker
-     - I0 = (Q1 - C_slow Vth) / 180 ns at threshold code +2, in the sizer.
-     - ``tests/test_sizing.py::test_i0_from_threshold_code_two``. The predicted 1-photon ToT against the transient and the ``tot`` bench are not built.
+     - I0 = (Q1 - C_slow Vth) / 180 ns at threshold code +2, in the sizer. The sizer also predicts the 1-photon ToT, with the overvoltage that the fired cell loses while the anode stands raised.
+     - ``tests/test_sizing.py::test_i0_from_threshold_code_two`` against a hand value; ``tests/test_channel.py::test_predicted_tot_against_one_photon`` holds the prediction to the transient within 10 % for both flavours; the ``tot`` bench holds ``tot_longest`` at every corner.
    * - R2
      - A binary ToT DAC sinks nothing at code 0, so the anode never returns, and code 31 gives about 1 ns.
      - major
-     - Offset DAC, I = I0 + code Istep.
-     - Not built (ToT DAC, two-photon transient, ``tot`` bench).
+     - Offset DAC, I = I0 + code Istep, with I0 in whole units of Istep and code 31 sized for about 12 ns with the comparator's delay.
+     - ``tests/test_channel.py::test_two_photons_a_microsecond_apart_give_two_pulses``; the ``tot`` bench at codes 0 and 31, every corner.
    * - R3
      - The ``tot`` bench fired 20, 35 and 50 cells of the 17-cell large flavour.
      - blocker
      - Fired counts come from the flavour file, and a count above N is refused.
-     - ``tests/test_flavour.py::test_fired_count_just_above_microcells``. The ``tot`` bench is not built.
+     - ``tests/test_flavour.py::test_fired_count_just_above_microcells``; the ``tot`` bench reads the counts from the sizing record (1 to 17 in the large flavour).
    * - R4
      - A 120 uA pair at gm/ID 10 gives about 31 ps of jitter, against a budget that assumed 85 uV.
      - major
@@ -43,7 +46,7 @@ The findings of the design review of the plan, and the cases of the second revie
      - Noise split by origin, each group checked against ``.noise``.
      - Not built (jitter method).
    * - R7
-     - Thirty events give a 13% error on the rms, so the seed decides the cross-check.
+     - Thirty events give a 13 % error on the rms, so the seed decides the cross-check.
      - major
      - 100 events in the bench, 200 in the acceptance study.
      - Not built (jitter method).
@@ -70,20 +73,111 @@ The findings of the design review of the plan, and the cases of the second revie
    * - R12
      - CI was budgeted for 8 cores, and ``.lib`` of the combined library costs 7 s a process.
      - blocker
-     - The tool writes the section's includes as a header, and CI is budgeted by process count on 2 cores.
-     - ``tests/test_pdk.py::test_header_loads_the_same_models_as_lib``. The CI timing is in ``doc/ci_budget.rst``.
+     - The tool writes the section's includes as a header, and CI is budgeted by process count on 2 cores. The benches simulate the extraction with Magic's fingers merged into parallel groups, which ngspice evaluates ten times faster.
+     - ``tests/test_pdk.py::test_header_loads_the_same_models_as_lib``; ``tests/test_extract.py``. The CI timing is in ``doc/ci_budget.rst``.
    * - C1
      - The jitter bench leaves out the gain stage's noise, which reaches the input almost undivided when the preamplifier gain is near 1.
      - major
-     - The preamplifier now has cross-coupled loads in parallel with its diode loads, which raise its gain above 1. The jitter method must add a third noise group for the gain stage and inverter, sized by ``.noise`` at the trip point, with the static rms check at its output.
+     - The jitter method must add a group for the gain stage and inverter, sized by ``.noise`` at the trip point, with the static rms check at its output.
      - Not built (jitter method, on ``signoff/pending``).
    * - C2
      - Hysteresis of a few mV at the input puts the falling trip at code +1 below the anode's rest voltage, so ``out`` latches high.
      - major
-     - The gain stage's cross-pair ratio is 1.25, which bounds the input hysteresis to about half a millivolt. The replica now switches mode with the anode, which removed a 2 mV ToT-mode offset that had put the falling trip 0.75 mV below rest.
-     - Own row ``fall_margin`` of the ``hysteresis`` bench, at least 0.5 mV in both modes at every corner. After extraction the worst is 0.86 mV (small) and 1.06 mV (large), both at slow_hot (``signoff run signoff/channel.toml -v``, with ``-D flavour=large -D top=channel_large`` for the large flavour, at commit 8135029).
+     - The replica holds the same current density as the clamp in both modes, so the servo's output and its error do not move between them. Measured statically, the comparator as built has no hysteresis to speak of (under 0.01 mV); the 0.45 mV (schematic) and 1.15 to 1.39 mV (extracted) that the ramped bench printed were its delay times the ramp.
+     - Own row ``fall_margin`` of the ``hysteresis`` bench: static trip points from DC sweeps of the anode, at vbl 0.25, 0.30 and 0.40 V, both modes, every corner.
    * - C3
      - The port allows vbl from 0.25 V to 0.40 V but the channel was sized and checked at 0.30 V only.
      - major
-     - Headroom of 50 mV checked at 0.25, 0.30 and 0.40 V at every corner and in both modes. The timing sink's switch was widened and the pair moved to gm/ID 11 to pass at 0.25 V. No 0.45 V option is offered.
-     - Own row ``headroom`` of the ``headroom`` bench on the extracted cell, at least 50 mV, and ``tests/test_sizing.py::test_headroom_over_the_baseline_range`` on the schematic. The jitter, ToT and threshold benches at both ends of the range are not built.
+     - Headroom of 50 mV checked at 0.25, 0.30 and 0.40 V at every corner, both modes, DACs in use, comparator near its balance.
+     - Own row ``headroom`` on the extracted cell and ``tests/test_sizing.py::test_headroom_over_the_baseline_range`` on the schematic; ``power``, ``hysteresis``, ``rest`` and ``impedance`` run over the range too. The ToT, two-photon, kick, toggle, step and threshold benches run at 0.30 V only (``signoff/pending``).
+
+Second round: the clamp in ToT mode
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - The ToT-mode follower carries I0 in weak inversion and keeps sourcing 24 of the 41 fC the sink removes; 1-photon ToT 433 ns at tt.
+     - blocker
+     - The clamp's follower and sink sit on a node of their own, joined to the anode by a hold switch that opens while ``out`` is high, so the follower's current never reaches the anode during a pulse. Probe in ``doc/probes/tot_clamp.rst`` (the built stage reproduced at 436 ns; this arrangement 185 ns).
+     - ``tot`` bench, ``tot_longest`` at every corner; ``tests/test_channel.py::test_predicted_tot_against_one_photon``.
+   * - M2
+     - The servo winds up during the pulse and ``out`` fires again after 2 to 50 photons (after 1 in the large flavour).
+     - blocker
+     - The servo senses the follower's own node, which stays put while the hold switch is open, so it sees no error during a pulse.
+     - Own row ``extra_pulses`` of the ``tot`` bench, over every fired count of both flavours at codes 0 and 31, every corner.
+   * - M3
+     - The threshold resistor simulates at 21.2 kOhm against a sized 16.6 kOhm, and the ToT mirror divides by 9.50 where 9.18 was drawn.
+     - major
+     - Resistors from an ngspice sweep of the kit's model at the drawn width and length (``sanfrontsizer/passives.py``). The sizer trims the DAC reference, the threshold units and the resistor against an operating point at tt, and draws the ToT mirror and its reference of identical fingers.
+     - ``tests/test_sizing.py::test_dac_currents_against_the_operating_point``, ``test_threshold_lsb_is_a_third_of_the_step``, ``test_threshold_resistor_against_its_own_operating_point``.
+   * - T1
+     - A switch that opens the follower's source lets it float; closing it kicks about 2 fC into the anode.
+     - blocker
+     - No node floats: the follower's node keeps its sink while the hold switch is open. The ToT sink is steered, break before make, between the anode and the supply, and its steering switch is as wide as the two switches that close when it opens, so their charges cancel.
+     - Own row ``kick`` of the ``kick`` bench: the charge that leaves the anode when ``out`` falls, with the anode held at rest, at most 0.1 fC.
+   * - T2
+     - The follower's gate differs by 116 to 184 mV between modes, so raising ``en_tot`` lifts the anode and fires ``out`` about ten times.
+     - major
+     - One follower and one sink serve both modes at the same current, so the gate stays within a few mV; a static switch joins the follower's node to the anode in timing mode.
+     - Own row ``false_pulses`` of the ``toggle`` bench: start-up and ``en_tot`` and ``en`` toggled, no pulse later than the settling time stated in the datasheet.
+   * - T3
+     - A switch in the follower's path adds about 10 kOhm in timing mode and starves the servo at vbl 0.40 V, 1.14 V.
+     - major
+     - The timing-mode switch carries no DC current (the sink is on the follower's node) and is a 16 um low-threshold device.
+     - Own rows ``anode_impedance`` (at most the first channel's 3.38 kOhm at slow_hot) and ``headroom`` at vbl 0.25 to 0.40 V.
+   * - T4
+     - After the pulse the clamp rings with a period of 2.3 us, so a dark count 0.3 to 2.5 us later has its ToT moved by -118 to +74 ns.
+     - major
+     - The servo sees no pulse (M2), and a restore switch in parallel with the hold switch drains the charge left above rest while ``out`` is blanked after each pulse.
+     - Own row ``tot_shift`` of the ``twophoton`` bench, second photon at 0.3, 1 and 2 us, at most 10 %.
+   * - T5
+     - With ``en`` low in ToT mode nothing pulls the anode down, and about 100 dark counts eat the overvoltage.
+     - minor
+     - The hold switch closes whenever ``out`` is low, and ``out`` is low when ``en`` is, so the follower and its sink keep the anode.
+     - ``tests/test_channel.py::test_disabled_channel_keeps_its_anode_through_dark_counts``.
+   * - L1 to L6
+     - The LDO's findings.
+     - blocker to minor
+     - As in the plan.
+     - Not built (LDO).
+
+Third round: the timing path
+----------------------------
+
+J1 to J10 belong to the timing path and are not built yet: the jitter bench, the servos' noise and the comparator.
+
+Repairs from the review of the first channel
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - Every ``pytest.approx`` on a capacitance kept an absolute tolerance of 1 pF, so ``c_in`` at a tenth passed all tests and both sign-offs.
+     - major
+     - ``abs=0`` or fF on every small quantity.
+     - ``tests/test_sizing.py::test_passives``, ``tests/test_sipm.py::test_c_in_gives_the_target_step``; ``tests/test_faults.py::test_c_in_at_a_tenth_fails_the_passives`` applies ``tests/faults/c_in_tenth.patch`` to a copy and sees ``test_passives`` fail; the sign-off fault ``c_in_tenth`` must fail ``spec:anode_step``.
+   * - F11
+     - The comparator's inputs swapped at its instance passed pytest and both sign-offs; ``out`` rested high in ToT mode.
+     - major
+     - Own row ``rest_low``: ``out`` at rest, threshold code +1, both modes, vbl 0.25 to 0.40 V, at most 0.1 V.
+     - Sign-off fault ``inputs_swapped`` (``tests/faults/inputs_swapped.patch``) must fail ``spec:rest_low``.
+   * - F12
+     - ``c_in`` at a tenth was caught by no sign-off row.
+     - major
+     - Own row ``anode_step``: the 1-photon step at the end of the avalanche, recharge ramp extrapolated back, within 10 % of the sized step after extraction.
+     - ``step`` bench; sign-off fault ``c_in_tenth`` must fail ``spec:anode_step``.

@@ -3,8 +3,8 @@ from pathlib import Path
 
 from . import netlist, spice
 
-BENCHES = ("power", "hysteresis", "tot", "step", "twophoton", "kick", "toggle", "threshold", "impedance")
-FIGURES = {"power": ["supply_ua"], "hysteresis": ["fall_margin_mv", "hysteresis_mv", "out_rest_v"]}
+BENCHES = ("power", "hysteresis", "rest", "tot", "step", "twophoton", "kick", "toggle", "threshold", "impedance")
+FIGURES = {"power": ["supply_ua"], "hysteresis": ["fall_margin_mv", "hysteresis_mv"], "rest": ["out_rest_v"]}
 BASELINES = (0.25, 0.30, 0.40)
 TOT_BITS = 5
 THRESHOLD_MAGNITUDE_BITS = 5
@@ -22,10 +22,12 @@ def code_bits(tot=0, thr=0):
     return levels
 
 
-def preamble(record, mode=0, tot=0, thr=0, enable=1, drive=None):
+def preamble(record, mode=0, tot=0, thr=0, enable=1, drive=None, threshold_source=False):
     """The device under test and its sources; each digital input is vdd times a set_NAME source of 0 or 1.
 
     drive replaces the value of set_NAME sources, for example {"en": "pwl(0 0 1u 1)"}, and of the supply, {"vdd": ...}.
+    With threshold_source the threshold's bits follow the signed code set by the voltage of the source Vcode,
+    so that a DC sweep of Vcode steps through the levels.
     """
     drive = drive or {}
     levels = {"en": enable, "en_tot": mode, **code_bits(tot, thr)}
@@ -35,7 +37,17 @@ def preamble(record, mode=0, tot=0, thr=0, enable=1, drive=None):
     lines = [f"Xdut {' '.join(record['ports'])} {record['cell']}", f"Vdd vdd 0 {drive.get('vdd', '{vdd}')}", "Vss vss 0 0",
              f"Vbl vbl 0 {record['vbl']:g}", f"Ib 0 ibias {record['ibias']:g}"]
     for name, level in levels.items():
-        lines += [f"B{name} {name} 0 V = v(vdd) * v(set_{name})", f"Vset_{name} set_{name} 0 {drive.get(name, level)}"]
+        lines.append(f"B{name} {name} 0 V = v(vdd) * v(set_{name})")
+        if threshold_source and name.startswith("thr"):
+            bit = int(name[3:])
+            if bit == THRESHOLD_MAGNITUDE_BITS:
+                lines.append(f"Bset_{name} set_{name} 0 V = v(code) < -0.5 ? 1 : 0")
+            else:
+                lines.append(f"Bset_{name} set_{name} 0 V = floor(abs(v(code)) / {2 ** bit} + 1e-3) - 2 * floor(abs(v(code)) / {2 ** (bit + 1)} + 1e-3)")
+        else:
+            lines.append(f"Vset_{name} set_{name} 0 {drive.get(name, level)}")
+    if threshold_source:
+        lines.append(f"Vcode code 0 {thr}")
     return "\n".join(lines) + "\n"
 
 
@@ -85,7 +97,7 @@ def tot_runs(record):
 def render(record, name):
     template = netlist.environment().get_template(f"benches/{name}.sp.j2")
     return template.render(record=record, preamble=lambda **options: preamble(record, **options), set_code=set_code,
-                           lsb=record["lsb"], vbl=record["vbl"], baselines=BASELINES, below=-3e-3, above=6e-3, step=6e-5,
+                           lsb=record["lsb"], vbl=record["vbl"], baselines=BASELINES, below=-1.5e-3, above=4.5e-3, step=5e-5,
                            start=EVENT_START, runs=tot_runs(record) if name == "tot" else [],
                            delays=SECOND_PHOTON, window=1.5e-6, edge=KICK_EDGE, ramp=RAMP, stop=TOGGLE_STOP,
                            toggles=tuple(value for instant in TOGGLES for value in (instant, instant + 1e-9)))

@@ -77,10 +77,14 @@ class Anode:
     charge: float
 
 
-def size_anode(flavour, cg, c_channel):
-    """c_in for the flavour's target step, and the capacitances that follow."""
+def size_anode(flavour, cg, c_channel, plate_fraction=0.0):
+    """c_in for the flavour's target step, and the capacitances that follow.
+
+    plate_fraction is the wiring the layout adds to the anode for each farad of c_in, which c_channel then holds.
+    """
     target = flavour.overvoltage * flavour.cq / flavour.step
-    c_in = target - fast_capacitance(flavour, cg) - c_channel
+    c_in = (target - fast_capacitance(flavour, cg) - c_channel) / (1 + plate_fraction)
+    c_channel = c_channel + plate_fraction * max(c_in, 0.0)
     if c_in <= 0:
         raise SipmError(f"{flavour.name}: anode.step_mv of {flavour.step * 1e3:.2f} mV needs no c_in, the anode already has {target * 1e12:.3f} pF")
     if c_in < MIM_SMALLEST:

@@ -25,7 +25,6 @@ def test_fall_margin_and_hysteresis_against_hand_values(small_record, root, tmp_
     got = hysteresis(small_record, root, tmp_path, rest0=-0.5e-3, rest1=-0.5e-3, half=0.5e-3)
     assert got["fall_margin_mv"] == pytest.approx(1.667, abs=0.03)
     assert got["hysteresis_mv"] == pytest.approx(1.0, abs=0.03)
-    assert got["out_rest_v"] < 0.01
 
 
 @pytest.mark.parametrize("rest0, rest1", [(1.0e-3, 0.2e-3), (0.2e-3, 1.0e-3)])
@@ -46,10 +45,18 @@ def test_comparator_that_never_falls_fails_the_bench(small_record, root, tmp_pat
         hysteresis(small_record, root, tmp_path, ref_offset=-0.05)
 
 
-def test_out_that_rests_high_is_reported(small_record, root, tmp_path):
-    got = hysteresis(small_record, root, tmp_path, rest1=5e-3)
-    assert got["out_rest_v"] == pytest.approx(1.2, abs=0.01)
-    assert got["fall_margin_mv"] == pytest.approx(expected_margin(small_record, 5e-3, 0, 0.5e-3), abs=0.03)
+def rest(record, root, tmp_path, **params):
+    defaults = {"rest0": 0, "rest1": 0, "ref_offset": 0, "half": 0.5e-3, "lsb": record["lsb"]}
+    return benches.run(record, "rest", standin(root, "hysteresis", defaults, **params), tmp_path)
+
+
+def test_out_at_rest_is_low_with_the_anode_under_the_threshold(small_record, root, tmp_path):
+    assert rest(small_record, root, tmp_path)["out_rest_v"] < 0.01
+
+
+@pytest.mark.parametrize("rest0, rest1", [(5e-3, 0), (0, 5e-3)])
+def test_out_that_rests_high_in_either_mode_is_reported(small_record, root, tmp_path, rest0, rest1):
+    assert rest(small_record, root, tmp_path, rest0=rest0, rest1=rest1)["out_rest_v"] == pytest.approx(1.2, abs=0.01)
 
 
 def power(record, root, tmp_path, timing, tot):
@@ -70,7 +77,7 @@ def test_power_bench_fails_without_its_figure(small_record, root, tmp_path, monk
 
 
 def test_kick_bench_counts_charge_out_of_the_anode_as_positive(small_record, root, tmp_path):
-    text = (root / "tests" / "cases" / "kick_standin.spice").read_text()
+    text = (root / "tests" / "cases" / "kick_standin.spice").read_text().replace("edge=0.3u", f"edge={benches.KICK_EDGE}")
     spice.run(benches.standalone(benches.render(small_record, "kick"), text), tmp_path, name="kick")
     assert kick(tmp_path, benches.KICK_EDGE)["kick_fc"] == pytest.approx(0.3, rel=0.02)
 

@@ -29,8 +29,10 @@ def one_line(text):
 def flavour_with_c_in(root, small, c_in, folder):
     """small.yaml with the step that the sized small channel meets with this c_in."""
     data = yaml.safe_load((root / "flavours" / "small.yaml").read_text())
-    rest = small.anode.c_fast - small.anode.c_in
-    data["anode"]["step_mv"] = 1e3 * small.flavour.overvoltage * small.flavour.cq / (rest + c_in)
+    # the anode's wiring grows with c_in by the plate fraction, so c_in counts that much more
+    grown = 1 + small.targets.anode_plate_fraction
+    rest = small.anode.c_fast - small.anode.c_in * grown
+    data["anode"]["step_mv"] = 1e3 * small.flavour.overvoltage * small.flavour.cq / (rest + c_in * grown)
     path = folder / "edge.yaml"
     path.write_text(yaml.safe_dump(data))
     return path

@@ -386,10 +386,6 @@ def test_rows_above_a_pattern():
 
 
 @pytest.mark.parametrize("groups, message", [
-    ([{"name": "l", "kind": "digital", "column": "c", "rows": ["X1"]}, {"name": "n", "kind": "nmos", "column": "c", "rows": ["X2"]}],
-     "nmos group n must be at the bottom"),
-    ([{"name": "p", "kind": "pmos", "column": "c", "rows": ["X1"]}, {"name": "l", "kind": "digital", "column": "c", "rows": ["X2"]}],
-     "pmos group p must be at the top"),
     ([{"name": "a", "kind": "nmos", "column": "c", "rows": ["X1"]}, {"name": "b", "kind": "digital", "rows": ["X2"]},
       {"name": "c", "kind": "pmos", "column": "c", "rows": ["X3"]}], "the groups of column c must follow each other"),
     ([{"name": "a", "kind": "nmos", "column": "c", "rows": ["X1"], "caps": ["XC1"]},
@@ -497,7 +493,7 @@ def test_channel_within_height(channels, flavour, tmp_path):
     channel, cell, text = channels[flavour]
     drawing, _ = plan_layout(text, channel_floorplan(channel, cell), tmp_path)
     assert drawing.height_um <= rules.MAX_HEIGHT_UM
-    assert drawing.width_um < 700
+    assert drawing.width_um < 480
     assert {ring.group for ring in drawing.rings} == {"servo_n", "servo_p", "input_n", "blank", "tot", "lsb_n", "lsb_p", "msb_n",
                                                       "msb_p", "bias_n", "bias_p", "load", "pair", "gain"}
     ports = [(name, layer) for name, layer, _, _ in drawing.labels]
@@ -505,6 +501,8 @@ def test_channel_within_height(channels, flavour, tmp_path):
     layers = dict(ports)
     assert layers.pop("anode") == layers.pop("out") == "metal4"
     assert layers.pop("vdd") == layers.pop("vss") == "metal1"
+    boxes = {name: box for name, _, box, _ in drawing.labels}
+    assert boxes["anode"].x0 == 0 and boxes["vss"].y0 < boxes["anode"].y0 < boxes["anode"].y1 < boxes["vss"].y1
     assert set(layers.values()) == {"metal3"}
     assert {"tot0", "tot4", "thr0", "thr5", "en", "en_tot", "vbl", "ibias"} <= set(layers)
 
@@ -702,9 +700,229 @@ def test_spines_face_their_lanes(flip):
     planner = object.__new__(Planner)
     planner.rails = {"vdd", "vss"}
     planner.ports = []
+    planner.shielded = []
+    planner.plan = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["X1"]}]})
     left, right = ("a_left", "z_right") if flip else ("z_left", "a_right")
-    group = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["X1"]}]}).groups[0]
+    group = planner.plan.groups[0]
     nets = [{left: 1}, {left: 1, right: 1, "vss": 2}, {right: 1}]
     stacks = [ColumnPlan(entries=[GroupPlan(group=group, rows=[], caps=[], nets=found)]) for found in nets]
     planner.assign_spines(stacks)
     assert stacks[1].spines == [left, "vss", right]
+
+
+# shielded nets
+
+@pytest.fixture(scope="module")
+def shielded_toy(tmp_path_factory):
+    drawing, _ = plan_layout(TOY, toy_plan(shielded=["anode"]), tmp_path_factory.mktemp("shielded"))
+    return drawing
+
+
+def test_shielded_port_runs_in_the_corridor(shielded_toy):
+    labels = {name: (layer, box) for name, layer, box, _ in shielded_toy.labels}
+    layer, box = labels["anode"]
+    rail = labels["vss"][1]
+    assert layer == "metal4" and box.x0 == 0 and rail.y0 < box.y0 < box.y1 < rail.y1
+    metal4 = [rect for layer, rect in shielded_toy.top.paint if layer == "metal4"]
+    corridor = next(rect for rect in metal4 if rect.x0 == 0 and rect.y0 == box.y0)
+    risers = [rect for rect in metal4 if rect.y0 == corridor.y0 and rect.y1 > rail.y1]
+    assert len(risers) == 1 and risers[0].x1 == corridor.x1
+
+
+def test_guard_breaks_at_each_descent(shielded_toy):
+    rail = next(box for name, _, box, _ in shielded_toy.labels if name == "vss")
+    metal4 = [rect for layer, rect in shielded_toy.top.paint if layer == "metal4"]
+    guard = [rect for rect in metal4 if rect.y0 == rail.y1 + rules.METAL4_SPACE]
+    risers = [rect for rect in metal4 if rect.y0 < rail.y1 < rect.y1]
+    assert guard and risers
+    for piece in guard:
+        for riser in risers:
+            assert piece.x1 + rules.METAL4_SPACE <= riser.x0 or riser.x1 + rules.METAL4_SPACE <= piece.x0
+
+
+@pytest.mark.parametrize("shielded, message", [
+    (["anode", "ota"], "anode would descend across the corridor track of ota"),
+    (["ota", "anode"], "ota would descend across the corridor track of anode"),
+])
+def test_descent_across_a_later_track_refused(tmp_path, shielded, message):
+    with pytest.raises(LayoutError, match=message):
+        plan_layout(TOY, toy_plan(shielded=shielded), tmp_path)
+
+
+def test_shielded_bottom_plate_refused(tmp_path):
+    with pytest.raises(LayoutError, match="xc1: a bottom plate on the shielded net ota is not drawn"):
+        plan_layout(TOY.replace("XC1 ota vss", "XC1 vss ota"), toy_plan(shielded=["ota"]), tmp_path)
+
+
+@pytest.mark.parametrize("shielded, message", [(["nowhere"], "shielded net nowhere is not in layout_toy"),
+                                               (["vss"], "must differ"), (["anode", "anode"], "must differ")])
+def test_garbled_shielded_nets(shielded, message):
+    with pytest.raises(LayoutError, match=message):
+        Planner(read_netlist(TOY), load_floorplan(toy_plan(shielded=shielded)), {})
+
+
+@pytest.mark.parametrize("band_above", [False, True])
+def test_shielded_lanes_lie_next_to_the_band(band_above):
+    from sanfrontsizer.layout.plan import Channel
+    planner = object.__new__(Planner)
+    planner.shielded, planner.rails = ["anode"], {"vdd", "vss"}
+    channel = Channel(nets=[], spans={"anode": (0, 100), "md": (0, 300), "vss": (0, 300), "fs": (50, 60)})
+    planner.assign_lanes(channel, band_above, 10)
+    order = sorted(channel.lanes, key=channel.lanes.get, reverse=band_above)
+    assert order[:2] == ["anode", "vss"] and channel.count == 5
+    assert channel.shield == (10 - rules.TRACK_END, 100)
+    assert channel.shield_lane == (3 if band_above else 1)
+    quiet = Channel(nets=[], spans={"anode": (0, 100), "vdd": (0, 300)})
+    planner.assign_lanes(quiet, band_above, 10)
+    assert quiet.shield is None and quiet.count == 2
+    under = Channel(nets=[], spans={"thr5": (0, 100)})
+    planner.assign_lanes(under, band_above, 10, under=(5, 50))
+    assert (under.shield, under.shield_lane, under.count) == ((5, 50), 1, 2)
+
+
+def fake_unit(name, nets, x=0):
+    from types import SimpleNamespace
+    cell = SimpleNamespace(variant=SimpleNamespace(is_res=False, li_only=False))
+    return Unit(name=name, cell=cell, nets=list(nets), x=x, drains=[Rect(100 * number, 0, 100 * number + 34, 200) for number in range(len(nets))])
+
+
+def test_switch_turned_to_share_a_stripe():
+    planner = object.__new__(Planner)
+    planner.shielded, planner.rails = ["anode"], {"vdd", "vss"}
+    units = planner.orient([fake_unit("xsa", ["md", "anode"]), fake_unit("xsb", ["vdd", "md"], x=300)])
+    assert [unit.nets for unit in units] == [["anode", "md"], ["md", "vdd"]]
+    entry = GroupPlan(group=None, rows=[], caps=[], nets={}, spine_x={"md": -500})
+    pairs, bare = planner.bridges(Row(units=units, kind="nmos"), entry)
+    assert [[(unit.name, number) for unit, number in pair] for pair in pairs] == [[("xsa", 1), ("xsb", 0)]]
+    assert bare == {(id(units[0]), 1)}
+
+
+def test_bridge_keeps_the_stub_away_from_the_shielded_net():
+    planner = object.__new__(Planner)
+    planner.shielded, planner.rails = ["anode"], {"vdd", "vss"}
+    units = [fake_unit("xsb", ["vdd", "md"]), fake_unit("xsa", ["md", "anode"], x=300)]
+    entry = GroupPlan(group=None, rows=[], caps=[], nets={}, spine_x={"md": -500})
+    assert planner.bridges(Row(units=units, kind="nmos"), entry)[1] == {(id(units[1]), 0)}
+    local = [fake_unit("xpb", ["vth", "pe"]), fake_unit("xpa", ["pe", "pd"], x=300)]
+    assert planner.bridges(Row(units=local, kind="pmos"), entry)[1] == {(id(local[0]), 1), (id(local[1]), 0)}
+
+
+def test_shielded_switch_drawn_finger_by_finger():
+    from sanfrontsizer.layout.plan import mos_variant
+    text = ".subckt sw anode g fs vss\nXS anode g fs vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=4\n.ends\n"
+    device = read_netlist(text).devices["xs"]
+    assert mos_variant(device) == devices.Variant("sky130_fd_pr__nfet_01v8_lvt", 2.0, 0.15, 4)
+    apart = mos_variant(device, ["anode"])
+    assert (apart.nf, apart.li_only) == (1, True) and "viasrc 0 viadrn 0" in apart.parameters()
+    assert "viasrc" not in mos_variant(device, ["vth"]).parameters()
+
+
+def test_rings_off_their_rails_join_the_spines(tmp_path):
+    groups = {group["name"]: group for group in json.loads(json.dumps(TOY_PLAN["groups"]))}
+    groups["bias"]["column"] = groups["load"]["column"] = "stack"
+    order = [groups[name] for name in ("bias", "load", "pair", "logic")]
+    drawing, _ = plan_layout(TOY, toy_plan(groups=order), tmp_path)
+    vias = {(rect.cx, rect.cy) for layer, rect in drawing.top.paint if layer == "via1"}
+    corners = {ring.group: ring.box for ring in drawing.rings}
+    half = rules.RING_WIDTH // 2
+    assert (corners["bias"].x0 + half, corners["bias"].y1 - half) in vias
+    assert (corners["load"].x0 + half, corners["load"].y0 + half) in vias
+
+
+def test_geometry_helpers():
+    from sanfrontsizer.layout.plan import clusters, subtract
+    hole = Rect(40, 40, 60, 60)
+    pieces = subtract(Rect(0, 0, 100, 100), [hole])
+    assert sum(piece.width * piece.height for piece in pieces) == 100 * 100 - 20 * 20
+    assert not any(piece.overlaps(hole) for piece in pieces)
+    assert subtract(Rect(0, 0, 10, 10), [Rect(20, 20, 30, 30)]) == [Rect(0, 0, 10, 10)]
+    assert clusters([300, 99, 0], 100) == [(0, 99), (300, 300)]
+    assert clusters([0, 100, 300], 100) == [(0, 0), (100, 100), (300, 300)]
+
+
+def test_rough_dummy_copies_its_neighbour():
+    from sanfrontsizer.layout import floorplans
+    mirror = mirror_devices((1, 2, 4, 8, 16, 3))
+    device = mirror["xu4"]
+    width, height = floorplans.unit_size(mirror, "D2", ["xu4", "D2"])
+    assert width == pytest.approx(2 * (device.l + floorplans.FINGER_SPACE) + floorplans.UNIT_EDGE)
+    assert height == pytest.approx(device.w / device.nf + floorplans.BAND_EDGE)
+    assert floorplans.unit_size(mirror, "D2", ["D2"]) == floorplans.unit_size(mirror, "D2")
+
+
+@pytest.mark.parametrize("order", [("near", "far"), ("far", "near")])
+def test_cap_keeps_to_its_own_hosts(order):
+    from sanfrontsizer.layout.floorplans import Part, place_caps
+    text = (".subckt caps a b vss\nXA a a vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=24\n"
+            "XB b b vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=24\nXC b vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20\n.ends\n")
+    parts = {"far": Part("far", "nmos", "far", [("xa",)], rows=[["xa"]]), "near": Part("near", "nmos", "near", [("xb",)], rows=[["xb"]])}
+    place_caps(read_netlist(text).devices, {name: [parts[name]] for name in order}, ["xc"], None, {"xc": ("far",)})
+    assert (parts["far"].caps, parts["near"].caps) == (["xc"], [])
+
+
+DRIVERS = ("xsteer_b", "xsink", "xdump", "xhold", "xrestore_b", "xrestore")
+
+
+@pytest.mark.parametrize("flavour", ["small", "large"])
+def test_channel_drivers_stand_above_their_switches(channels, flavour):
+    from sanfrontsizer.layout.floorplans import channel_groups
+    _, cell, text = channels[flavour]
+    devices = read_netlist(text, cell).devices
+    groups = channel_groups(devices)
+    names = {group["name"]: " ".join(group.get("rows", [])).split() for group in groups}
+    assert sorted(names["input_switches"]) == sorted(f"xinput/{name}" for name in ("xst", "xsh", "xsr", "xsa", "xsb"))
+    drivers = sorted(name for name in devices if name.split("/")[:2] in [["xinput", gate] for gate in DRIVERS])
+    assert len(drivers) == 18 and sorted(names["input_drivers"]) == drivers
+    columns = [group["column"] for group in groups]
+    order = list(dict.fromkeys(columns))
+    steering = next(group for group in groups if group["name"] == "input_switches")["column"]
+    assert [group["name"] for group in groups if group["column"] == steering] == ["input_switches", "input_drivers"]
+    assert order[order.index(steering) + 1] == next(group for group in groups if group["name"] == "tot")["column"]
+    assert next(group for group in groups if group["name"] == "input_n")["caps"] == ["xinput/xcin"]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_caps_with_one_host_go_first(order):
+    from sanfrontsizer.layout.floorplans import Part, place_caps
+    text = (".subckt caps a b vss\nXA a a vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=24\n"
+            "XB b b vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=24\nXC1 a vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20\n"
+            "XC2 a vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22\n.ends\n")
+    parts = {"a": Part("a", "nmos", "a", [("xa",)], rows=[["xa"]]), "b": Part("b", "nmos", "b", [("xb",)], rows=[["xb"]])}
+    place_caps(read_netlist(text).devices, {name: [parts[name]] for name in order}, ["xc2", "xc1"], ("a", "b"), {"xc1": ("a",)})
+    assert (parts["a"].caps, parts["b"].caps) == (["xc1"], ["xc2"])
+
+
+@pytest.mark.parametrize("holder", ["load", "bias"])
+def test_lone_ring_keeps_its_own_height_under_a_taller_cap(tmp_path, holder):
+    groups = json.loads(json.dumps(TOY_PLAN["groups"]))
+    for group in groups:
+        group.pop("caps", None)
+        if group["name"] == holder:
+            group["caps"] = ["XC1"]
+    drawing, cells = plan_layout(TOY, toy_plan(groups=groups), tmp_path)
+    bounds = {made.name: made.bbox for made in cells.values()}
+    cap = next(bounds[cell].moved(x, y) for cell, x, y, name in drawing.top.instances if name == "xc1")
+    ring = next(ring.box for ring in drawing.rings if ring.group == holder)
+    margin = rules.RING_WIDTH + rules.RING_CLEAR
+    assert ring.height < cap.height and ring.x0 + margin == cap.x0
+    if holder == "load":
+        assert cap.y0 == ring.y0 + margin
+    else:
+        assert cap.y1 == ring.y1 - margin
+
+
+@pytest.mark.parametrize("shielded, spines", [(["vth"], ["a_left", "z_right", "vdd", "vss"]), ([], ["a_left", "vdd", "vss", "z_right"])])
+def test_vss_spine_next_to_a_shielded_cap(shielded, spines):
+    from sanfrontsizer.layout.plan import ColumnPlan
+    planner = object.__new__(Planner)
+    planner.rails = {"vdd", "vss"}
+    planner.ports = []
+    planner.shielded = shielded
+    planner.plan = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["X1"]}]})
+    group = planner.plan.groups[0]
+    cap = Unit(name="xc", cell=None, nets=["vth", "vss"])
+    nets = [{"a_left": 1}, {"a_left": 1, "z_right": 1, "vss": 2, "vdd": 2}, {"z_right": 1}]
+    stacks = [ColumnPlan(entries=[GroupPlan(group=group, rows=[], caps=[cap] if number == 1 else [], nets=found)])
+              for number, found in enumerate(nets)]
+    planner.assign_spines(stacks)
+    assert stacks[1].spines == spines

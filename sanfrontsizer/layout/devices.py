@@ -17,6 +17,7 @@ class Variant:
     w: float
     l: float
     nf: int = 1
+    li_only: bool = False
 
     @property
     def is_cap(self):
@@ -31,7 +32,9 @@ class Variant:
             return f"w {self.w:g} l {self.l:g}"
         if self.is_res:
             return f"w {self.w:g} l {self.l:g} m 1 nx 1 guard 0"
-        return f"w {self.w:g} l {self.l:g} nf {self.nf} m 1 guard 0 topc 0 botc 1 viagate 0"
+        # contacts in local interconnect alone keep metal1 off the diffusion, where it would couple source to drain
+        vias = " viasrc 0 viadrn 0" if self.li_only else ""
+        return f"w {self.w:g} l {self.l:g} nf {self.nf} m 1 guard 0 topc 0 botc 1 viagate 0{vias}"
 
     def makecell(self):
         return f"magic::gencell_makecell sky130::{self.model} {self.parameters()}"
@@ -133,7 +136,9 @@ def measure_mos(variant, name, layers):
         cell.stripe_li.append(bounding([column] + [rect for rect in layers.get("locali", [])
                                                    if rect.x0 >= column.x0 and rect.x1 <= column.x1 and rect.touches(column)]))
         near = [rect for rect in metal if rect.x1 > column.x0 and rect.x0 < column.x1 and rect.touches(column.grown(20))]
-        cell.stripes.append(bounding(near))
+        cell.stripes.append(bounding(near) if near else cell.stripe_li[-1])
+    if variant.li_only and metal:
+        raise LayoutError(f"{name}: metal1 on a cell drawn with local interconnect contacts alone")
     if len(cell.stripes) != variant.nf + 1:
         raise LayoutError(f"{name}: found {len(cell.stripes)} diffusion stripes for nf={variant.nf}")
     middle = cell.channel.cy

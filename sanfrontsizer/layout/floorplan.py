@@ -37,6 +37,7 @@ class Floorplan:
     cell: str = None
     vdd: str = "vdd"
     vss: str = "vss"
+    shielded: list = field(default_factory=list)
 
 
 def load_floorplan(source):
@@ -53,7 +54,7 @@ def load_floorplan(source):
             raise LayoutError(f"floorplan: cannot read the YAML ({error})") from error
     if not isinstance(source, dict) or not isinstance(source.get("groups"), list) or not source["groups"]:
         raise LayoutError("floorplan: a list of groups is needed")
-    unknown = set(source) - {"cell", "groups", "supplies"}
+    unknown = set(source) - {"cell", "groups", "supplies", "shielded"}
     if unknown:
         raise LayoutError(f"floorplan: unknown keys {', '.join(sorted(unknown))}")
     supplies = source.get("supplies") or {}
@@ -105,8 +106,11 @@ def load_floorplan(source):
         groups.append(Group(name=name, kind=kind, rows=rows, pattern=pattern, caps=caps, column=column,
                             free=len(free) if pattern else 0))
     _check_columns(groups)
-    return Floorplan(groups=groups, cell=source.get("cell"),
-                     vdd=str(supplies.get("vdd", "vdd")).lower(), vss=str(supplies.get("vss", "vss")).lower())
+    vdd, vss = str(supplies.get("vdd", "vdd")).lower(), str(supplies.get("vss", "vss")).lower()
+    shielded = [net.lower() for net in _names(source.get("shielded", []))]
+    if len(set(shielded)) != len(shielded) or {vdd, vss} & set(shielded):
+        raise LayoutError(f"floorplan: shielded nets {' '.join(shielded)} must differ from each other and from the supplies")
+    return Floorplan(groups=groups, cell=source.get("cell"), vdd=vdd, vss=vss, shielded=shielded)
 
 
 def columns(groups):
@@ -129,12 +133,6 @@ def _check_columns(groups):
         if name in seen:
             raise LayoutError(f"floorplan: the groups of column {name} must follow each other")
         seen.add(name)
-        # ring straps run straight to the rails, so nothing may stand between a ring and its rail
-        for index, group in enumerate(column):
-            if group.kind == "nmos" and index > 0:
-                raise LayoutError(f"column {name}: nmos group {group.name} must be at the bottom, its ring is strapped down to vss")
-            if group.kind == "pmos" and index < len(column) - 1:
-                raise LayoutError(f"column {name}: pmos group {group.name} must be at the top, its ring is strapped up to vdd")
         holders = [group.name for group in column if group.caps]
         if len(holders) > 1:
             raise LayoutError(f"column {name}: caps are given on {', '.join(holders)}, but one group of a column holds them all")

@@ -7,7 +7,7 @@ from . import rules
 from .floorplan import load_floorplan
 from .geometry import to_um
 from .netlist import LayoutError, read_netlist
-from .plan import pack as track_pack
+from .plan import apart, pack as track_pack
 
 SERVO = "xinput/xservo/"
 REPLICA_SERVO = "xinput/xrservo/"
@@ -21,43 +21,52 @@ BLOCKS = (("servo", (SERVO, REPLICA_SERVO)), ("input", INPUT), ("bias", BIAS), (
           ("logic", LOGIC), ("comparator", COMPARATOR))
 DIGITAL_LENGTH = 0.15
 
-# groups from left to right, each column from the bottom up
+# groups from left to right, each column from the bottom up. The anode switches stand at the foot of a column of
+# their own, so that the anode's riser passes no driver track, with their drivers right above them and the ToT DAC
+# next on the right, at the far end of md.
 CHANNEL_PLAN = (
+    ("input_n", "nmos", "input"),
+    ("input_switches", "digital", "steering"),
+    ("input_drivers", "digital", "steering"),
+    ("tot", "nmos", "tot"),
+    ("bias_n", "nmos", "tot"),
+    ("tot_switches", "digital", "tot"),
     ("servo_n", "nmos", "servo"),
     ("servo_p", "pmos", "servo"),
-    ("input_n", "nmos", "input"),
-    ("blank", "pmos", "input"),
-    ("input_switches", "digital", "logic"),
-    ("logic", "digital", "logic"),
-    ("tot", "nmos", "tot"),
-    ("tot_switches", "digital", "tot"),
     ("lsb_n", "nmos", "threshold_lsb"),
     ("lsb_switches", "digital", "threshold_lsb"),
     ("lsb_p", "pmos", "threshold_lsb"),
     ("msb_n", "nmos", "threshold_msb"),
     ("msb_switches", "digital", "threshold_msb"),
     ("msb_p", "pmos", "threshold_msb"),
-    ("bias_n", "nmos", "bias"),
     ("bias_switches", "digital", "bias"),
     ("bias_p", "pmos", "bias"),
     ("load", "nmos", "front"),
     ("pair", "pmos", "front"),
     ("output_logic", "digital", "back"),
     ("gain", "pmos", "back"),
+    ("logic", "digital", "logic"),
+    ("blank", "pmos", "logic"),
 )
-HOMES = {("servo", "nmos"): "servo_n", ("servo", "pmos"): "servo_p", ("servo", "digital"): "input_switches",
-         ("input", "nmos"): "input_n", ("input", "pmos"): "servo_p", ("input", "digital"): "input_switches",
+HOMES = {("servo", "nmos"): "servo_n", ("servo", "pmos"): "servo_p", ("servo", "digital"): "input_drivers",
+         ("input", "nmos"): "input_n", ("input", "pmos"): "servo_p", ("input", "digital"): "input_drivers",
          ("tot", "nmos"): "tot", ("tot", "digital"): "tot_switches",
          ("threshold", "nmos"): "lsb_n", ("threshold", "pmos"): "lsb_p", ("threshold", "digital"): "lsb_switches",
          ("bias", "nmos"): "bias_n", ("bias", "pmos"): "bias_p", ("bias", "digital"): "bias_switches",
          ("logic", "pmos"): "blank", ("logic", "digital"): "logic",
          ("comparator", "nmos"): "load", ("comparator", "pmos"): "gain", ("comparator", "digital"): "output_logic"}
-CAP_COLUMNS = ("servo", "input", "tot", "threshold_lsb", "threshold_msb")
+# the comparator's inputs run in a shielded corridor along the vss rail, anode below vth
+SHIELDED = ("anode", "vth")
+# each cap goes to the foot of a column: c_in over the quiet followers, where it comes down to the corridor left of
+# every descent of vth, the threshold reference over the ToT mirror, and the blanking cap stays with its one-shot, away
+# from the anode
+CAP_HOSTS = {INPUT + "xcin": ("input",), INPUT + "xcref": ("tot",), LOGIC + "xcq": ("logic",)}
+CAP_COLUMNS = ("servo", "input", "tot")
 # the two largest threshold bits take a column of their own, as one column of all five would be too tall for its switches
 THRESHOLD_MSB_BITS = 2
 
 # rough sizes in um, a little over what the planner draws, and a column height that leaves room for the lanes above
-COLUMN_HEIGHT = 44.5
+COLUMN_HEIGHT = 46.0
 WIDEST_COLUMN = 240.0
 WIDTH_STEP = 0.5
 FINGER_SPACE = 0.33
@@ -122,13 +131,23 @@ def pair_pattern(a_units, b_units):
 
 # sizes
 
-def unit_size(devices, name):
-    """Rough drawn width and height of one unit in um."""
+def unit_size(devices, name, row=()):
+    """Rough drawn width and height of one unit in um; a dummy copies the nearest transistor of its row."""
     if name not in devices:
-        return 2 * (0.35 + FINGER_SPACE) + UNIT_EDGE, 2.0 + BAND_EDGE
+        index = row.index(name) if name in row else 0
+        nearest = sorted((abs(other - index), other) for other, member in enumerate(row)
+                         if member in devices and devices[member].kind in ("nmos", "pmos"))
+        if not nearest:
+            return 2 * (0.35 + FINGER_SPACE) + UNIT_EDGE, 2.0 + BAND_EDGE
+        template = devices[row[nearest[0][1]]]
+        digits = re.fullmatch(r"d(\d*)", name, re.IGNORECASE)
+        fingers = int(digits.group(1)) if digits and digits.group(1) else template.nf
+        return fingers * (template.l + FINGER_SPACE) + UNIT_EDGE, template.w / template.nf + BAND_EDGE
     device = devices[name]
     if device.kind == "res":
         return device.l + RES_EDGE, 0.4
+    if apart(device, SHIELDED):
+        return device.nf * (device.l + FINGER_SPACE + UNIT_EDGE + to_um(rules.SLOT_GAP)) - to_um(rules.SLOT_GAP), device.w / device.nf + BAND_EDGE
     return device.nf * (device.l + FINGER_SPACE) + UNIT_EDGE, device.w / device.nf + BAND_EDGE
 
 
@@ -138,14 +157,14 @@ def cap_size(device):
 
 def row_width(devices, row):
     gap = to_um(rules.SLOT_GAP)
-    return sum(unit_size(devices, name)[0] for name in row) + gap * (len(row) - 1)
+    return sum(unit_size(devices, name, row)[0] for name in row) + gap * (len(row) - 1)
 
 
 def pattern_width(devices, pattern):
     """Width of pattern rows, whose columns line up and take the widest unit of each."""
     if not pattern:
         return 0.0
-    widths = [max(unit_size(devices, row[column])[0] for row in pattern) for column in range(len(pattern[0]))]
+    widths = [max(unit_size(devices, row[column], row)[0] for row in pattern) for column in range(len(pattern[0]))]
     return sum(widths) + to_um(rules.SLOT_GAP) * (len(widths) - 1)
 
 
@@ -166,7 +185,7 @@ def row_terminals(devices, row, digital):
     x = run = 0.0
     band = to_um(rules.TAP_HEIGHT) if digital else 0.0
     for number, name in enumerate(row):
-        width, height = unit_size(devices, name)
+        width, height = unit_size(devices, name, row)
         band = max(band, height)
         if digital and (number == 0 or run + gap + width > reach):
             drains.setdefault(rail, []).append(x)
@@ -310,28 +329,58 @@ def column_width(devices, parts):
     return max([row_width(devices, row) for row in rows] + [pattern_width(devices, part.pattern) for part in parts])
 
 
-def place_caps(devices, columns, caps, hosts=None):
-    """Caps to columns (to those named in hosts, if given), the widest first, each where it widens the cell least and,
-    among those, next to its own nets. A column holds its caps at its foot."""
+def refitted_width(devices, parts):
+    """Width of a column packed anew to hold its caps, or None where no width lets it fit."""
+    try:
+        fit_column(devices, parts)
+    except LayoutError:
+        return None
+    return max(column_width(devices, parts), cap_band(devices, holder(parts).caps)[0])
+
+
+def place_caps(devices, columns, caps, hosts=None, own_hosts=None):
+    """Caps to columns (to those named in hosts, or in own_hosts for a cap listed there), the widest first, each where
+    it widens the cell least and, among those, next to its own nets. A column holds its caps at its foot, and one
+    that would grow too tall for them is packed anew, wider."""
     widths = {name: column_width(devices, parts) for name, parts in columns.items()}
     held = {name: [] for name in columns}
-    for cap in sorted(caps, key=lambda name: -cap_band(devices, [name])[0]):
+
+    def allowed(cap):
+        return (own_hosts or {}).get(cap, hosts)
+
+    def choices(cap):
+        return len(columns) if allowed(cap) is None else len(allowed(cap))
+
+    for cap in sorted(caps, key=lambda name: (choices(name), -cap_band(devices, [name])[0], name)):
         nets = set(devices[cap].nets.values())
         cost = {}
         for name, parts in columns.items():
             owner = holder(parts)
-            if owner is None or hosts is not None and name not in hosts:
+            if owner is None or allowed(cap) is not None and name not in allowed(cap):
                 continue
             owner.caps = held[name] + [cap]
             if column_fits(devices, parts):
-                growth = max(widths[name], cap_band(devices, owner.caps)[0]) - max(widths[name], cap_band(devices, held[name])[0])
+                width = max(widths[name], cap_band(devices, owner.caps)[0])
+            else:
+                kept = [part.rows for part in parts]
+                width = refitted_width(devices, parts)
+                for part, rows in zip(parts, kept):
+                    part.rows = rows
+            if width is not None:
+                growth = width - max(widths[name], cap_band(devices, held[name])[0])
                 members = [member for part in parts for row in part_rows(part) for member in row if member in devices]
-                apart = not nets & {net for member in members for net in devices[member].nets.values()} - {"vdd", "vss"}
-                cost[name] = (growth, apart)
+                elsewhere = not nets & {net for member in members for net in devices[member].nets.values()} - {"vdd", "vss"}
+                cost[name] = (growth, elsewhere)
             owner.caps = held[name]
         if not cost:
             raise LayoutError(f"the capacitor {cap} fits under no column")
-        held[min(cost, key=cost.get)].append(cap)
+        chosen = min(cost, key=cost.get)
+        held[chosen].append(cap)
+        parts = columns[chosen]
+        holder(parts).caps = held[chosen]
+        if not column_fits(devices, parts):
+            widths[chosen] = refitted_width(devices, parts)
+        holder(parts).caps = []
     for name, parts in columns.items():
         if held[name]:
             holder(parts).caps = held[name]
@@ -387,8 +436,9 @@ def single(names):
 
 
 def channel_items(devices):
-    """Devices of each group of the channel, in the order they are packed, and the patterns of the matched groups."""
-    servo_n, servo_p = [], []
+    """Devices of each group of the channel, in the order they are packed, and the patterns of the matched groups.
+    A device on a shielded net comes first in its group, nearest the riser at the group's left."""
+    servo_n, servo_p = pairs(devices, INPUT, ("xrt",)), []
     for prefix in (SERVO, REPLICA_SERVO):
         servo_n += pairs(devices, prefix, ("xna", "xnb"), ("xnc", "xnf"))
         servo_p += pairs(devices, prefix, ("xt", "xp1", "xp2"), ("xpd", "xpe"))
@@ -399,14 +449,19 @@ def channel_items(devices):
         side = "msb" if bit >= bits - THRESHOLD_MSB_BITS else "lsb"
         threshold.setdefault(f"{side}_n", []).extend(pairs(devices, THRESHOLD, (f"xn{bit}",)))
         threshold.setdefault(f"{side}_p", []).extend(pairs(devices, THRESHOLD, (f"xp{bit}",)))
-        switches = threshold.setdefault(f"{side}_switches", [])
-        switches += [item for item in inverters if item[0].startswith(f"{THRESHOLD}xi{bit}/")]
-        switches += pairs(devices, THRESHOLD, (f"xpa{bit}", f"xpb{bit}"), (f"xna{bit}", f"xnb{bit}"))
+        # the switch on vth stands beside its series switch, so that the node between them needs no track
+        threshold.setdefault(f"{side}_vth", []).extend(pairs(devices, THRESHOLD, (f"xpb{bit}", f"xpa{bit}"), (f"xnb{bit}", f"xna{bit}")))
+        threshold.setdefault(f"{side}_switches", []).extend(item for item in inverters if item[0].startswith(f"{THRESHOLD}xi{bit}/"))
+    for side in ("lsb", "msb"):
+        threshold[f"{side}_switches"] = threshold.pop(f"{side}_vth", []) + threshold.get(f"{side}_switches", [])
     items = {
         "servo_n": servo_n,
         "servo_p": servo_p,
-        "input_n": pairs(devices, INPUT, ("xf", "xrf"), ("xrt",), ("xk", "xrk")),
-        "input_switches": pairs(devices, INPUT, ("xsa", "xsb")),
+        "input_n": pairs(devices, INPUT, ("xf", "xrf"), ("xk", "xrk")),
+        # hold and restore nearest the riser and the wide en_tot_b switch beside the md pair: of the orders tried, this
+        # one coupled least into the anode in extraction
+        "input_switches": pairs(devices, INPUT, ("xsh",), ("xsr",), ("xst",), ("xsa", "xsb")),
+        "input_drivers": [item for item in gate_items(devices, INPUT) if all(role_of(devices[name]) == "digital" for name in item)],
         "tot_switches": single(numbered(devices, TOT + "xw")),
         **threshold,
         "bias_n": pairs(devices, BIAS, ("xb0", "xb1"), ("xb3",), ("xb5",)),
@@ -469,7 +524,7 @@ def channel_groups(devices):
         columns.setdefault(part.column, []).append(part)
     for column in columns.values():
         fit_column(devices, column)
-    place_caps(devices, columns, caps, CAP_COLUMNS)
+    place_caps(devices, columns, caps, CAP_COLUMNS, CAP_HOSTS)
     for column in columns.values():
         limit = max(fit_column(devices, column), cap_band(devices, [name for part in column for name in part.caps])[0])
         fill(devices, column, limit)
@@ -490,4 +545,4 @@ def channel_groups(devices):
 def channel_floorplan(channel, cell):
     """The floorplan of the channel as the sizer made it, for draw_layout."""
     circuit = read_netlist(netlist.render_channel(channel, cell), cell)
-    return load_floorplan({"cell": cell, "groups": channel_groups(circuit.devices)})
+    return load_floorplan({"cell": cell, "groups": channel_groups(circuit.devices), "shielded": list(SHIELDED)})

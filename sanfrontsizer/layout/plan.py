@@ -44,13 +44,18 @@ class Channel:
     lanes: dict = field(default_factory=dict)
     count: int = 0
     y0: int = 0
+    shield: tuple = None
+    shield_lane: int = 0
 
     @property
     def height(self):
         return channel_height(self.count)
 
+    def lane_y(self, lane):
+        return self.y0 + rules.CHANNEL_EDGE + rules.TRACK_WIDTH // 2 + lane * rules.TRACK_PITCH
+
     def track_y(self, net):
-        return self.y0 + rules.CHANNEL_EDGE + rules.TRACK_WIDTH // 2 + self.lanes[net] * rules.TRACK_PITCH
+        return self.lane_y(self.lanes[net])
 
 
 @dataclass
@@ -60,6 +65,8 @@ class Row:
     band: int = 0
     gates: Channel = None
     drains: Channel = None
+    bridges: list = field(default_factory=list)
+    bare: set = field(default_factory=set)
 
 
 @dataclass
@@ -70,6 +77,7 @@ class GroupPlan:
     nets: dict
     spines: list = field(default_factory=list)
     spine_x: dict = field(default_factory=dict)
+    riser_x: dict = field(default_factory=dict)
     x0: int = 0
     x1: int = 0
     y0: int = 0
@@ -89,6 +97,9 @@ class ColumnPlan:
     spine_x: dict = field(default_factory=dict)
     spine_top: dict = field(default_factory=dict)
     nets: dict = field(default_factory=dict)
+    risers: list = field(default_factory=list)
+    riser_x: dict = field(default_factory=dict)
+    shield: tuple = None
     x0: int = 0
     x1: int = 0
 
@@ -126,11 +137,19 @@ class Drawing:
         return to_um(self.height)
 
 
-def mos_variant(device):
+def apart(device, shielded):
+    """Whether a transistor is drawn finger by finger with contacts in local interconnect alone, as one with a source
+    or drain on a shielded net is: its fingers then share no gate contact bar above the stripes."""
+    return device.kind in ("nmos", "pmos") and bool({device.nets["d"], device.nets["s"]} & set(shielded))
+
+
+def mos_variant(device, shielded=()):
     # the generator takes the width of one finger, the netlist gives the total
     finger = round(device.w / device.nf / 0.005) * 0.005
     if abs(finger * device.nf - device.w) > 0.005 * device.w:
         raise LayoutError(f"{device.name}: W={device.w:g} over nf={device.nf} is off the 5 nm grid")
+    if apart(device, shielded):
+        return Variant(device.model, round(finger, 3), device.l, 1, li_only=True)
     return Variant(device.model, round(finger, 3), device.l, device.nf)
 
 
@@ -149,12 +168,14 @@ def dummy_variant(device, fingers):
     return Variant(variant.model, variant.w, variant.l, fingers)
 
 
-def slot_variant(row, index, devices):
+def slot_variant(row, index, devices, shielded=()):
     slot = row[index]
     if slot.dummy:
         return dummy_variant(devices[dummy_template(row, index, devices)], slot.fingers)
     device = devices[slot.device]
-    return {"cap": cap_variant, "res": res_variant}.get(device.kind, mos_variant)(device)
+    if device.kind in ("nmos", "pmos"):
+        return mos_variant(device, shielded)
+    return {"cap": cap_variant, "res": res_variant}[device.kind](device)
 
 
 def gate_geometry(cell):
@@ -195,6 +216,34 @@ def lane_side(columns, index, capped):
     return 1 if left == right else 0 if left else 2
 
 
+def subtract(rect, holes):
+    """Rectangles that cover rect outside the holes."""
+    holes = [hole for hole in holes if hole.overlaps(rect)]
+    xs = sorted({rect.x0, rect.x1} | {min(max(value, rect.x0), rect.x1) for hole in holes for value in (hole.x0, hole.x1)})
+    pieces = []
+    for left, right in zip(xs, xs[1:]):
+        cuts = sorted((max(hole.y0, rect.y0), min(hole.y1, rect.y1)) for hole in holes if hole.x0 < right and left < hole.x1)
+        y = rect.y0
+        for low, high in cuts:
+            if low > y:
+                pieces.append(Rect(left, y, right, low))
+            y = max(y, high)
+        if y < rect.y1:
+            pieces.append(Rect(left, y, right, rect.y1))
+    return pieces
+
+
+def clusters(ys, gap):
+    """Sorted values in runs whose neighbours lie closer than gap, as (lowest, highest) of each run."""
+    runs = []
+    for y in sorted(ys):
+        if runs and y - runs[-1][1] < gap:
+            runs[-1][1] = y
+        else:
+            runs.append([y, y])
+    return [tuple(run) for run in runs]
+
+
 def pack(spans, gap):
     """Left-edge assignment of spans (net -> (x0, x1)) to shared tracks."""
     ends = []
@@ -228,6 +277,10 @@ class Planner:
         missing = sorted(rail for rail in self.rails if rail not in self.ports)
         if missing:
             raise LayoutError(f"supply {', '.join(missing)} is not a port of {circuit.name}")
+        self.shielded = list(floorplan.shielded)
+        absent = [net for net in self.shielded if net not in circuit.nets()]
+        if absent:
+            raise LayoutError(f"shielded net {', '.join(absent)} is not in {circuit.name}")
 
     def rail_of(self, kind):
         return self.plan.vdd if kind == "pmos" else self.plan.vss
@@ -236,7 +289,7 @@ class Planner:
 
     def mos_unit(self, name, dummy_of=None, fingers=None):
         device = self.devices[dummy_of or name]
-        cell = self.cells[dummy_variant(device, fingers) if dummy_of else mos_variant(device)]
+        cell = self.cells[dummy_variant(device, fingers) if dummy_of else mos_variant(device, self.shielded)]
         pad = gate_geometry(cell)["pad"]
         if dummy_of:
             rail = self.rail_of(device.kind)
@@ -245,13 +298,23 @@ class Planner:
         nets = [device.nets["d"] if number % 2 == 0 else device.nets["s"] for number in range(len(cell.stripes))]
         return Unit(name=name, cell=cell, nets=nets, gate=device.nets["g"], extent=unit_extent(cell), drains=cell.stripes, gate_pad=pad)
 
+    def fingers(self, name):
+        """The units of one transistor: itself, or one unit for each finger where it is drawn apart."""
+        device = self.devices[name]
+        if not apart(device, self.shielded):
+            return [self.mos_unit(name)]
+        return [self.mos_unit(name) for _ in range(device.nf)]
+
     def res_unit(self, name):
-        # the left end joins the channel above the row and the right end the one below, like a drain and a gate
+        # the left end joins the channel above the row and the right end the one below, like a drain and a gate; a
+        # shielded end goes left, away from the neighbour on the right
         device = self.devices[name]
         cell = self.cells[res_variant(device)]
         left, right = cell.ends
-        return Unit(name=name, cell=cell, nets=[device.nets["r0"]], gate=device.nets["r1"], extent=cell.bbox,
-                    drains=[left], gate_pad=right)
+        first, second = device.nets["r0"], device.nets["r1"]
+        if second in self.shielded and first not in self.shielded:
+            first, second = second, first
+        return Unit(name=name, cell=cell, nets=[first], gate=second, extent=cell.bbox, drains=[left], gate_pad=right)
 
     def cap_unit(self, name):
         device = self.devices[name]
@@ -271,11 +334,11 @@ class Planner:
                 elif self.devices[slot.device].kind == "res":
                     units.append(self.res_unit(slot.device))
                 else:
-                    units.append(self.mos_unit(slot.device))
+                    units.extend(self.fingers(slot.device))
             kind = group.kind
             if group.kind == "digital":
                 kind = self.devices[dummy_template(row, 0, self.devices) if row[0].dummy else row[0].device].kind
-                units = self.with_taps(units, kind)
+                units = self.with_taps(self.orient(units), kind)
             drains = sorted({net for unit in units for net in unit.nets})
             gates = sorted({unit.gate for unit in units if unit.gate})
             rows.append(Row(units=units, kind=kind, gates=Channel(nets=gates), drains=Channel(nets=drains)))
@@ -334,11 +397,11 @@ class Planner:
                     presence[net].add(index)
                     stack.nets[net] += count
         cap_nets = {net for stack in stacks for entry in stack.entries for unit in entry.caps for net in unit.nets}
-        self.lane_nets = sorted(net for net in set(presence) | cap_nets
-                                if net not in self.rails and (len(presence[net]) > 1 or net in cap_nets))
+        self.lane_nets = sorted(net for net in set(presence) | cap_nets if net not in self.rails
+                                and net not in self.shielded and (len(presence[net]) > 1 or net in cap_nets))
         self.port_home = {}
         for net in self.ports:
-            if net in self.rails:
+            if net in self.rails or net in self.shielded and (net in presence or net in cap_nets):
                 continue
             if net not in presence:
                 if net in cap_nets:
@@ -353,10 +416,22 @@ class Planner:
                     for net in unit.nets:
                         capped[net].add(index)
         for index, stack in enumerate(stacks):
-            chosen = [net for net, count in stack.nets.items()
-                      if count > 1 or net in self.rails or net in self.lane_nets or self.port_home.get(net) == index]
-            # a spine whose lane leaves to the left stands left of one whose lane leaves to the right, so the two can share a lane
-            stack.spines = sorted(chosen, key=lambda net: (lane_side(presence[net] | capped[net], index, index in capped[net]), net))
+            # a later net's corridor track lies higher, so its riser stands left of an earlier net's, which may go on
+            stack.risers = [net for net in reversed(self.shielded) if net in stack.nets]
+            chosen = [net for net, count in stack.nets.items() if net not in self.shielded and (
+                count > 1 or net in self.rails or net in self.lane_nets or self.port_home.get(net) == index)]
+            if stack.risers and self.plan.vss not in chosen:
+                chosen.append(self.plan.vss)
+            for entry in stack.entries:
+                rail = self.rail_of(entry.group.kind)
+                if entry.group.kind in ("nmos", "pmos") and not self.against_rail(stack, entry) and rail not in chosen:
+                    chosen.append(rail)
+            # a spine whose lane leaves to the left stands left of one whose lane leaves to the right, so the two can share a
+            # lane; the vss spine that shields the risers, or the edge of a cap on a shielded net, stands last, next to the
+            # groups, with the vdd spine beside it
+            shields = bool(stack.risers) or any(net in self.shielded for entry in stack.entries for unit in entry.caps for net in unit.nets)
+            stack.spines = sorted(chosen, key=lambda net: (shields and net in self.rails, shields and net == self.plan.vss,
+                                                           lane_side(presence[net] | capped[net], index, index in capped[net]), net))
 
     def place_columns(self, entry, x):
         strip = 2 * rules.STRIP_MARGIN + len(entry.spines) * rules.SPINE_PITCH
@@ -369,10 +444,20 @@ class Planner:
         strip = 2 * rules.STRIP_MARGIN + len(stack.spines) * rules.SPINE_PITCH
         stack.spine_x = {net: x + rules.STRIP_MARGIN + number * rules.SPINE_PITCH + rules.SPINE_PITCH // 2
                          for number, net in enumerate(stack.spines)}
+        if stack.risers:
+            # the last spine widens into the shield, a bar on the left, then a hole and a bar for each riser
+            slot = stack.spine_x[self.plan.vss] - rules.SPINE_PITCH // 2
+            x0 = slot + rules.METAL3_WIDE_SPACE - (rules.SPINE_PITCH - rules.SPINE_WIDTH) // 2
+            stack.spine_x[self.plan.vss] = x0 + rules.SHIELD_BAR // 2
+            stack.riser_x = {net: x0 + rules.SHIELD_BAR + rules.HOLE // 2 + number * (rules.HOLE + rules.SHIELD_BAR)
+                             for number, net in enumerate(stack.risers)}
+            stack.shield = (x0, x0 + rules.SHIELD_BAR + len(stack.risers) * (rules.HOLE + rules.SHIELD_BAR))
+            strip += stack.shield[1] + rules.METAL3_WIDE_SPACE - slot - rules.SPINE_PITCH
         stack.x0 = x + strip
         stack.x1 = max(self.place_units(entry, stack.x0) for entry in stack.entries)
         for entry in stack.entries:
             entry.spine_x = stack.spine_x
+            entry.riser_x = stack.riser_x
             entry.x1 = stack.x1
         return stack.x1
 
@@ -395,6 +480,10 @@ class Planner:
                 cursor += span + rules.SLOT_GAP
             widest = max(widest, cursor - rules.SLOT_GAP - inner)
         cursor = inner
+        if entry.caps:
+            # caps on the earliest shielded nets come first, as their tabs come down to the lowest corridor tracks
+            order = {net: number for number, net in enumerate(self.shielded)}
+            entry.caps.sort(key=lambda unit: order.get(unit.nets[0], len(order)))
         for unit in entry.caps:
             unit.x = cursor - unit.extent.x0
             cursor += unit.extent.width + rules.CAP_GAP
@@ -403,22 +492,97 @@ class Planner:
         entry.x1 = inner + widest + entry.margin
         return entry.x1
 
+    def bridges(self, row, entry):
+        """Stripes on one net side by side in neighbouring units of a digital row, which a local interconnect bridge over
+        the gap joins. A net found nowhere else in the column then needs no track; any other keeps the stub of one
+        stripe, the one in a unit without a shielded net where there is a choice. Returns the bridged pairs and the
+        stripes left without a stub."""
+        stripes = [(net, unit, number) for unit in row.units if not unit.tap and not unit.cell.variant.is_res
+                   for number, net in enumerate(unit.nets)]
+        counts = defaultdict(int)
+        for unit in row.units:
+            for net, _ in self.drain_points(unit):
+                counts[net] += 1
+        pairs, bare = [], set()
+        for (net, unit, number), (other, next_unit, next_number) in zip(stripes, stripes[1:]):
+            if net != other or net in self.rails or next_unit is not row.units[row.units.index(unit) + 1]:
+                continue
+            pairs.append(((unit, number), (next_unit, next_number)))
+            if counts[net] == 2 and net not in entry.spine_x and net not in entry.riser_x:
+                bare |= {(id(unit), number), (id(next_unit), next_number)}
+            elif set(unit.nets) & set(self.shielded) and not set(next_unit.nets) & set(self.shielded):
+                bare.add((id(unit), number))
+            else:
+                bare.add((id(next_unit), next_number))
+        return pairs, bare
+
+    def orient(self, units):
+        """Turns the two-stripe units of a digital row end for end, by swapping drain and source, so that a unit starts
+        on the net its left neighbour ends on, or else so that a shielded net comes first, nearest the riser."""
+        previous = None
+        for unit in units:
+            if not unit.cell.variant.is_res and len(unit.nets) == 2:
+                first, last = unit.nets
+                if previous is not None and last == previous and first != previous:
+                    unit.nets = [last, first]
+                elif (previous is None or first != previous) and last in self.shielded and first not in self.shielded:
+                    unit.nets = [last, first]
+            previous = unit.nets[-1] if unit.nets else None
+        return units
+
     def route_channels(self, entry):
         for row in entry.rows:
             drains = defaultdict(list)
             gates = defaultdict(list)
+            if entry.group.kind == "digital":
+                row.bridges, row.bare = self.bridges(row, entry)
+            bare = row.bare
             for unit in row.units:
-                for net, x in self.drain_points(unit):
-                    drains[net].append(x)
+                for number, (net, x) in enumerate(self.drain_points(unit)):
+                    if (id(unit), number) not in bare:
+                        drains[net].append(x)
                 if unit.gate:
                     net, x = self.gate_point(unit)
                     gates[net].append(x)
-            for channel, points in ((row.drains, drains), (row.gates, gates)):
+            for channel, points, band_above in ((row.drains, drains, False), (row.gates, gates, True)):
                 for net, xs in points.items():
-                    if net in entry.spine_x:
+                    if net in entry.riser_x:
+                        xs = xs + [entry.riser_x[net]]
+                    elif net in entry.spine_x:
                         xs = xs + [entry.spine_x[net]]
                     channel.spans[net] = (min(xs) - rules.TRACK_END, max(xs) + rules.TRACK_END)
-                channel.lanes, channel.count = pack(channel.spans, rules.TRACK_SPACE)
+                # the gates under shielded drains get a vss track of their own next to the band
+                under = row.drains.shield if band_above and row.drains.shield else None
+                self.assign_lanes(channel, band_above, entry.spine_x.get(self.plan.vss), under)
+
+    def assign_lanes(self, channel, band_above, shield_x, under=None):
+        """Tracks of a channel. Shielded nets take the lanes next to the band, so that no other stub crosses them on
+        their way to the band; a vss track and then the supply tracks part them from the other signals."""
+        victims = {net: span for net, span in channel.spans.items() if net in self.shielded}
+        if not victims and under:
+            channel.lanes, count = pack(channel.spans, rules.TRACK_SPACE)
+            channel.shield, channel.shield_lane, channel.count = under, count, count + 1
+            return
+        if not victims:
+            channel.lanes, channel.count = pack(channel.spans, rules.TRACK_SPACE)
+            return
+        rails = {net: span for net, span in channel.spans.items() if net in self.rails}
+        others = {net: span for net, span in channel.spans.items() if net not in victims and net not in rails}
+        guard = int(bool(others))
+        if guard:
+            channel.shield = (shield_x - rules.TRACK_END, max(x1 for _, x1 in victims.values()))
+        # lanes counted away from the band
+        layers = [pack(victims, rules.TRACK_SPACE), ({}, guard), pack(rails, rules.TRACK_SPACE), pack(others, rules.TRACK_SPACE)]
+        count = sum(number for _, number in layers)
+        channel.lanes = {}
+        start = 0
+        for number, (lanes, used) in enumerate(layers):
+            if number == 1:
+                channel.shield_lane = count - 1 - start if band_above else start
+            for net, lane in lanes.items():
+                channel.lanes[net] = count - 1 - (start + lane) if band_above else start + lane
+            start += used
+        channel.count = count
 
     def rows_height(self, entry):
         height = 0
@@ -452,15 +616,13 @@ class Planner:
         # rings keep their own height so that no unit lies far from its taps, a pmos ring against the top
         offsets, total = self.stack_offsets(stack)
         heights = [self.rows_height(entry) + 2 * entry.margin for entry in stack.entries]
-        if len(stack.entries) == 1:
-            heights = [total]
         last = len(stack.entries) - 1
         for number, (entry, offset, height) in enumerate(zip(stack.entries, offsets, heights)):
             y = y0 + offset
             if number == last and (number or entry.group.kind == "pmos"):
                 y = y1 - height
             self.place_rows(entry, y, y + height)
-        foot = y0 if last else stack.entries[0].y0
+        foot = y0 if last else min(stack.entries[0].y0, y1 - total)
         if stack.holder:
             for unit in stack.holder.caps:
                 unit.y = foot + stack.holder.margin - unit.extent.y0
@@ -509,7 +671,7 @@ class Planner:
         for entry in groups:
             for unit in entry.caps:
                 for net, x in zip(unit.nets, self.cap_tabs(unit)):
-                    if net not in self.rails:
+                    if net not in self.rails and net not in self.shielded:
                         lane_points[net].append(x)
         lane_spans = {net: (min(xs) - rules.TRACK_END, max(xs) + rules.TRACK_END) for net, xs in lane_points.items()}
         lanes, lane_count = pack(lane_spans, rules.TRACK_SPACE)
@@ -530,13 +692,14 @@ class Planner:
             raise LayoutError(f"{self.circuit.name}: the cell would be {to_um(height):.2f} um high, over {rules.MAX_HEIGHT_UM} um")
         self.width, self.height = width, height
         self.rail_box = {self.plan.vss: Rect(0, 0, width, rules.RAIL_HEIGHT), self.plan.vdd: vdd_rail}
+        self.corridor = self.plan_corridor(stacks, groups)
 
         for index, stack in enumerate(stacks):
             attach = defaultdict(list)
             for entry in stack.entries:
                 self.check_tap_reach(entry)
                 self.draw_devices(entry)
-                self.draw_frame(entry)
+                self.draw_frame(entry, attach, strapped=self.against_rail(stack, entry))
                 self.draw_channels(entry, attach)
                 for unit in entry.caps:
                     self.draw_cap(unit)
@@ -544,10 +707,77 @@ class Planner:
         for net, (x0, x1) in lane_spans.items():
             y = self.lane_y[net]
             self.top.add("metal2", Rect(x0, y - rules.TRACK_WIDTH // 2, x1, y + rules.TRACK_WIDTH // 2))
+        for track in self.corridor.values():
+            self.top.add("metal4", track)
+        if self.corridor:
+            self.draw_guard(stacks, groups)
         self.draw_rails()
         self.draw_ports(stacks)
         return Drawing(cell=self.circuit.name, width=width, height=height, top=self.top, rings=self.rings,
                        ring_shapes=self.ring_shapes, labels=self.labels, comments=self.comments)
+
+    def plan_corridor(self, stacks, groups):
+        """Metal4 tracks of the shielded nets over the vss rail, the first one lowest, each from its leftmost to its
+        rightmost descent, or from the left edge for a port. A descent may not cross the track of a later net."""
+        rail = self.rail_box[self.plan.vss]
+        half = rules.RISER_WIDTH // 2
+        descents = defaultdict(list)
+        for stack in stacks:
+            for net, x in stack.riser_x.items():
+                descents[net].append(x)
+        for entry in groups:
+            for unit in entry.caps:
+                if unit.nets[0] in self.shielded:
+                    descents[unit.nets[0]].append(self.cap_tabs(unit)[0])
+        corridor = {}
+        for number, net in enumerate(self.shielded):
+            y = rail.y0 + rules.CORRIDOR_EDGE + half + number * (rules.RISER_WIDTH + rules.METAL4_SPACE)
+            if y + half + rules.CORRIDOR_EDGE > rail.y1:
+                raise LayoutError(f"the {self.plan.vss} rail holds no corridor track for the shielded net {net}")
+            xs = descents[net]
+            x0 = 0 if net in self.ports else min(xs) - half
+            corridor[net] = Rect(x0, y - half, max([x + half for x in xs] + [x0 + rules.PORT_LABEL]), y + half)
+        self.descents = [x for xs in descents.values() for x in xs]
+        for number, net in enumerate(self.shielded):
+            for x in descents[net]:
+                for other in self.shielded[number + 1:]:
+                    track = corridor[other]
+                    if track.x0 - rules.METAL4_SPACE < x + half and x - half < track.x1 + rules.METAL4_SPACE:
+                        raise LayoutError(f"{net} would descend across the corridor track of {other} at {to_um(x):g} um; "
+                                          f"it must come down left of {to_um(track.x0):g} um or right of {to_um(track.x1):g} um")
+        return corridor
+
+    def draw_guard(self, stacks, groups):
+        """A vss metal4 track above the corridor, broken where the shielded nets come down. A piece joins a vss spine
+        it crosses, or else drops in metal3 to the rail away from the caps, whose bottom plates keep other metal3
+        1.34 um off (capm.11); a piece that can do neither is left out."""
+        rail = self.rail_box[self.plan.vss]
+        half = rules.RISER_WIDTH // 2
+        y = rail.y1 + rules.METAL4_SPACE + half
+        clear = half + rules.METAL4_SPACE + rules.TAB_WIDTH // 2
+        spines = sorted(stack.spine_x[self.plan.vss] for stack in stacks if self.plan.vss in stack.spine_x)
+        plates = [unit.box() for entry in groups for unit in entry.caps]
+        x = 0
+        for descent in sorted(self.descents) + [self.width + clear]:
+            piece = Rect(x, y - half, descent - clear, y + half) if descent - clear - x >= rules.TAB_PAD else None
+            x = max(x, descent + clear)
+            if piece is None:
+                continue
+            inside = [spine for spine in spines if piece.x0 + rules.VIA3 <= spine <= piece.x1 - rules.VIA3]
+            drops = [spot for spot in (piece.cx, piece.x0 + rules.TAB_PAD, piece.x1 - rules.TAB_PAD)
+                     if all(spot + rules.TAB_PAD // 2 + rules.CAP_CLEAR <= plate.x0 or spot - rules.TAB_PAD // 2 - rules.CAP_CLEAR >= plate.x1
+                            for plate in plates)]
+            if not inside and not drops:
+                continue
+            self.top.add("metal4", piece)
+            if inside:
+                self.top.add("via3", centred(inside[0], y, rules.VIA3, rules.VIA3))
+                continue
+            spot = drops[0]
+            self.top.add("via3", centred(spot, y, rules.VIA3, rules.VIA3))
+            self.top.add("metal3", Rect(spot - rules.TAB_PAD // 2, rail.y0 + rules.RAIL_VIA_INSET // 2, spot + rules.TAB_PAD // 2, y + rules.TAB_PAD // 2))
+            self.top.add("via2", Rect(spot - rules.VIA2 // 2, rail.y0 + rules.RAIL_VIA_INSET, spot + rules.VIA2 // 2, rail.y1 - rules.RAIL_VIA_INSET))
+            self.keepout.append(spot)
 
     # drawing
 
@@ -576,6 +806,18 @@ class Planner:
         if unit.tap == "nsd":
             self.top.add("nwell", box.grown(rules.NWELL_OVER_TAP))
 
+    def landing(self, unit, stripe):
+        """Bottom and top of the metal1 that a stub leaves a stripe from. A stripe in local interconnect alone first
+        reaches above the diffusion, where a contact lifts it to metal1."""
+        top = stripe.y1 + unit.y
+        if not unit.cell.variant.li_only:
+            return top - 2 * rules.STUB_PAST_VIA, top
+        x0, x1 = stripe.x0 + unit.x, stripe.x1 + unit.x
+        self.top.add("locali", Rect(x0, top - rules.CONTACT, x1, top + rules.LI_LANDING))
+        mcon = centred((x0 + x1) // 2, top + rules.LI_LANDING - rules.LI_OVER_MCON - rules.CONTACT // 2, rules.CONTACT, rules.CONTACT)
+        self.top.add("viali", mcon)
+        return mcon.y0 - rules.GATE_PAD_PAST_MCON, mcon.y1 + rules.GATE_PAD_PAST_MCON
+
     def stub(self, x, low, high, track):
         half = rules.STUB_WIDTH // 2
         reach = rules.VIA1 // 2 + rules.STUB_PAST_VIA
@@ -589,22 +831,40 @@ class Planner:
                     net, x = self.drain_points(unit)[0]
                     self.stub(x, unit.y + rules.TAP_HEIGHT // 2 - rules.GATE_PAD_PAST_MCON, unit.y + rules.TAP_HEIGHT // 2, row.drains.track_y(net))
                     continue
-                for (net, x), stripe in zip(self.drain_points(unit), unit.drains):
-                    top = stripe.y1 + unit.y
-                    self.stub(x, top - 2 * rules.STUB_PAST_VIA, top, row.drains.track_y(net))
+                for number, ((net, x), stripe) in enumerate(zip(self.drain_points(unit), unit.drains)):
+                    if (id(unit), number) not in row.bare:
+                        self.stub(x, *self.landing(unit, stripe), row.drains.track_y(net))
                 net, x = self.gate_point(unit)
                 pad = unit.gate_pad.moved(unit.x, unit.y)
                 self.stub(x, pad.y0, pad.y1, row.gates.track_y(net))
+            for ends in row.bridges:
+                # the bridge runs in local interconnect just above the diffusion, below any metal1 stub
+                stripes = [unit.cell.stripe_li[number].moved(unit.x, unit.y) for unit, number in ends]
+                top = max(stripe.y1 for stripe in stripes)
+                for stripe in stripes:
+                    self.top.add("locali", Rect(stripe.x0, stripe.y1 - rules.CONTACT, stripe.x1, top + rules.LI_BAR))
+                self.top.add("locali", Rect(stripes[0].x0, top, stripes[1].x1, top + rules.LI_BAR))
             for channel in (row.gates, row.drains):
                 for net, (x0, x1) in channel.spans.items():
                     y = channel.track_y(net)
                     self.top.add("metal2", Rect(x0, y - rules.TRACK_WIDTH // 2, x1, y + rules.TRACK_WIDTH // 2))
-                    if net in entry.spine_x:
+                    if net in entry.riser_x:
+                        attach[net].append(y)
+                    elif net in entry.spine_x:
                         attach[net].append(y)
                         self.top.add("via2", centred(entry.spine_x[net], y, rules.VIA2, rules.VIA2))
+                if channel.shield:
+                    x0, x1 = channel.shield
+                    y = channel.lane_y(channel.shield_lane)
+                    self.top.add("metal2", Rect(x0, y - rules.TRACK_WIDTH // 2, x1, y + rules.TRACK_WIDTH // 2))
+                    self.top.add("via2", centred(entry.spine_x[self.plan.vss], y, rules.VIA2, rules.VIA2))
+                    attach[self.plan.vss].append(y)
 
     def draw_spines(self, stack, index, attach):
         for net, x in stack.spine_x.items():
+            if stack.risers and net == self.plan.vss:
+                self.draw_shield(stack, attach)
+                continue
             ys = list(attach[net])
             if net in self.lane_y:
                 ys.append(self.lane_y[net])
@@ -619,7 +879,42 @@ class Planner:
             stack.spine_top[net] = max(ys) + rules.SPINE_END
             self.top.add("metal3", Rect(x - rules.SPINE_WIDTH // 2, min(ys) - rules.SPINE_END, x + rules.SPINE_WIDTH // 2, stack.spine_top[net]))
 
-    def draw_frame(self, entry):
+    @staticmethod
+    def against_rail(stack, entry):
+        """Whether nothing stands between a ring and its rail, so that straps can run straight to it."""
+        if entry.group.kind == "nmos":
+            return entry is stack.entries[0]
+        return entry.group.kind == "pmos" and entry is stack.entries[-1]
+
+    def draw_shield(self, stack, attach):
+        """The vss spine of a column with risers: a wide metal3 strip, holed where a shielded track climbs to its
+        metal4 riser, which runs down over the strip to the corridor."""
+        vss = self.plan.vss
+        rail = self.rail_box[vss]
+        x = stack.spine_x[vss]
+        top = max(attach[vss], default=rail.y1) + rules.SPINE_END
+        holes = []
+        half = rules.RISER_WIDTH // 2
+        for net in stack.risers:
+            riser_x = stack.riser_x[net]
+            for y in attach[net]:
+                self.top.add("via2", centred(riser_x, y, rules.VIA2, rules.VIA2))
+                self.top.add("via3", centred(riser_x, y, rules.VIA3, rules.VIA3))
+            # islands closer than a hole and a bar share one hole, as a bar between them would be too thin
+            for low, high in clusters(attach[net], rules.HOLE + rules.METAL3_WIDE_SPACE):
+                self.top.add("metal3", Rect(riser_x - rules.TAB_PAD // 2, low - rules.TAB_PAD // 2, riser_x + rules.TAB_PAD // 2, high + rules.TAB_PAD // 2))
+                holes.append(Rect(riser_x - rules.HOLE // 2, low - rules.HOLE // 2, riser_x + rules.HOLE // 2, high + rules.HOLE // 2))
+            highest = max(attach[net])
+            self.top.add("metal4", Rect(riser_x - half, self.corridor[net].y0, riser_x + half, highest + rules.TAB_PAD // 2))
+            top = max(top, highest + rules.HOLE // 2 + rules.SHIELD_BAR)
+        bottom = rail.y0 + rules.RAIL_VIA_INSET - rules.SPINE_END
+        for piece in subtract(Rect(stack.shield[0], bottom, stack.shield[1], top), holes):
+            self.top.add("metal3", piece)
+        self.top.add("via2", Rect(x - rules.VIA2 // 2, rail.y0 + rules.RAIL_VIA_INSET, x + rules.VIA2 // 2, rail.y1 - rules.RAIL_VIA_INSET))
+        self.keepout.append(x)
+        stack.spine_top[vss] = top
+
+    def draw_frame(self, entry, attach, strapped):
         group = entry.group
         box = Rect(entry.x0, entry.y0, entry.x1, entry.y1)
         if group.kind in ("nmos", "pmos"):
@@ -629,6 +924,16 @@ class Planner:
             self.ring_shapes[name] = ring_shapes(box, tap)
             self.comments.append(f"ring {group.name} {group.kind} {tap} " + " ".join(f"{value:g}" for value in box.microns()))
             rail = self.rail_box[self.rail_of(group.kind)]
+            if not strapped:
+                # a ring with another group between it and its rail joins the rail's spine at its outer corner instead
+                net = self.rail_of(group.kind)
+                x = entry.spine_x[net]
+                y = box.y0 + rules.RING_WIDTH // 2 if group.kind == "nmos" else box.y1 - rules.RING_WIDTH // 2
+                self.top.add("metal2", Rect(x - rules.TRACK_END, y - rules.TRACK_WIDTH // 2, box.x0 + rules.RING_WIDTH, y + rules.TRACK_WIDTH // 2))
+                self.top.add("via2", centred(x, y, rules.VIA2, rules.VIA2))
+                self.top.add("via1", centred(box.x0 + rules.RING_WIDTH // 2, y, rules.VIA1, rules.VIA1))
+                attach[net].append(y)
+                return
             count = max(1, box.width // (10 * rules.RING_STRAP))
             for number in range(count):
                 cx = box.x0 + (number + 1) * box.width // (count + 1)
@@ -652,7 +957,13 @@ class Planner:
         half = rules.TAB_WIDTH // 2
         if top_net == self.plan.vdd:
             raise LayoutError(f"{unit.name}: a top plate on {top_net} is not drawn yet, swap the plates")
-        if top_net == self.plan.vss:
+        if bottom_net in self.shielded:
+            raise LayoutError(f"{unit.name}: a bottom plate on the shielded net {bottom_net} is not drawn, swap the plates")
+        if top_net in self.shielded:
+            self.top.add("metal4", Rect(top_x - half, self.corridor[top_net].y0, top_x + half, top_plate.y0 + half))
+        elif top_net == self.plan.vss:
+            if any(track.x0 - rules.METAL4_SPACE < top_x + half and top_x - half < track.x1 + rules.METAL4_SPACE for track in self.corridor.values()):
+                raise LayoutError(f"{unit.name}: the top plate's tab down to {top_net} would cross the corridor")
             rail = self.rail_box[top_net]
             self.top.add("metal4", Rect(top_x - half, rail.cy - half, top_x + half, top_plate.y0 + half))
             self.via_stack(top_x, rail.cy)
@@ -698,6 +1009,10 @@ class Planner:
             net = port.lower()
             if net in self.rails:
                 self.labels.append((port, "metal1", self.rail_box[net], number))
+                continue
+            if net in self.corridor:
+                track = self.corridor[net]
+                self.labels.append((port, "metal4", Rect(0, track.y0, rules.PORT_LABEL, track.y1), number))
                 continue
             stack = stacks[self.port_home[net]]
             x = stack.spine_x[net]

@@ -37,7 +37,7 @@ def _variants(circuit, floorplan):
     for group in floorplan.groups:
         for row in group.rows:
             for index in range(len(row)):
-                found.add(slot_variant(row, index, devices))
+                found.add(slot_variant(row, index, devices, floorplan.shielded))
         for name in group.caps:
             found.add(cap_variant(devices[name]))
     return found

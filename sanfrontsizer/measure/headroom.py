@@ -9,8 +9,9 @@ from ..layout.netlist import MOS_MODELS, LayoutError, read_netlist
 from ..sizing import SizingError, check
 
 BASELINES = (0.25, 0.30, 0.40)
-# the comparator stays near its balance at threshold code +1 and -1, as it does in use
-CODES = ((31, 1), (31, -1))
+# the comparator stays near its balance at threshold code +1 and -1, as it does in use; in ToT mode a threshold
+# under the anode's rest holds out high and the sink then drains the anode, which is no operating point
+POINTS = ((0, 31, 1), (0, 31, -1), (1, 31, 1))
 
 
 class HeadroomError(RuntimeError):
@@ -62,7 +63,7 @@ def roles(record, schematic):
 
 def points(baselines=BASELINES):
     """The (baseline, mode, ToT code, threshold code) operating points in the order the deck visits them."""
-    return [(baseline, mode, tot, thr) for baseline in baselines for mode in (0, 1) for tot, thr in CODES]
+    return [(baseline, mode, tot, thr) for baseline in baselines for mode, tot, thr in POINTS]
 
 
 def deck(header, extracted, record, devices, vdd, temp, baselines=BASELINES):

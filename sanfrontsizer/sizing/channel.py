@@ -10,6 +10,7 @@ BIAS_CURRENT = 10e-6
 TOT_BITS = 5
 THRESHOLD_BITS = 5
 THRESHOLD_RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+SMALLEST_FINGER = 0.42
 
 
 @dataclass
@@ -32,7 +33,10 @@ class Targets:
     clamp_current: float = 20e-6
     follower_gm_id: float = 22.0
     replica_ratio: float = 0.25
-    timing_switch_width: float = 8.0
+    timing_switch_width: float = 16.0
+    # the anode's wiring in the drawn strip, a part that does not grow with c_in and one that does
+    anode_wiring: float = 70e-15
+    anode_plate_fraction: float = 0.045
     hold_switch_width: float = 0.42
     restore_switch_width: float = 1.5
     tot_threshold_lsb: int = 2
@@ -160,15 +164,16 @@ def size_input_stage(flavour, targets, devices, line_cg):
     devices["input_stage.XRK"] = scaled(reference, t.replica_ratio * t.clamp_current / BIAS_CURRENT, note="replica sink")
     devices["input_stage.XST"] = make("nlvt", t.timing_switch_width, 0.15, fingers=4, note="timing-mode anode switch", role="switch")
     devices["input_stage.XSH"] = make("n", t.hold_switch_width, 0.15, note="ToT-mode hold switch", role="switch")
-    devices["input_stage.XSR"] = make("n", t.restore_switch_width, 0.15, note="ToT-mode restore switch, while out is blanked", role="switch")
+    devices["input_stage.XSR"] = make("n", t.restore_switch_width, 0.15, note="ToT-mode restore switch, while out is blanked after each pulse", role="switch")
     # the steering switch as wide as the two that close when it opens, so that their charges cancel
     steering = t.hold_switch_width + t.restore_switch_width
     devices["input_stage.XSA"] = make("n", steering, 0.15, note="ToT sink steering to the anode", role="switch")
     devices["input_stage.XSB"] = make("n", steering, 0.15, note="ToT sink steering to the supply", role="switch")
 
     switches = t.timing_switch_width + t.hold_switch_width + t.restore_switch_width + steering
-    channel_c = t.pair_units * devices["comparator.pair"].prediction["cgg"] + follower.prediction["cgs"] + switches * 0.6e-15
-    return sipm.size_anode(flavour, line_cg, channel_c)
+    channel_c = (t.pair_units * devices["comparator.pair"].prediction["cgg"] + follower.prediction["cgs"] + switches * 0.6e-15
+                 + t.anode_wiring)
+    return sipm.size_anode(flavour, line_cg, channel_c, t.anode_plate_fraction)
 
 
 def unit_width(kind, length, gm_id, current, vds):
@@ -217,7 +222,12 @@ def size_tot_dac(flavour, targets, devices, anode, lsb):
 def size_references(targets, devices, istep):
     t = targets
     current = t.tot_reference_units * istep
-    devices["bias.XB5"] = scaled(devices["bias.XB0"], current / BIAS_CURRENT, current=current, note="DAC reference")
+    reference = devices["bias.XB0"]
+    width, length = reference.finger * current / BIAS_CURRENT * reference.fingers, reference.length
+    # a reference narrower than one finger allows is drawn longer instead
+    while width < SMALLEST_FINGER and length < 8.0:
+        width, length = width * 2, length * 2
+    devices["bias.XB5"] = make("nlvt", max(width, SMALLEST_FINGER), length, fingers=1, current=current, note="DAC reference")
     devices["bias.XSR"] = make("n", 0.42, 0.15, note="DAC reference enable", role="switch")
     devices["bias.XSRP"] = make("p", 0.42, 0.15, note="DAC reference pull-up", role="switch")
     diode = from_gm_id("plvt", t.threshold_unit_length, t.threshold_unit_gm_id, current, vds=0.5, note="DAC reference diode")
@@ -249,9 +259,9 @@ def size_logic(targets, devices):
     devices["gates.XN"] = make("n", 0.5, 0.15, note="logic", role="logic")
     devices["gates.XPS"] = make("p", 2.0, 0.15, note="logic, series", role="logic")
     devices["gates.XNS"] = make("n", 1.0, 0.15, note="logic, series", role="logic")
-    devices["tot_logic.XQR"] = make("n", 1.0, 0.15, note="blanking reset", role="switch")
+    devices["tot_logic.XQR"] = make("n", 1.0, 0.15, note="timer reset", role="switch")
     servo_tail = devices["bias.XB4"]
-    devices["tot_logic.XQC"] = scaled(servo_tail, t.blanking_current / servo_tail.current, fingers=1, current=t.blanking_current, note="blanking charge", role="swing")
+    devices["tot_logic.XQC"] = scaled(servo_tail, t.blanking_current / servo_tail.current, fingers=1, current=t.blanking_current, note="timer charge", role="swing")
 
 
 def size_channel(flavour, line_cg, targets=None):
@@ -294,8 +304,12 @@ def calibrate(channel, folder):
         if abs(found["i0"] / channel.i0 - 1) < 0.01:
             break
         width = reference.width * channel.i0 / found["i0"]
-        reference = make("nlvt", width, reference.length, fingers=reference.fingers, current=reference.current,
-                         note=reference.note, role=reference.role)
+        length = reference.length
+        # a reference narrower than one finger allows is drawn longer instead
+        while width < SMALLEST_FINGER * reference.fingers and length < 8.0:
+            width, length = width * 2, length * 2
+        reference = make("nlvt", max(width, SMALLEST_FINGER * reference.fingers), length, fingers=reference.fingers,
+                         current=reference.current, note=reference.note, role=reference.role)
         channel.devices["bias.XB5"] = reference
     else:
         raise SizingError(f"I0 is {found['i0'] * 1e9:.1f} nA after four trims of the DAC reference, against {channel.i0 * 1e9:.1f} nA")
@@ -307,7 +321,9 @@ def calibrate(channel, folder):
         kind = "plvt" if side == "P" else "nlvt"
         for bit in range(THRESHOLD_BITS):
             unit = channel.devices[f"threshold_dac.X{side}{bit}"]
-            channel.devices[f"threshold_dac.X{side}{bit}"] = make(kind, unit.width * ratio, unit.length, fingers=unit.fingers,
+            # a unit already at the narrowest finger stays there, and the resistor's trim takes the rest
+            width = max(unit.width * ratio, SMALLEST_FINGER * unit.fingers)
+            channel.devices[f"threshold_dac.X{side}{bit}"] = make(kind, width, unit.length, fingers=unit.fingers,
                                                                   current=unit.current, note=unit.note, role=unit.role)
     found = measure("threshold")
     step = (found["threshold_positive"] + found["threshold_negative"]) / 2

@@ -106,8 +106,11 @@ def headroom(record, points, margin=HEADROOM):
 
 
 def dac_currents(record, cell_netlist, corner="tt", folder="build/check"):
-    """I0, the ToT step and the threshold steps of both signs, from the operating point with every bit on."""
-    points = [(record["vbl"], 1, 31, 31), (record["vbl"], 1, 31, -31)]
+    """I0, the ToT step and the threshold steps of both signs, from the operating point with every bit on.
+
+    Timing mode, where the ToT sink runs into the supply whatever the comparator decides.
+    """
+    points = [(record["vbl"], 0, 31, 31), (record["vbl"], 0, 31, -31)]
     found, _ = operating_points(record, cell_netlist, corner, points, folder)
     positive, negative = tag(*points[0]), tag(*points[1])
 

@@ -1,6 +1,7 @@
 * impedance: the anode's small-signal impedance in timing mode at 1 MHz, over the baseline range, highest of the three
 {{ preamble(mode=0) }}Iprobe 0 anode dc 0 ac 1
 .control
+set num_threads=1
 set highest = 0
 {% for baseline in baselines %}
 alter Vbl dc = {{ baseline }}

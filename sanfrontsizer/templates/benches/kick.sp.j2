@@ -4,6 +4,7 @@
 {{ preamble(mode=1, thr=record.tot_threshold_code, drive={"thr5": "dc 0 pwl(0 1 %g 1 %g 0)" % (edge, edge + 1e-9)}) }}Rhold anode hold 1e12
 Vhold hold 0 {{ vbl }}
 .control
+set num_threads=1
 set wr_singlescale
 op
 let rest = v(anode)

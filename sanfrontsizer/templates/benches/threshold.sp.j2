@@ -4,6 +4,7 @@
 Vtrig trig 0 pwl(0 0 {{ start }} 0 {{ start + 1e-12 }} 1 {{ start + 11e-12 }} 1 {{ start + 12e-12 }} 0)
 Xsipm anode trig cathode sfs_sipm n=1
 .control
+set num_threads=1
 set wr_singlescale
 {% for code in range(-31, 32) %}
 {{ set_code(thr=code) }}

@@ -7,6 +7,7 @@ Vlater later 0 pwl(0 0 {later} 0 {later + 1e-12} 1 {later + 11e-12} 1 {later + 1
 Xfirst anode first cathode sfs_sipm n=1 cells={{ record.sipm.microcells - 1 }}
 Xlater anode later cathode sfs_sipm n=1 cells=1
 .control
+set num_threads=1
 set wr_singlescale
 {% for delay in delays %}
 alterparam later = {{ start + delay }}
