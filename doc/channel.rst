@@ -1,7 +1,7 @@
 Readout channel
 ===============
 
-The channel holds the SiPM anode at the baseline ``vbl`` and fires a fast comparator when the anode rises above a threshold set against a replica of that baseline. This release contains the input stage, the comparator, the bias distribution and the reference node. The ToT DAC, the threshold DAC and the calibration injector are not built yet, and the ports they need are not present.
+The channel holds the SiPM anode at the baseline ``vbl`` and fires a fast comparator when the anode rises above a threshold set against a replica of that baseline. In timing mode ``out`` marks the photon's arrival. In ToT mode a current sink discharges the anode while ``out`` is high, so the width of ``out`` counts the photons. The calibration injector is not built yet.
 
 Ports
 -----
@@ -20,13 +20,19 @@ Ports
      - comparator output, on met4 at the right edge
    * - ``en``
      - input
-     - channel enable; low turns the comparator's tail off and holds ``out`` low
+     - channel enable; low turns the comparator's tail and the DAC reference off and holds ``out`` low
    * - ``en_tot``
      - input
-     - selects the ToT sink (I0) instead of the 10 uA timing bias, in the anode and in the replica
+     - ToT mode when high, timing mode when low
+   * - ``tot0`` to ``tot4``
+     - input
+     - ToT DAC code, I = I0 + code times the ToT step
+   * - ``thr0`` to ``thr5``
+     - input
+     - threshold code in sign and magnitude, ``thr5`` high for a negative threshold, one LSB a third of the 1-photon step
    * - ``vbl``
      - analog input
-     - baseline, 0.25 V to 0.40 V
+     - baseline, 0.25 V to 0.40 V; it drives gates only
    * - ``ibias``
      - analog input
      - 10 uA master bias, sunk by the channel
@@ -37,39 +43,27 @@ Ports
 Circuit
 -------
 
-A symmetric OTA servo drives an NMOS follower whose source is the anode, so the anode rests at ``vbl``. A sink under the anode draws the timing bias in timing mode and I0 in ToT mode. An identical servo and a follower of half the width, with half the sink current in each mode, make the replica node, so that the servo's finite gain moves the anode and the replica alike. The replica reaches the comparator's negative input through the threshold resistor, with 2 pF of MIM on that input. The comparator is a PMOS pair of four units a side in a common-centroid pattern, with diode loads and cross-coupled loads in parallel, a gain stage whose cross pair sets about half a millivolt of input hysteresis, an output stage and a NOR gate with the enable. The sizer sizes every transistor from the project's gm/ID tables and prints the table with ``python3 -m sanfrontsizer size flavours/small.yaml``.
+A symmetric OTA servo drives an NMOS follower (20 uA) whose source, the node ``fs``, carries a sink of the same current and rests at ``vbl``. In timing mode a 16 um low-threshold switch joins ``fs`` to the anode. It carries no DC current. In ToT mode that switch is open and two switches join ``fs`` to the anode instead: the hold switch (0.42 um by 1 um), closed whenever the ToT sink is off, and the restore switch (1.5 um), closed while ``out`` is blanked after each pulse. The servo senses ``fs`` in both modes, so it sees nothing of a pulse, and the follower's gate stays where it was when the mode changes.
+
+The ToT sink is a 5-bit offset DAC of unit NMOS mirrors (L = 2 um) on the node ``md``. I0 is (Q1 - C_slow Vth) / 180 ns at threshold code +2, and the step is I0 over a whole number of units, so that code 31 gives a 1-photon ToT of about 11 ns with the comparator's delay. While ``out`` is high the DAC's current is steered into the anode, break before make, and otherwise into a small dump follower whose gate is the clamp's own, so that ``md`` stays near the anode's rest and brings little charge when it steers back. The steering switch has the gate area of the hold and restore switches, which close as it opens, so that their charges cancel. A one-shot of about 100 ns after each pulse blanks ``out`` while the restore switch drains what is left above rest.
+
+An identical servo and a follower of a quarter of the width, at the same current density, make the replica node. The replica reaches the comparator's negative input through the threshold resistor (``res_xhigh_po``), into which the threshold DAC sources (positive codes) or sinks (negative codes) about 50 nA an LSB, with 2 pF of MIM on the reference node. The comparator is a PMOS pair of four units a side in a common-centroid pattern, with diode loads and cross-coupled loads in parallel, a gain stage, an output stage and a NOR gate with the enable and the blanking.
+
+The sizer sizes every transistor from the project's gm/ID tables, trims the DAC reference, the threshold units and the threshold resistor against an operating point at tt, and prints the table with ``python3 -m sanfrontsizer size flavours/small.yaml``. The sizing record ``build/netlist/channel_<flavour>.json`` holds each device's size, current and role, which the benches and checks read.
 
 Results
 -------
 
-From ``signoff run signoff/channel.toml -v`` (small) and ``signoff run signoff/channel.toml -v -D flavour=large -D top=channel_large`` (large), at commit 8135029, on the extracted layout at tt, slow_hot and fast_cold. Each value is the worst corner.
+RESULTS
 
-.. list-table::
-   :header-rows: 1
+DRC is clean in the kit's decks and LVS matches every device and the 19 ports in both flavours. Antenna rules are not run by the sign-off. The planted faults are listed in ``signoff/channel.toml``.
 
-   * - figure
-     - limit
-     - small
-     - large
-   * - supply current
-     - at most 400 uA
-     - 323.9 uA (fast_cold)
-     - 323.9 uA (fast_cold)
-   * - falling trip at code +1 above rest
-     - at least 0.5 mV (own row)
-     - 0.86 mV (slow_hot)
-     - 1.06 mV (slow_hot)
-   * - headroom above VDSAT, vbl 0.25 to 0.40 V
-     - at least 50 mV (own row)
-     - 54.6 mV (slow_hot)
-     - 54.6 mV (slow_hot)
-   * - height
-     - at most 58.4 um
-     - 52.19 um
-     - 52.19 um
-   * - length
-     - at most 300 um (goal)
-     - 252.7 um
-     - 262.9 um
+Static hysteresis
+-----------------
 
-DRC is clean in both of the kit's decks and LVS matches all 79 devices and 8 ports in both flavours. The two planted layout faults (output strapped to vss, and the input pair's guard ring left out) are caught by LVS and by ``make ring-check``.
+The hysteresis bench forces the anode through DC sweeps, so the comparator's delay adds nothing. As built, the comparator's static hysteresis is below the sweep's resolution of 0.05 mV (``hysteresis_mv`` prints 0 on the extracted small flavour at tt). The 0.45 mV (schematic) and 1.15 to 1.39 mV (extracted) that the first channel's bench printed with a 10 mV/us ramp were the comparator's delay times the ramp.
+
+Settling
+--------
+
+After start-up, and after ``en_tot`` or ``en`` changes, the channel needs 40 us before it is free of false pulses. The ``toggle`` bench holds this at every corner.

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from .. import gmid, sipm
-from . import MODELS, SizingError, from_gm_id, make, mim, poly, scaled
+from . import MODELS, SizingError, from_gm_id, make, mim, poly, scaled, snap
 
 VDD = 1.2
 VBL = 0.30
@@ -38,6 +38,8 @@ class Targets:
     anode_wiring: float = 70e-15
     anode_plate_fraction: float = 0.045
     hold_switch_width: float = 0.42
+    # long enough that the anode keeps a photon's charge for the comparator's decision in ToT mode
+    hold_switch_length: float = 1.0
     restore_switch_width: float = 1.5
     tot_threshold_lsb: int = 2
     tot_time: float = 180e-9
@@ -163,12 +165,12 @@ def size_input_stage(flavour, targets, devices, line_cg):
     devices["input_stage.XK"] = scaled(reference, t.clamp_current / BIAS_CURRENT, note="clamp sink")
     devices["input_stage.XRK"] = scaled(reference, t.replica_ratio * t.clamp_current / BIAS_CURRENT, note="replica sink")
     devices["input_stage.XST"] = make("nlvt", t.timing_switch_width, 0.15, fingers=4, note="timing-mode anode switch", role="switch")
-    devices["input_stage.XSH"] = make("n", t.hold_switch_width, 0.15, note="ToT-mode hold switch", role="switch")
+    devices["input_stage.XSH"] = make("n", t.hold_switch_width, t.hold_switch_length, note="ToT-mode hold switch", role="switch")
     devices["input_stage.XSR"] = make("n", t.restore_switch_width, 0.15, note="ToT-mode restore switch, while out is blanked after each pulse", role="switch")
-    # the steering switch as wide as the two that close when it opens, so that their charges cancel
-    steering = t.hold_switch_width + t.restore_switch_width
+    # the steering switch has the gate area of the two that close when it opens, so that their charges cancel
+    steering = snap(t.hold_switch_width * t.hold_switch_length / 0.15 + t.restore_switch_width)
     devices["input_stage.XSA"] = make("n", steering, 0.15, note="ToT sink steering to the anode", role="switch")
-    devices["input_stage.XSB"] = make("n", steering, 0.15, note="ToT sink steering to the supply", role="switch")
+    devices["input_stage.XSB"] = make("n", steering, 0.15, note="ToT sink steering to the dump follower", role="switch")
 
     switches = t.timing_switch_width + t.hold_switch_width + t.restore_switch_width + steering
     channel_c = (t.pair_units * devices["comparator.pair"].prediction["cgg"] + follower.prediction["cgs"] + switches * 0.6e-15
@@ -273,6 +275,10 @@ def size_channel(flavour, line_cg, targets=None):
     anode = size_input_stage(flavour, targets, devices, line_cg)
     lsb = flavour.step * targets.lsb_fraction
     i0, istep, units = size_tot_dac(flavour, targets, devices, anode, lsb)
+    # the dumped sink holds md near the anode's rest, so that md brings little charge when it steers back
+    follower = devices["input_stage.XF"]
+    ratio = max(i0 / targets.clamp_current, SMALLEST_FINGER / follower.width)
+    devices["input_stage.XD"] = scaled(follower, ratio, fingers=1, current=i0, note="dump follower")
     p_width = size_references(targets, devices, istep)
     size_threshold_dac(targets, devices, p_width, istep)
     size_logic(targets, devices)
