@@ -704,7 +704,7 @@ def test_spines_face_their_lanes(flip):
     planner.plan = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["X1"]}]})
     left, right = ("a_left", "z_right") if flip else ("z_left", "a_right")
     group = planner.plan.groups[0]
-    nets = [{left: 1}, {left: 1, right: 1, "vss": 2}, {right: 1}]
+    nets = [{left: 2}, {left: 1, right: 2, "vss": 2}, {right: 1}]
     stacks = [ColumnPlan(entries=[GroupPlan(group=group, rows=[], caps=[], nets=found)]) for found in nets]
     planner.assign_spines(stacks)
     assert stacks[1].spines == [left, "vss", right]
@@ -766,6 +766,7 @@ def test_shielded_lanes_lie_next_to_the_band(band_above):
     from sanfrontsizer.layout.plan import Channel
     planner = object.__new__(Planner)
     planner.shielded, planner.rails = ["anode"], {"vdd", "vss"}
+    planner.plan = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["X1"]}]})
     channel = Channel(nets=[], spans={"anode": (0, 100), "md": (0, 300), "vss": (0, 300), "fs": (50, 60)})
     planner.assign_lanes(channel, band_above, 10)
     order = sorted(channel.lanes, key=channel.lanes.get, reverse=band_above)
@@ -921,7 +922,7 @@ def test_vss_spine_next_to_a_shielded_cap(shielded, spines):
     planner.plan = load_floorplan({"groups": [{"name": "a", "kind": "nmos", "rows": ["X1"]}]})
     group = planner.plan.groups[0]
     cap = Unit(name="xc", cell=None, nets=["vth", "vss"])
-    nets = [{"a_left": 1}, {"a_left": 1, "z_right": 1, "vss": 2, "vdd": 2}, {"z_right": 1}]
+    nets = [{"a_left": 2}, {"a_left": 1, "z_right": 2, "vss": 2, "vdd": 2}, {"z_right": 1}]
     stacks = [ColumnPlan(entries=[GroupPlan(group=group, rows=[], caps=[cap] if number == 1 else [], nets=found)])
               for number, found in enumerate(nets)]
     planner.assign_spines(stacks)

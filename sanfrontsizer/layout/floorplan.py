@@ -8,6 +8,7 @@ import yaml
 from .netlist import LayoutError
 
 GROUP_KINDS = ("nmos", "pmos", "digital", "cap")
+NET_CLASSES = ("switching", "static", "quiet")
 DUMMY = re.compile(r"d(\d*)(?::(.*))?")
 DRAWN_RESISTORS = ("sky130_fd_pr__res_xhigh_po_0p35",)
 
@@ -38,6 +39,10 @@ class Floorplan:
     vdd: str = "vdd"
     vss: str = "vss"
     shielded: list = field(default_factory=list)
+    classes: dict = field(default_factory=dict)
+
+    def net_class(self, net):
+        return self.classes.get(net, "quiet")
 
 
 def load_floorplan(source):
@@ -54,7 +59,7 @@ def load_floorplan(source):
             raise LayoutError(f"floorplan: cannot read the YAML ({error})") from error
     if not isinstance(source, dict) or not isinstance(source.get("groups"), list) or not source["groups"]:
         raise LayoutError("floorplan: a list of groups is needed")
-    unknown = set(source) - {"cell", "groups", "supplies", "shielded"}
+    unknown = set(source) - {"cell", "groups", "supplies", "shielded", "classes"}
     if unknown:
         raise LayoutError(f"floorplan: unknown keys {', '.join(sorted(unknown))}")
     supplies = source.get("supplies") or {}
@@ -110,7 +115,24 @@ def load_floorplan(source):
     shielded = [net.lower() for net in _names(source.get("shielded", []))]
     if len(set(shielded)) != len(shielded) or {vdd, vss} & set(shielded):
         raise LayoutError(f"floorplan: shielded nets {' '.join(shielded)} must differ from each other and from the supplies")
-    return Floorplan(groups=groups, cell=source.get("cell"), vdd=vdd, vss=vss, shielded=shielded)
+    return Floorplan(groups=groups, cell=source.get("cell"), vdd=vdd, vss=vss, shielded=shielded,
+                     classes=_classes(source.get("classes") or {}, {vdd, vss}))
+
+
+def _classes(raw, rails):
+    """Class of each net named under classes, by class name; nets left out are quiet."""
+    if not isinstance(raw, dict):
+        raise LayoutError("floorplan: classes must map a class to its nets")
+    found = {}
+    for kind, nets in raw.items():
+        if kind not in NET_CLASSES:
+            raise LayoutError(f"floorplan: net class {kind!r} is not one of {', '.join(NET_CLASSES)}")
+        for net in _names(nets):
+            net = net.lower()
+            if net in rails or found.get(net, kind) != kind:
+                raise LayoutError(f"floorplan: net {net} cannot be {kind}" + (f", it is {found[net]}" if net in found else ""))
+            found[net] = kind
+    return found
 
 
 def columns(groups):

@@ -65,6 +65,11 @@ CAP_COLUMNS = ("servo", "input", "tot")
 # the two largest threshold bits take a column of their own, as one column of all five would be too tall for its switches
 THRESHOLD_MSB_BITS = 2
 
+# the comparator's latch and output stage swing rail to rail on long devices, which the rule on drivers below misses
+SWITCHING = ("xcomp/qa", "xcomp/qb", "xcomp/o1", "xcomp/o2")
+# the switch nodes of both DACs move only with their codes
+STATIC_BLOCKS = (THRESHOLD, TOT)
+
 # rough sizes in um, a little over what the planner draws, and a column height that leaves room for the lanes above
 COLUMN_HEIGHT = 46.0
 WIDEST_COLUMN = 240.0
@@ -542,7 +547,56 @@ def channel_groups(devices):
     return groups
 
 
+def net_classes(circuit, rails=("vdd", "vss")):
+    """Switching, static and quiet nets. Control ports that reach only digital gates are static, as is a logic net
+    that digital devices gated by static nets drive from a rail. A net that a digital device with any other gate drives
+    from a rail is switching, and so is a node inside a digital stack next to a switching net. The DAC switch nodes
+    are static and the rest is quiet."""
+    devices = circuit.devices
+    rails = set(rails)
+    digital = [device for device in devices.values() if role_of(device) == "digital"]
+    terminals = {}
+    for device in devices.values():
+        for terminal, net in device.nets.items():
+            terminals.setdefault(net, []).append((device, terminal))
+    ports = {port.lower() for port in circuit.ports}
+
+    def channels(device):
+        return (device.nets["d"], device.nets["s"]), (device.nets["s"], device.nets["d"])
+
+    static = {net for net in ports - rails
+              if all(terminal == "g" and role_of(device) == "digital" for device, terminal in terminals[net])}
+    for device in digital:
+        for net, other in channels(device):
+            if device.nets["g"] in static and other in rails and net not in rails and net not in ports and all(
+                    role_of(owner) == "digital" and (terminal == "g" or owner.nets["g"] in static) for owner, terminal in terminals[net]):
+                static.add(net)
+    switching = {net for net in SWITCHING if net in terminals}
+    for device in digital:
+        for net, other in channels(device):
+            if device.nets["g"] not in static and other in rails and net not in rails | static:
+                switching.add(net)
+    inner = {net for net, found in terminals.items() if net not in ports and net not in rails
+             and all(role_of(device) == "digital" and terminal in ("d", "s") for device, terminal in found)}
+    grown = True
+    while grown:
+        grown = False
+        for device in digital:
+            for net, other in channels(device):
+                if net in inner and other in switching and net not in switching:
+                    switching.add(net)
+                    grown = True
+    classes = {net: "quiet" for net in terminals if net not in rails}
+    classes.update({net: "static" for net in terminals if net.startswith(STATIC_BLOCKS)})
+    classes.update({net: "static" for net in static})
+    classes.update({net: "switching" for net in switching})
+    return classes
+
+
 def channel_floorplan(channel, cell):
     """The floorplan of the channel as the sizer made it, for draw_layout."""
     circuit = read_netlist(netlist.render_channel(channel, cell), cell)
-    return load_floorplan({"cell": cell, "groups": channel_groups(circuit.devices), "shielded": list(SHIELDED)})
+    classes = net_classes(circuit)
+    return load_floorplan({"cell": cell, "groups": channel_groups(circuit.devices), "shielded": list(SHIELDED),
+                           "classes": {kind: sorted(net for net, found in classes.items() if found == kind)
+                                       for kind in ("switching", "static")}})

@@ -3,9 +3,15 @@ from dataclasses import dataclass, field
 
 from . import rules
 from .devices import Variant
-from .floorplan import columns, dummy_template
+from .floorplan import NET_CLASSES, columns, dummy_template
 from .geometry import Rect, bounding, centred, to_um
 from .netlist import LayoutError
+
+
+class HopError(LayoutError):
+    def __init__(self, net, message):
+        super().__init__(message)
+        self.net = net
 
 
 @dataclass
@@ -78,6 +84,7 @@ class GroupPlan:
     spines: list = field(default_factory=list)
     spine_x: dict = field(default_factory=dict)
     riser_x: dict = field(default_factory=dict)
+    hop_x: dict = field(default_factory=dict)
     x0: int = 0
     x1: int = 0
     y0: int = 0
@@ -261,17 +268,14 @@ def pack(spans, gap):
 
 
 class Planner:
+    barred = frozenset()
+
     def __init__(self, circuit, floorplan, cells):
         self.circuit = circuit
         self.plan = floorplan
         self.cells = cells
         self.devices = circuit.devices
-        self.top = Shapes()
-        self.ring_shapes = {}
-        self.rings = []
-        self.labels = []
-        self.comments = []
-        self.keepout = []
+        self.barred = set()
         self.ports = [port.lower() for port in circuit.ports]
         self.rails = {floorplan.vdd, floorplan.vss}
         missing = sorted(rail for rail in self.rails if rail not in self.ports)
@@ -397,7 +401,14 @@ class Planner:
                     presence[net].add(index)
                     stack.nets[net] += count
         cap_nets = {net for stack in stacks for entry in stack.entries for unit in entry.caps for net in unit.nets}
-        self.lane_nets = sorted(net for net in set(presence) | cap_nets if net not in self.rails
+        # a net in one channel of a column and in the next column on the right hops there on its track, off the bus
+        self.hops = {}
+        for net, found in presence.items():
+            left = min(found)
+            if (len(found) == 2 and max(found) == left + 1 and stacks[left].nets[net] == 1 and net not in self.rails and net not in self.barred
+                    and net not in self.shielded and net not in cap_nets and net not in self.ports):
+                self.hops[net] = left + 1
+        self.lane_nets = sorted(net for net in set(presence) | cap_nets if net not in self.rails and net not in self.hops
                                 and net not in self.shielded and (len(presence[net]) > 1 or net in cap_nets))
         self.port_home = {}
         for net in self.ports:
@@ -418,8 +429,8 @@ class Planner:
         for index, stack in enumerate(stacks):
             # a later net's corridor track lies higher, so its riser stands left of an earlier net's, which may go on
             stack.risers = [net for net in reversed(self.shielded) if net in stack.nets]
-            chosen = [net for net, count in stack.nets.items() if net not in self.shielded and (
-                count > 1 or net in self.rails or net in self.lane_nets or self.port_home.get(net) == index)]
+            chosen = [net for net, count in stack.nets.items() if net not in self.shielded and self.hops.get(net, index) == index and (
+                count > 1 or net in self.rails or net in self.lane_nets or self.port_home.get(net) == index or net in self.hops)]
             if stack.risers and self.plan.vss not in chosen:
                 chosen.append(self.plan.vss)
             for entry in stack.entries:
@@ -428,10 +439,18 @@ class Planner:
                     chosen.append(rail)
             # a spine whose lane leaves to the left stands left of one whose lane leaves to the right, so the two can share a
             # lane; the vss spine that shields the risers, or the edge of a cap on a shielded net, stands last, next to the
-            # groups, with the vdd spine beside it
+            # groups, with the vdd spine beside it. The spines of nets hopping in from the left come first. Where a
+            # column has both switching and quiet spines, the quiet ones come next, then the rails, the static and the
+            # switching ones, so that the many tracks of switching nets, which run right from their spines, cross no
+            # quiet spine.
             shields = bool(stack.risers) or any(net in self.shielded for entry in stack.entries for unit in entry.caps for net in unit.nets)
-            stack.spines = sorted(chosen, key=lambda net: (shields and net in self.rails, shields and net == self.plan.vss,
-                                                           lane_side(presence[net] | capped[net], index, index in capped[net]), net))
+            ranked = self.mixed(chosen)
+
+            def rank(net):
+                return 0 if not ranked else 1 if net in self.rails else {"quiet": 0, "static": 2, "switching": 3}[self.plan.net_class(net)]
+
+            stack.spines = sorted(chosen, key=lambda net: (net not in self.hops, shields and net in self.rails, shields and net == self.plan.vss,
+                                                           rank(net), lane_side(presence[net] | capped[net], index, index in capped[net]), net))
 
     def place_columns(self, entry, x):
         strip = 2 * rules.STRIP_MARGIN + len(entry.spines) * rules.SPINE_PITCH
@@ -441,9 +460,11 @@ class Planner:
 
     def place_stack(self, stack, x):
         """Spine strip, then the groups of one column sharing their left and right edges."""
-        strip = 2 * rules.STRIP_MARGIN + len(stack.spines) * rules.SPINE_PITCH
-        stack.spine_x = {net: x + rules.STRIP_MARGIN + number * rules.SPINE_PITCH + rules.SPINE_PITCH // 2
-                         for number, net in enumerate(stack.spines)}
+        # a spare pitch after the spines of hopping nets keeps their tracks clear of the tracks of the next spine
+        hopping = sum(net in self.hops for net in stack.spines)
+        strip = 2 * rules.STRIP_MARGIN + (len(stack.spines) + bool(hopping)) * rules.SPINE_PITCH
+        stack.spine_x = {net: x + rules.STRIP_MARGIN + (number + bool(hopping and number >= hopping)) * rules.SPINE_PITCH
+                         + rules.SPINE_PITCH // 2 for number, net in enumerate(stack.spines)}
         if stack.risers:
             # the last spine widens into the shield, a bar on the left, then a hole and a bar for each riser
             slot = stack.spine_x[self.plan.vss] - rules.SPINE_PITCH // 2
@@ -508,7 +529,7 @@ class Planner:
             if net != other or net in self.rails or next_unit is not row.units[row.units.index(unit) + 1]:
                 continue
             pairs.append(((unit, number), (next_unit, next_number)))
-            if counts[net] == 2 and net not in entry.spine_x and net not in entry.riser_x:
+            if counts[net] == 2 and net not in entry.spine_x and net not in entry.riser_x and net not in entry.hop_x:
                 bare |= {(id(unit), number), (id(next_unit), next_number)}
             elif set(unit.nets) & set(self.shielded) and not set(next_unit.nets) & set(self.shielded):
                 bare.add((id(unit), number))
@@ -550,6 +571,8 @@ class Planner:
                         xs = xs + [entry.riser_x[net]]
                     elif net in entry.spine_x:
                         xs = xs + [entry.spine_x[net]]
+                    elif net in entry.hop_x:
+                        xs = xs + [entry.hop_x[net]]
                     channel.spans[net] = (min(xs) - rules.TRACK_END, max(xs) + rules.TRACK_END)
                 # the gates under shielded drains get a vss track of their own next to the band
                 under = row.drains.shield if band_above and row.drains.shield else None
@@ -559,12 +582,12 @@ class Planner:
         """Tracks of a channel. Shielded nets take the lanes next to the band, so that no other stub crosses them on
         their way to the band; a vss track and then the supply tracks part them from the other signals."""
         victims = {net: span for net, span in channel.spans.items() if net in self.shielded}
-        if not victims and under:
-            channel.lanes, count = pack(channel.spans, rules.TRACK_SPACE)
-            channel.shield, channel.shield_lane, channel.count = under, count, count + 1
-            return
         if not victims:
-            channel.lanes, channel.count = pack(channel.spans, rules.TRACK_SPACE)
+            lanes, count = self.layered(channel.spans)
+            channel.lanes = {net: count - 1 - lane if band_above else lane for net, lane in lanes.items()}
+            channel.count = count
+            if under:
+                channel.shield, channel.shield_lane, channel.count = under, count, count + 1
             return
         rails = {net: span for net, span in channel.spans.items() if net in self.rails}
         others = {net: span for net, span in channel.spans.items() if net not in victims and net not in rails}
@@ -573,6 +596,8 @@ class Planner:
             channel.shield = (shield_x - rules.TRACK_END, max(x1 for _, x1 in victims.values()))
         # lanes counted away from the band
         layers = [pack(victims, rules.TRACK_SPACE), ({}, guard), pack(rails, rules.TRACK_SPACE), pack(others, rules.TRACK_SPACE)]
+        if self.mixed(others):
+            layers[2:] = [self.layered({**rails, **others}), ({}, 0)]
         count = sum(number for _, number in layers)
         channel.lanes = {}
         start = 0
@@ -583,6 +608,22 @@ class Planner:
                 channel.lanes[net] = count - 1 - (start + lane) if band_above else start + lane
             start += used
         channel.count = count
+
+    def mixed(self, nets):
+        return {"switching", "quiet"} <= {self.plan.net_class(net) for net in nets if net not in self.rails}
+
+    def layered(self, spans):
+        """Lanes counted away from the band. A channel with both switching and quiet nets packs the quiet ones first,
+        then the rails, the static nets and the switching ones, so that the rails and static tracks part the two."""
+        if not self.mixed(spans):
+            return pack(spans, rules.TRACK_SPACE)
+        lanes, start = {}, 0
+        for kind in ("quiet", "rail", "static", "switching"):
+            layer = {net: span for net, span in spans.items() if ("rail" if net in self.rails else self.plan.net_class(net)) == kind}
+            packed, used = pack(layer, rules.TRACK_SPACE)
+            lanes.update({net: start + lane for net, lane in packed.items()})
+            start += used
+        return lanes, start
 
     def rows_height(self, entry):
         height = 0
@@ -651,8 +692,24 @@ class Planner:
     # the whole cell
 
     def draw(self):
+        """The whole cell. A net whose hop to the next column would cross another track takes the bus instead, and the
+        cell is planned again."""
+        while True:
+            self.top = Shapes()
+            self.ring_shapes = {}
+            self.rings = []
+            self.labels = []
+            self.comments = []
+            self.keepout = []
+            try:
+                return self.draw_once()
+            except HopError as error:
+                self.barred.add(error.net)
+
+    def draw_once(self):
         built = {group.name: self.build(group) for group in self.plan.groups}
         stacks = [ColumnPlan(entries=[built[group.name] for group in column]) for column in columns(self.plan.groups)]
+        self.stacks = stacks
         groups = [entry for stack in stacks for entry in stack.entries]
         self.assign_spines(stacks)
 
@@ -660,6 +717,9 @@ class Planner:
         for stack in stacks:
             x = self.place_stack(stack, x)
         width = x + rules.EDGE
+        for net, index in self.hops.items():
+            for entry in stacks[index - 1].entries:
+                entry.hop_x[net] = stacks[index].spine_x[net]
         for entry in groups:
             self.route_channels(entry)
 
@@ -674,12 +734,15 @@ class Planner:
                     if net not in self.rails and net not in self.shielded:
                         lane_points[net].append(x)
         lane_spans = {net: (min(xs) - rules.TRACK_END, max(xs) + rules.TRACK_END) for net, xs in lane_points.items()}
-        lanes, lane_count = pack(lane_spans, rules.TRACK_SPACE)
+        ties = [stack.spine_x[self.plan.vss] for stack in stacks if self.plan.vss in stack.spine_x and not stack.risers]
+        lanes, lane_count = self.bus(lane_spans, ties)
+        self.lane_spans = lane_spans
 
         region_y0 = rules.RAIL_HEIGHT + rules.RAIL_GAP
         region_y1 = region_y0 + max(self.column_height(stack) for stack in stacks)
         for stack in stacks:
             self.place_stack_rows(stack, region_y0, region_y1)
+        self.check_hops(stacks)
         bus_y0 = region_y1 + rules.BUS_GAP
         self.lane_y = {net: bus_y0 + rules.CHANNEL_EDGE + rules.TRACK_WIDTH // 2 + number * rules.TRACK_PITCH
                        for net, number in lanes.items()}
@@ -694,13 +757,14 @@ class Planner:
         self.rail_box = {self.plan.vss: Rect(0, 0, width, rules.RAIL_HEIGHT), self.plan.vdd: vdd_rail}
         self.corridor = self.plan_corridor(stacks, groups)
 
+        attaches = [defaultdict(list) for _ in stacks] + [None]
         for index, stack in enumerate(stacks):
-            attach = defaultdict(list)
+            attach = attaches[index]
             for entry in stack.entries:
                 self.check_tap_reach(entry)
                 self.draw_devices(entry)
                 self.draw_frame(entry, attach, strapped=self.against_rail(stack, entry))
-                self.draw_channels(entry, attach)
+                self.draw_channels(entry, attach, attaches[index + 1])
                 for unit in entry.caps:
                     self.draw_cap(unit)
             self.draw_spines(stack, index, attach)
@@ -715,6 +779,63 @@ class Planner:
         self.draw_ports(stacks)
         return Drawing(cell=self.circuit.name, width=width, height=height, top=self.top, rings=self.rings,
                        ring_shapes=self.ring_shapes, labels=self.labels, comments=self.comments)
+
+    def check_hops(self, stacks):
+        """A hopping track crosses the spine strip of the next column, where no metal2 of another net may come near it.
+        A track of the same net there that lies too close for a via of its own is joined to the hop by a patch at the
+        spine instead."""
+        gap = rules.TRACK_PITCH - rules.TRACK_WIDTH
+        self.joins = {}
+        hops = [(net, index, channel.track_y(net), channel.spans[net][1]) for net, index in self.hops.items()
+                for entry in stacks[index - 1].entries for row in entry.rows for channel in (row.gates, row.drains)
+                if net in channel.spans]
+        reach = {}
+        for net, index, y, _ in hops:
+            near = [channel.track_y(net) for entry in stacks[index].entries for row in entry.rows for channel in (row.gates, row.drains)
+                    if net in channel.spans and 0 < abs(channel.track_y(net) - y) < rules.TRACK_PITCH]
+            if near:
+                self.joins[(net, y)] = min(near, key=lambda other: abs(other - y))
+            reach[(net, y)] = (min([y] + near[:1]), max([y] + near[:1]))
+        for net, index, y, x1 in hops:
+            low, high = reach[(net, y)]
+            found = [(other, channel.track_y(other), span[0]) for entry in stacks[index].entries for row in entry.rows
+                     for channel in (row.gates, row.drains) for other, span in channel.spans.items()]
+            # two hops into one column run side by side over the gap between the columns
+            found += [(other, end, 0) for other, other_index, other_y, _ in hops if other_index == index for end in reach[(other, other_y)]]
+            for other, other_y, x0 in found:
+                if other != net and low - rules.TRACK_PITCH < other_y < high + rules.TRACK_PITCH and x0 - gap < x1:
+                    raise HopError(net, f"{net} would hop into column {index + 1} across the track of {other} at {to_um(y):g} um")
+
+    def bus(self, spans, ties):
+        """Lanes of the global bus from the bottom up: the switching nets, a vss shield over the whole bus that joins
+        every vss spine it crosses, and the quiet nets, each band packed apart. A static net takes a gap in either band,
+        or else a lane of its own below the shield. Without both switching and quiet nets the bus is packed as one band.
+        The shield is added to spans."""
+        switching, static, quiet = ({net: span for net, span in spans.items() if self.plan.net_class(net) == kind}
+                                    for kind in NET_CLASSES)
+        if not switching or not quiet or not ties:
+            return pack(spans, rules.TRACK_SPACE)
+        bands = [pack(band, rules.TRACK_SPACE) for band in (switching, quiet)]
+        held = [[[spans[net] for net, lane in lanes.items() if lane == number] for number in range(count)] for lanes, count in bands]
+        extra = {}
+        for net, span in sorted(static.items(), key=lambda item: (item[1][0] - item[1][1], item[0])):
+            for band, (lanes, _) in zip(held, bands):
+                free = next((number for number, taken in enumerate(band) if all(
+                    span[1] + rules.TRACK_SPACE <= x0 or x1 + rules.TRACK_SPACE <= span[0] for x0, x1 in taken)), None)
+                if free is not None:
+                    lanes[net] = free
+                    band[free].append(span)
+                    break
+            else:
+                extra[net] = span
+        extra, added = pack(extra, rules.TRACK_SPACE)
+        (low, below), (high, above) = bands
+        vss = self.plan.vss
+        reach = [x for span in spans.values() for x in span]
+        spans[vss] = (min(reach + [x - rules.TRACK_END for x in ties]), max(reach + [x + rules.TRACK_END for x in ties]))
+        lanes = {**low, **{net: below + lane for net, lane in extra.items()}, vss: below + added}
+        lanes.update({net: below + added + 1 + lane for net, lane in high.items()})
+        return lanes, below + added + 1 + above
 
     def plan_corridor(self, stacks, groups):
         """Metal4 tracks of the shielded nets over the vss rail, the first one lowest, each from its leftmost to its
@@ -824,7 +945,7 @@ class Planner:
         self.top.add("metal1", Rect(x - half, min(low, track - reach), x + half, max(high, track + reach)))
         self.top.add("via1", centred(x, track, rules.VIA1, rules.VIA1))
 
-    def draw_channels(self, entry, attach):
+    def draw_channels(self, entry, attach, onward=None):
         for row in entry.rows:
             for unit in row.units:
                 if unit.tap:
@@ -853,6 +974,14 @@ class Planner:
                     elif net in entry.spine_x:
                         attach[net].append(y)
                         self.top.add("via2", centred(entry.spine_x[net], y, rules.VIA2, rules.VIA2))
+                    elif net in entry.hop_x and (net, y) in self.joins:
+                        other = self.joins[(net, y)]
+                        x = entry.hop_x[net]
+                        self.top.add("metal2", Rect(x - rules.TRACK_END, min(y, other) - rules.TRACK_WIDTH // 2,
+                                                    x + rules.TRACK_END, max(y, other) + rules.TRACK_WIDTH // 2))
+                    elif net in entry.hop_x:
+                        onward[net].append(y)
+                        self.top.add("via2", centred(entry.hop_x[net], y, rules.VIA2, rules.VIA2))
                 if channel.shield:
                     x0, x1 = channel.shield
                     y = channel.lane_y(channel.shield_lane)
