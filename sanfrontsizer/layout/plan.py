@@ -442,12 +442,17 @@ class Planner:
             # groups, with the vdd spine beside it. The spines of nets hopping in from the left come first. Where a
             # column has both switching and quiet spines, the quiet ones come next, then the rails, the static and the
             # switching ones, so that the many tracks of switching nets, which run right from their spines, cross no
-            # quiet spine.
+            # quiet spine; behind hopping spines the static ones move to the front, away from the quiet ones.
             shields = bool(stack.risers) or any(net in self.shielded for entry in stack.entries for unit in entry.caps for net in unit.nets)
             ranked = self.mixed(chosen)
+            hopping = any(self.hops.get(net) == index for net in chosen)
 
             def rank(net):
-                return 0 if not ranked else 1 if net in self.rails else {"quiet": 0, "static": 2, "switching": 3}[self.plan.net_class(net)]
+                if not ranked:
+                    return 0
+                if net in self.rails:
+                    return 1
+                return {"quiet": 0, "static": -1 if hopping else 2, "switching": 3}[self.plan.net_class(net)]
 
             stack.spines = sorted(chosen, key=lambda net: (net not in self.hops, shields and net in self.rails, shields and net == self.plan.vss,
                                                            rank(net), lane_side(presence[net] | capped[net], index, index in capped[net]), net))
@@ -616,7 +621,13 @@ class Planner:
         """Lanes counted away from the band. A channel with both switching and quiet nets packs the quiet ones first,
         then the rails, the static nets and the switching ones, so that the rails and static tracks part the two."""
         if not self.mixed(spans):
-            return pack(spans, rules.TRACK_SPACE)
+            # the rails take the outer lanes where that costs no lane, to part the channel from the next row's
+            lanes, count = pack(spans, rules.TRACK_SPACE)
+            inner, used = pack({net: span for net, span in spans.items() if net not in self.rails}, rules.TRACK_SPACE)
+            outer, more = pack({net: span for net, span in spans.items() if net in self.rails}, rules.TRACK_SPACE)
+            if not used or not more or used + more > count:
+                return lanes, count
+            return {**inner, **{net: used + lane for net, lane in outer.items()}}, count
         lanes, start = {}, 0
         for kind in ("quiet", "rail", "static", "switching"):
             layer = {net: span for net, span in spans.items() if ("rail" if net in self.rails else self.plan.net_class(net)) == kind}
