@@ -8,7 +8,7 @@ import yaml
 from sanfrontsizer.layout import LayoutError, draw_layout, load_floorplan, mag_size_um, plan_layout, read_netlist, write_layout
 from sanfrontsizer.layout import devices, rules
 from sanfrontsizer.layout.floorplan import check_floorplan, dummy_template
-from sanfrontsizer.layout.geometry import Rect
+from sanfrontsizer.layout.geometry import Rect, to_um
 from sanfrontsizer.layout.plan import GroupPlan, Planner, Row, Unit, pack
 
 CASES = Path(__file__).parent / "cases"
@@ -534,6 +534,73 @@ def test_channel_takes_a_new_device(channels):
     groups = channel_groups(read_netlist(text, cell).devices)
     load = next(group for group in groups if group["name"] == "load")
     assert "xcomp/xnew" in " ".join(load["rows"])
+
+
+@pytest.mark.parametrize("flavour", ["small", "large"])
+def test_channel_net_classes(channels, flavour):
+    from sanfrontsizer.layout.floorplans import net_classes
+    _, cell, text = channels[flavour]
+    classes = net_classes(read_netlist(text, cell))
+    switching = ["out", "steer", "blank", "md", "xinput/sink", "xinput/dump", "xinput/hold", "xinput/restore", "xinput/restore_b",
+                 "xinput/steer_b", "xinput/xhold/m", "xlogic/q", "xlogic/xblank/n", "xcomp/o1", "xcomp/qb", "xcomp/n1", "xcomp/n2"]
+    static = ["en", "en_b", "en_tot", "en_tot_b", "tot0", "tot4", "thr0", "thr5", "xthr/pe0", "xthr/thr0_b", "xtot/d4"]
+    quiet = ["pservo", "ptail", "ptot", "ntot", "ibias", "vbl", "xbias/b1", "xinput/fs", "xinput/gate", "xinput/rgate", "xinput/vrep",
+             "xinput/xservo/y", "anode", "vth", "xcomp/pa", "xcomp/pb", "xcomp/tail"]
+    assert {net: classes[net] for net in switching + static + quiet} == {
+        **{net: "switching" for net in switching}, **{net: "static" for net in static}, **{net: "quiet" for net in quiet}}
+    assert "vss" not in classes and "vdd" not in classes
+
+
+def planned(channel, cell, text, folder):
+    from sanfrontsizer.layout.devices import probe
+    from sanfrontsizer.layout.floorplans import channel_floorplan
+    from sanfrontsizer.layout.writer import _variants
+    floorplan = channel_floorplan(channel, cell)
+    circuit = read_netlist(text, cell)
+    planner = Planner(circuit, floorplan, probe(_variants(circuit, floorplan), folder))
+    planner.draw()
+    return planner
+
+
+@pytest.fixture(scope="module")
+def planners(channels, tmp_path_factory):
+    return {flavour: planned(*channels[flavour], tmp_path_factory.mktemp(flavour)) for flavour in channels}
+
+
+@pytest.mark.parametrize("flavour", ["small", "large"])
+def test_channel_bus_bands(planners, flavour):
+    planner = planners[flavour]
+    shield = planner.lane_y["vss"]
+    for net, y in planner.lane_y.items():
+        kind = planner.plan.net_class(net)
+        assert net == "vss" or (y < shield if kind == "switching" else y > shield if kind == "quiet" else y != shield), net
+    x0, x1 = planner.lane_spans["vss"]
+    assert all(x0 <= low and high <= x1 for low, high in planner.lane_spans.values())
+    ties = [stack for stack in planner.stacks if "vss" in stack.spine_x and not stack.risers]
+    assert len(ties) >= 3
+    assert "md" not in planner.lane_y and planner.hops["md"] == 2
+
+
+@pytest.mark.parametrize("flavour", ["small", "large"])
+def test_channel_follower_spine_apart_from_drivers(planners, flavour):
+    planner = planners[flavour]
+    steering = next(stack for stack in planner.stacks if any(entry.group.name == "input_switches" for entry in stack.entries))
+    spines = sorted(steering.spine_x, key=steering.spine_x.get)
+    place = spines.index("xinput/fs")
+    assert all(planner.plan.net_class(net) != "switching" for net in spines[max(place - 1, 0):place + 2])
+
+
+def test_channel_cascode_on_md_stays_off_the_bus(channels, tmp_path, monkeypatch):
+    from sanfrontsizer.layout import floorplans
+    channel, cell, text = channels["small"]
+    text = text.replace("XSA anode sink md ", "XSA anode sink mdi ").replace("XSB vdd dump md ", "XSB vdd dump mdi ")
+    text = text.replace("XCIN anode vss", "XCAS mdi nbias md vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=2\nXCIN anode vss")
+    groups = {group["name"]: " ".join(group.get("rows", [])).split() for group in floorplans.channel_groups(read_netlist(text, cell).devices)}
+    assert "xinput/xcas" in groups["bias_n"]
+    monkeypatch.setattr(floorplans.netlist, "render_channel", lambda *_: text)
+    planner = planned(channel, cell, text, tmp_path)
+    assert "md" not in planner.lane_y and "xinput/mdi" not in planner.lane_y
+    assert to_um(planner.height) <= rules.MAX_HEIGHT_UM
 
 
 def test_channel_device_without_a_group(channels):

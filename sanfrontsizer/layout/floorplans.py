@@ -65,6 +65,9 @@ CAP_COLUMNS = ("servo", "input", "tot")
 # the two largest threshold bits take a column of their own, as one column of all five would be too tall for its switches
 THRESHOLD_MSB_BITS = 2
 
+# an analog nmos of the input stage on the ToT DAC's output, a cascode for one, stands in the DAC's column, so that the
+# output stays off the bus
+DAC_OUTPUT = "md"
 # the comparator's latch and output stage swing rail to rail on long devices, which the rule on drivers below misses
 SWITCHING = ("xcomp/qa", "xcomp/qb", "xcomp/o1", "xcomp/o2")
 # the switch nodes of both DACs move only with their codes
@@ -498,6 +501,8 @@ def channel_parts(devices):
         if name in placed:
             continue
         home = HOMES.get((block_of(name), role_of(device)))
+        if role_of(device) == "nmos" and DAC_OUTPUT in device.nets.values() and block_of(name) == "input":
+            home = "bias_n"
         if device.kind == "cap":
             caps.append(name)
         elif block_of(name) == "top":
