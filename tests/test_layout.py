@@ -573,7 +573,7 @@ def test_channel_bus_bands(planners, flavour):
     shield = planner.lane_y["vss"]
     for net, y in planner.lane_y.items():
         kind = planner.plan.net_class(net)
-        assert net == "vss" or (y < shield if kind == "switching" else y > shield if kind == "quiet" else y != shield), net
+        assert net == "vss" or (y > shield if kind == "switching" else y < shield if kind == "quiet" else y != shield), net
     x0, x1 = planner.lane_spans["vss"]
     assert all(x0 <= low and high <= x1 for low, high in planner.lane_spans.values())
     ties = [stack for stack in planner.stacks if "vss" in stack.spine_x and not stack.risers]

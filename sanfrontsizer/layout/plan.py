@@ -818,15 +818,16 @@ class Planner:
                     raise HopError(net, f"{net} would hop into column {index + 1} across the track of {other} at {to_um(y):g} um")
 
     def bus(self, spans, ties):
-        """Lanes of the global bus from the bottom up: the switching nets, a vss shield over the whole bus that joins
-        every vss spine it crosses, and the quiet nets, each band packed apart. A static net takes a gap in either band,
-        or else a lane of its own below the shield. Without both switching and quiet nets the bus is packed as one band.
-        The shield is added to spans."""
+        """Lanes of the global bus from the bottom up: the quiet nets, a vss shield over the whole bus that joins every
+        vss spine it crosses, and the switching nets, each band packed apart. A static net takes a gap in either band, or
+        else a lane of its own above the shield. Without both switching and quiet nets the bus is packed as one band.
+        The shield is added to spans. The quiet band lies low because the switching spines, which cross it, are fewer
+        than the quiet ones."""
         switching, static, quiet = ({net: span for net, span in spans.items() if self.plan.net_class(net) == kind}
                                     for kind in NET_CLASSES)
         if not switching or not quiet or not ties:
             return pack(spans, rules.TRACK_SPACE)
-        bands = [pack(band, rules.TRACK_SPACE) for band in (switching, quiet)]
+        bands = [pack(band, rules.TRACK_SPACE) for band in (quiet, switching)]
         held = [[[spans[net] for net, lane in lanes.items() if lane == number] for number in range(count)] for lanes, count in bands]
         extra = {}
         for net, span in sorted(static.items(), key=lambda item: (item[1][0] - item[1][1], item[0])):
@@ -844,9 +845,9 @@ class Planner:
         vss = self.plan.vss
         reach = [x for span in spans.values() for x in span]
         spans[vss] = (min(reach + [x - rules.TRACK_END for x in ties]), max(reach + [x + rules.TRACK_END for x in ties]))
-        lanes = {**low, **{net: below + lane for net, lane in extra.items()}, vss: below + added}
-        lanes.update({net: below + added + 1 + lane for net, lane in high.items()})
-        return lanes, below + added + 1 + above
+        lanes = {**low, vss: below, **{net: below + 1 + lane for net, lane in extra.items()}}
+        lanes.update({net: below + 1 + added + lane for net, lane in high.items()})
+        return lanes, below + 1 + added + above
 
     def plan_corridor(self, stacks, groups):
         """Metal4 tracks of the shielded nets over the vss rail, the first one lowest, each from its leftmost to its
