@@ -26,8 +26,8 @@ def preamble(record, mode=0, tot=0, thr=0, enable=1, drive=None, threshold_sourc
     """The device under test and its sources; each digital input is vdd times a set_NAME source of 0 or 1.
 
     drive replaces the value of set_NAME sources, for example {"en": "pwl(0 0 1u 1)"}, and of the supply, {"vdd": ...}.
-    With threshold_source the threshold's bits follow the signed code set by the voltage of the source Vcode,
-    so that a DC sweep of Vcode steps through the levels.
+    With threshold_source the threshold's bits follow the signed code given by the voltage of the node code, which
+    the bench drives.
     """
     drive = drive or {}
     levels = {"en": enable, "en_tot": mode, **code_bits(tot, thr)}
@@ -46,8 +46,6 @@ def preamble(record, mode=0, tot=0, thr=0, enable=1, drive=None, threshold_sourc
                 lines.append(f"Bset_{name} set_{name} 0 V = floor(abs(v(code)) / {2 ** bit} + 1e-3) - 2 * floor(abs(v(code)) / {2 ** (bit + 1)} + 1e-3)")
         else:
             lines.append(f"Vset_{name} set_{name} 0 {drive.get(name, level)}")
-    if threshold_source:
-        lines.append(f"Vcode code 0 {thr}")
     return "\n".join(lines) + "\n"
 
 
@@ -65,6 +63,8 @@ def set_code(tot=None, thr=None, mode=None):
 
 EVENT_START = 100e-9
 SECOND_PHOTON = (0.3e-6, 1e-6, 2e-6)
+# each threshold level is held for eight time constants of the reference node (32 kOhm and 2 pF)
+THRESHOLD_STAIR = 2e-6
 KICK_EDGE = 0.3e-6
 # start-up ramp, then en_tot down and up, then en down and up
 RAMP = 10e-6
@@ -100,7 +100,8 @@ def render(record, name):
                            lsb=record["lsb"], vbl=record["vbl"], baselines=BASELINES, below=-1.5e-3, above=4.5e-3, step=5e-5,
                            start=EVENT_START, runs=tot_runs(record) if name == "tot" else [],
                            delays=SECOND_PHOTON, window=1.5e-6, edge=KICK_EDGE, ramp=RAMP, stop=TOGGLE_STOP,
-                           toggles=tuple(value for instant in TOGGLES for value in (instant, instant + 1e-9)))
+                           toggles=tuple(value for instant in TOGGLES for value in (instant, instant + 1e-9)),
+                           stair=THRESHOLD_STAIR)
 
 
 def write_all(record, folder):

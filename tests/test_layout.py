@@ -480,6 +480,10 @@ def test_channel_digital_outside_rings(channels, flavour):
     _, cell, text = channels[flavour]
     circuit = read_netlist(text, cell)
     for group in channel_groups(circuit.devices):
+        # the anode's switches keep a ring of their own, the long hold switch among them
+        if group["name"] == "input_switches":
+            assert group["kind"] == "nmos"
+            continue
         for row in group.get("rows", []) + group.get("pattern", []):
             for name in row.split():
                 device = circuit.devices.get(name)
@@ -494,7 +498,7 @@ def test_channel_within_height(channels, flavour, tmp_path):
     drawing, _ = plan_layout(text, channel_floorplan(channel, cell), tmp_path)
     assert drawing.height_um <= rules.MAX_HEIGHT_UM
     assert drawing.width_um < 480
-    assert {ring.group for ring in drawing.rings} == {"servo_n", "servo_p", "input_n", "blank", "tot", "lsb_n", "lsb_p", "msb_n",
+    assert {ring.group for ring in drawing.rings} == {"servo_n", "servo_p", "input_n", "input_switches", "blank", "tot", "lsb_n", "lsb_p", "msb_n",
                                                       "msb_p", "bias_n", "bias_p", "load", "pair", "gain"}
     ports = [(name, layer) for name, layer, _, _ in drawing.labels]
     assert [name for name, _ in ports] == read_netlist(text, cell).ports
@@ -541,10 +545,10 @@ def test_channel_net_classes(channels, flavour):
     from sanfrontsizer.layout.floorplans import net_classes
     _, cell, text = channels[flavour]
     classes = net_classes(read_netlist(text, cell))
-    switching = ["out", "steer", "blank", "md", "xinput/sink", "xinput/dump", "xinput/hold", "xinput/restore", "xinput/restore_b",
+    switching = ["out", "steer", "blank", "xinput/sink", "xinput/dump", "xinput/hold", "xinput/restore", "xinput/restore_b",
                  "xinput/steer_b", "xinput/xhold/m", "xlogic/q", "xlogic/xblank/n", "xcomp/o1", "xcomp/qb", "xcomp/n1", "xcomp/n2"]
     static = ["en", "en_b", "en_tot", "en_tot_b", "tot0", "tot4", "thr0", "thr5", "xthr/pe0", "xthr/thr0_b", "xtot/d4"]
-    quiet = ["pservo", "ptail", "ptot", "ntot", "ibias", "vbl", "xbias/b1", "xinput/fs", "xinput/gate", "xinput/rgate", "xinput/vrep",
+    quiet = ["md", "xinput/dn", "pservo", "ptail", "ptot", "ntot", "ibias", "vbl", "xbias/b1", "xinput/fs", "xinput/gate", "xinput/rgate", "xinput/vrep",
              "xinput/xservo/y", "anode", "vth", "xcomp/pa", "xcomp/pb", "xcomp/tail"]
     assert {net: classes[net] for net in switching + static + quiet} == {
         **{net: "switching" for net in switching}, **{net: "static" for net in static}, **{net: "quiet" for net in quiet}}

@@ -130,13 +130,14 @@ def test_two_photon_with_one_pulse_fails(tmp_path):
         tot.two_photon(tmp_path, 1)
 
 
-def kick_run(path, charge, before=20e-9, after=5e-9, edge=1e-6):
-    """i(Vhold), out and vdd around a falling edge of out 0.5 ns after edge, with a 2 ns triangle of charge 1 ns after it"""
+def kick_run(path, charge, before=20e-9, after=5e-9, edge=1e-6, delay=0.0):
+    """i(Vhold), out and vdd around a falling edge of out 0.5 ns after edge; the holding current steps delay later,
+    with a 2 ns triangle of charge 1 ns after the step"""
     time = np.arange(0.9e-6, 1.1e-6, 10e-12)
     instant = edge + 0.5e-9
     out = VDD * np.clip((instant - time) / 1e-9 + 0.5, 0, 1)
-    triangle = np.clip(1 - np.abs(time - instant - 2e-9) / 1e-9, 0, None) * charge / 1e-9
-    current = np.where(time < instant, before, after) + triangle
+    triangle = np.clip(1 - np.abs(time - instant - delay - 2e-9) / 1e-9, 0, None) * charge / 1e-9
+    current = np.where(time < instant + delay, before, after) + triangle
     write(path, time, current, out, np.full_like(time, VDD))
 
 
@@ -145,6 +146,21 @@ def test_kick_recovers_the_charge_and_its_sign(tmp_path, charge):
     # a positive i(Vhold) leaves the anode through Rhold into Vhold, so charge pushed out of the anode counts positive
     kick_run(tmp_path / "kick.txt", charge)
     assert tot.kick(tmp_path, 1e-6)["kick_fc"] == pytest.approx(charge * 1e15, rel=0.02)
+
+
+@pytest.mark.parametrize("before, after", [(-700e-9, 0.0), (0.0, -700e-9)])
+def test_kick_leaves_out_the_sink_current_of_the_steering_delay(tmp_path, before, after):
+    # the sink keeps its 0.7 uA for 6 ns after out falls, 4.2 fC that the old edge at out would have counted
+    kick_run(tmp_path / "kick.txt", 0.05e-15, before=before, after=after, delay=6e-9)
+    figures = tot.kick(tmp_path, 1e-6)
+    assert figures["kick_fc"] == pytest.approx(0.05, abs=0.005)
+    assert figures["steering_delay_ns"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_kick_with_a_sink_that_never_lets_go_fails(tmp_path):
+    kick_run(tmp_path / "kick.txt", 0.3e-15, before=-700e-9, after=0.0, delay=25e-9)
+    with pytest.raises(tot.TotError, match="does not step"):
+        tot.kick(tmp_path, 1e-6)
 
 
 def test_kick_without_a_falling_edge_fails(tmp_path):

@@ -26,7 +26,7 @@ DIGITAL_LENGTH = 0.15
 # next on the right, at the far end of md.
 CHANNEL_PLAN = (
     ("input_n", "nmos", "input"),
-    ("input_switches", "digital", "steering"),
+    ("input_switches", "nmos", "steering"),
     ("input_drivers", "digital", "steering"),
     ("tot", "nmos", "tot"),
     ("bias_n", "nmos", "tot"),

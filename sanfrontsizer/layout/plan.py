@@ -442,10 +442,10 @@ class Planner:
             # groups, with the vdd spine beside it. The spines of nets hopping in from the left come first. Where a
             # column has both switching and quiet spines, the quiet ones come next, then the rails, the static and the
             # switching ones, so that the many tracks of switching nets, which run right from their spines, cross no
-            # quiet spine; behind hopping spines the static ones move to the front, away from the quiet ones.
+            # quiet spine; behind switching nets that hop in, the static ones move to the front, away from the quiet ones.
             shields = bool(stack.risers) or any(net in self.shielded for entry in stack.entries for unit in entry.caps for net in unit.nets)
             ranked = self.mixed(chosen)
-            hopping = any(self.hops.get(net) == index for net in chosen)
+            hopping = any(self.hops.get(net) == index and self.plan.net_class(net) == "switching" for net in chosen)
 
             def rank(net):
                 if not ranked:

@@ -11,6 +11,10 @@ CODES = (0, 31)
 SMALLEST_ROWS = 20
 
 
+# the sink must have let go this long after out falls
+STEERING_REACH = 20e-9
+
+
 class TotError(RuntimeError):
     pass
 
@@ -117,7 +121,13 @@ def two_photon(folder, count):
 
 
 def kick(folder, edge):
-    """Charge that leaves the anode pin around out's falling edge, with the holding source's steady currents taken off."""
+    """Charge that the switches push out of the anode pin when out falls, with the holding source's steady currents
+    taken off on either side of the instant the sink lets go.
+
+    The sink keeps drawing its current for the steering delay after out falls. That charge belongs to the ToT, not to
+    the switches, so the step from the sink's current to the one after is placed where the holding current first
+    crosses half-way between them, and the delay to that instant is printed as well.
+    """
     time, current, out, vdd = read_run(Path(folder) / "kick.txt")
     level = float(np.median(vdd)) / 2
     if not out[np.searchsorted(time, edge) - 1] > level:
@@ -129,16 +139,25 @@ def kick(folder, edge):
     instant = falling[0]
 
     def mean(start, stop):
-        window = (time >= instant + start) & (time <= instant + stop)
+        window = (time >= start) & (time <= stop)
         if np.count_nonzero(window) < 3:
             raise TotError("too few points in a window around the edge")
         return float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
 
-    before, after = mean(-40e-9, -10e-9), mean(30e-9, 60e-9)
-    window = (time >= instant - 2e-9) & (time <= instant + 8e-9)
+    before = mean(instant - 40e-9, instant - 10e-9)
+    reach = (time >= instant - 1e-9) & (time <= instant + STEERING_REACH)
+    after = mean(instant + STEERING_REACH + 30e-9, instant + STEERING_REACH + 60e-9)
+    middle = (before + after) / 2
+    crossed = [step for step in crossings(time[reach], current[reach], middle) for step in step]
+    if not crossed:
+        raise TotError(f"the holding current does not step from {before * 1e9:.3g} to {after * 1e9:.3g} nA "
+                       f"within {STEERING_REACH * 1e9:.0f} ns of out falling")
+    step = min(crossed)
+    window = (time >= step - 4e-9) & (time <= step + 10e-9)
     charge = float(np.trapezoid(current[window], time[window]))
     start, stop = time[window][0], time[window][-1]
-    return {"kick_fc": 1e15 * (charge - before * (instant - start) - after * (stop - instant))}
+    return {"kick_fc": 1e15 * (charge - before * (step - start) - after * (stop - step)),
+            "steering_delay_ns": 1e9 * (step - instant)}
 
 
 def toggle(folder, events, settle):

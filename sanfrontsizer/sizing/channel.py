@@ -85,17 +85,19 @@ class Channel:
         return self.i0 + code * self.istep
 
     def predicted_tot(self, code=0):
-        """1-photon ToT: the charge above threshold, left on the slow anode capacitance, over the sink current.
+        """1-photon ToT: the charge above threshold over the sink current, less the SiPM's lag, plus the decision delay.
 
-        The fired cell recharges while the anode stands between the fast step and the photon's charge on the slow
-        capacitance, so it sees that much less overvoltage, taken at the mean of the two. The simulated currents
-        replace the sized ones once the sizer has run its operating point.
+        The avalanche quenches at its latch current, so the photon brings its charge less that overvoltage. While the
+        sink ramps the anode down, the cells' own Cd trails it through Rq/N and keeps I Rq N Cd^2 / C_slow of charge,
+        which the sink need not remove: a fixed time Rq N Cd^2 / C_slow. The simulated currents replace the sized
+        ones once the sizer has run its operating point.
         """
         current = self.operating.get("i0", self.i0) + code * self.operating.get("istep", self.istep)
         anode = self.anode
-        rise = (anode.step + anode.charge / anode.c_slow) / 2
-        charge = anode.charge * (1 - rise / self.flavour.overvoltage)
-        return (charge - anode.c_slow * self.threshold) / current
+        flavour = self.flavour
+        quench = flavour.series_resistance * flavour.latch_current / flavour.overvoltage
+        lag = flavour.rq * flavour.microcells * flavour.cd ** 2 / anode.c_slow
+        return (anode.charge * (1 - quench) - anode.c_slow * self.threshold) / current - lag + self.targets.decision_delay
 
     def supply_estimate(self):
         t = self.targets
@@ -167,8 +169,9 @@ def size_input_stage(flavour, targets, devices, line_cg):
     devices["input_stage.XST"] = make("nlvt", t.timing_switch_width, 0.15, fingers=4, note="timing-mode anode switch", role="switch")
     devices["input_stage.XSH"] = make("n", t.hold_switch_width, t.hold_switch_length, note="ToT-mode hold switch", role="switch")
     devices["input_stage.XSR"] = make("n", t.restore_switch_width, 0.15, note="ToT-mode restore switch, while out is blanked after each pulse", role="switch")
-    # the steering switch has the gate area of the two that close when it opens, so that their charges cancel
-    steering = snap(t.hold_switch_width * t.hold_switch_length / 0.15 + t.restore_switch_width)
+    # the steering switch cancels the charge of the two that close as it opens; the long hold switch counts 0.6 of its
+    # gate area, which keeps the kick bench near zero on the schematic at tt in both flavours (doc/probes/steering.rst)
+    steering = snap(t.restore_switch_width + 0.6 * t.hold_switch_width * t.hold_switch_length / 0.15)
     devices["input_stage.XSA"] = make("n", steering, 0.15, note="ToT sink steering to the anode", role="switch")
     devices["input_stage.XSB"] = make("n", steering, 0.15, note="ToT sink steering to the dump follower", role="switch")
 
@@ -275,10 +278,16 @@ def size_channel(flavour, line_cg, targets=None):
     anode = size_input_stage(flavour, targets, devices, line_cg)
     lsb = flavour.step * targets.lsb_fraction
     i0, istep, units = size_tot_dac(flavour, targets, devices, anode, lsb)
-    # the dumped sink holds md near the anode's rest, so that md brings little charge when it steers back
+    # the dumped sink holds md near the anode's rest, so that md brings little charge when it steers back; a keeper of
+    # I0 stops the dump node from floating up while the sink is on the anode
     follower = devices["input_stage.XF"]
-    ratio = max(i0 / targets.clamp_current, SMALLEST_FINGER / follower.width)
-    devices["input_stage.XD"] = scaled(follower, ratio, fingers=1, current=i0, note="dump follower")
+    ratio = max(2 * i0 / targets.clamp_current, SMALLEST_FINGER / follower.width)
+    devices["input_stage.XD"] = scaled(follower, ratio, fingers=1, current=2 * i0, note="dump follower")
+    reference = devices["bias.XB0"]
+    width, length = reference.finger * i0 / BIAS_CURRENT * reference.fingers, reference.length
+    while width < SMALLEST_FINGER and length < 8.0:
+        width, length = width * 2, length * 2
+    devices["input_stage.XDK"] = make("nlvt", max(width, SMALLEST_FINGER), length, fingers=1, current=i0, note="dump keeper")
     p_width = size_references(targets, devices, istep)
     size_threshold_dac(targets, devices, p_width, istep)
     size_logic(targets, devices)
