@@ -18,7 +18,7 @@ First round
    * - R1
      - ToT LSB sized as Q1 over 180 ns ignores the charge left below threshold on the low-frequency anode capacitance, so code 1 gives 121 ns, under the 127 ns floor.
      - blocker
-     - I0 = (Q1 - C_slow Vth) / 180 ns at threshold code +2, in the sizer. The sizer also predicts the 1-photon ToT, with the overvoltage that the fired cell loses while the anode stands raised.
+     - I0 = (Q1 - C_slow Vth) / 180 ns at threshold code +2, in the sizer. The sizer also predicts the 1-photon ToT: the charge above threshold less the avalanche's quench at its latch current, over I0, less the time Rq N Cd^2 / C_slow for which the cells' own capacitance trails the falling anode, plus the decision delay. A charge budget of the large flavour's pulse on the schematic found the trailing cells holding 22 fC that the earlier formula counted as work for the sink.
      - ``tests/test_sizing.py::test_i0_from_threshold_code_two`` against a hand value; ``tests/test_channel.py::test_predicted_tot_against_one_photon`` holds the prediction to the transient within 10 % for both flavours; the ``tot`` bench holds ``tot_longest`` at every corner.
    * - R2
      - A binary ToT DAC sinks nothing at code 0, so the anode never returns, and code 31 gives about 1 ns.
@@ -106,7 +106,7 @@ Second round: the clamp in ToT mode
    * - M1
      - The ToT-mode follower carries I0 in weak inversion and keeps sourcing 24 of the 41 fC the sink removes; 1-photon ToT 433 ns at tt.
      - blocker
-     - The clamp's follower and sink sit on a node of their own, joined to the anode by a hold switch that opens while ``out`` is high, so the follower's current never reaches the anode during a pulse. Probe in ``doc/probes/tot_clamp.rst`` (the built stage reproduced at 436 ns; this arrangement 185 ns).
+     - The clamp's follower and sink sit on a node of their own, joined to the anode by a hold switch that opens while ``out`` is high, so the follower's current never reaches the anode during a pulse. Probe in ``doc/probes/tot_clamp.rst`` (the built stage reproduced at 436 ns; this arrangement 185 ns). The hold switch is 1 um long, so the anode keeps a photon's charge for the comparator's decision; with a 0.15 um switch the extracted small flavour missed single photons at fast_cold.
      - ``tot`` bench, ``tot_longest`` at every corner; ``tests/test_channel.py::test_predicted_tot_against_one_photon``.
    * - M2
      - The servo winds up during the pulse and ``out`` fires again after 2 to 50 photons (after 1 in the large flavour).
@@ -121,7 +121,7 @@ Second round: the clamp in ToT mode
    * - T1
      - A switch that opens the follower's source lets it float; closing it kicks about 2 fC into the anode.
      - blocker
-     - No node floats: the follower's node keeps its sink while the hold switch is open. The ToT sink is steered, break before make, between the anode and the supply, and its steering switch is as wide as the two switches that close when it opens, so their charges cancel.
+     - No node floats: the follower's node keeps its sink while the hold switch is open. The ToT sink is steered, break before make, between the anode and a dump follower whose gate is the clamp's, with a keeper of I0, so ``md`` stays near the anode's rest in both states and brings little charge when it steers back. The steering switch cancels the charge of the hold and restore switches that close as it opens (``doc/probes/steering.rst``). The kick is the charge around the instant the sink lets go, so the sink's current during the steering delay is not counted as a kick; the delay is printed beside it.
      - Own row ``kick`` of the ``kick`` bench: the charge that leaves the anode when ``out`` falls, with the anode held at rest, at most 0.1 fC.
    * - T2
      - The follower's gate differs by 116 to 184 mV between modes, so raising ``en_tot`` lifts the anode and fires ``out`` about ten times.

@@ -169,9 +169,9 @@ def size_input_stage(flavour, targets, devices, line_cg):
     devices["input_stage.XST"] = make("nlvt", t.timing_switch_width, 0.15, fingers=4, note="timing-mode anode switch", role="switch")
     devices["input_stage.XSH"] = make("n", t.hold_switch_width, t.hold_switch_length, note="ToT-mode hold switch", role="switch")
     devices["input_stage.XSR"] = make("n", t.restore_switch_width, 0.15, note="ToT-mode restore switch, while out is blanked after each pulse", role="switch")
-    # the steering switch cancels the charge of the two that close as it opens; the long hold switch counts 0.6 of its
-    # gate area, which keeps the kick bench near zero on the schematic at tt in both flavours (doc/probes/steering.rst)
-    steering = snap(t.restore_switch_width + 0.6 * t.hold_switch_width * t.hold_switch_length / 0.15)
+    # the steering switch cancels the charge of the two that close as it opens; the long hold switch counts two thirds
+    # of its gate area, which keeps the kick bench near zero on the schematic at tt in both flavours (doc/probes/steering.rst)
+    steering = snap(t.restore_switch_width + 2 / 3 * t.hold_switch_width * t.hold_switch_length / 0.15)
     devices["input_stage.XSA"] = make("n", steering, 0.15, note="ToT sink steering to the anode", role="switch")
     devices["input_stage.XSB"] = make("n", steering, 0.15, note="ToT sink steering to the dump follower", role="switch")
 
