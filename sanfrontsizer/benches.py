@@ -97,7 +97,7 @@ def tot_runs(record):
 def render(record, name):
     template = netlist.environment().get_template(f"benches/{name}.sp.j2")
     return template.render(record=record, preamble=lambda **options: preamble(record, **options), set_code=set_code,
-                           lsb=record["lsb"], vbl=record["vbl"], baselines=BASELINES, below=-1.5e-3, above=4.5e-3, step=5e-5,
+                           lsb=record["lsb"], vbl=record["vbl"], baselines=BASELINES, below=-1e-3, above=4e-3, step=1e-4,
                            start=EVENT_START, runs=tot_runs(record) if name == "tot" else [],
                            delays=SECOND_PHOTON, window=1.5e-6, edge=KICK_EDGE, ramp=RAMP, stop=TOGGLE_STOP,
                            toggles=tuple(value for instant in TOGGLES for value in (instant, instant + 1e-9)),

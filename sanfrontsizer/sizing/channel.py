@@ -287,7 +287,8 @@ def size_channel(flavour, line_cg, targets=None):
     width, length = reference.finger * i0 / BIAS_CURRENT * reference.fingers, reference.length
     while width < SMALLEST_FINGER and length < 8.0:
         width, length = width * 2, length * 2
-    devices["input_stage.XDK"] = make("nlvt", max(width, SMALLEST_FINGER), length, fingers=1, current=i0, note="dump keeper")
+    # the keeper only has to conduct, so it may leave saturation when the dumped sink is at full scale
+    devices["input_stage.XDK"] = make("nlvt", max(width, SMALLEST_FINGER), length, fingers=1, current=i0, note="dump keeper", role="swing")
     p_width = size_references(targets, devices, istep)
     size_threshold_dac(targets, devices, p_width, istep)
     size_logic(targets, devices)
