@@ -54,14 +54,92 @@ The sizer sizes every transistor from the project's gm/ID tables, trims the DAC 
 Results
 -------
 
-RESULTS
+From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` and the same with ``large``, at commit fadc881, on the extracted layout (wiring capacitance, Magic's fingers merged into parallel groups) at tt, slow_hot and fast_cold. Each value is the worst corner, or the range over the corners. Rows marked open are on ``signoff/pending`` with their reasons.
 
-DRC is clean in the kit's decks and LVS matches every device and the 19 ports in both flavours. Antenna rules are not run by the sign-off. The planted faults are listed in ``signoff/channel.toml``.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - small
+     - large
+   * - supply current
+     - at most 400 uA
+     - 369.9 uA (fast_cold)
+     - 375.5 uA (fast_cold)
+   * - 1-photon ToT at code 0
+     - 127 to 254 ns
+     - 143.4 to 199.9 ns
+     - 155.1 to 168.5 ns
+   * - 1-photon ToT at code 31
+     - at most 16 ns
+     - 11.3 to 17.5 ns (open)
+     - 16.3 to 23.1 ns (open)
+   * - ToT nonlinearity at code 0
+     - at most 3 %
+     - 2.25 % (slow_hot)
+     - 1.10 % (fast_cold)
+   * - ToT nonlinearity at code 31
+     - at most 3 % (goal)
+     - 1.73 % (fast_cold)
+     - 2.32 % (tt)
+   * - extra pulses over every fired count, codes 0 and 31
+     - 0 (own row)
+     - 0
+     - 0
+   * - second photon's ToT shift, 0.3 to 2 us later
+     - at most 10 % (own row)
+     - one pulse at 0.3 us at tt and slow_hot (open)
+     - 25.9 % (slow_hot, open)
+   * - charge kicked into the anode as ``out`` falls
+     - within 0.1 fC (own row)
+     - -0.49 to -1.08 fC (open)
+     - -0.86 to +0.40 fC (open)
+   * - false pulses later than 40 us after start-up or a mode change
+     - 0 (own row)
+     - 0
+     - 0
+   * - smallest and largest threshold step over the 1-photon step
+     - 0.2 to 0.5
+     - 0.307 to 0.413
+     - 0.266 to 0.427
+   * - 1-photon step over the sized 5 mV
+     - 0.9 to 1.1 (own row)
+     - 0.974 to 1.058
+     - 0.970 to 1.153 (fast_cold open)
+   * - static falling trip at code +1 above rest
+     - at least 0.5 mV (own row)
+     - 1.75 mV
+     - 1.65 mV (fast_cold)
+   * - ``out`` at rest, code +1
+     - at most 0.1 V (own row)
+     - 1.1 uV
+     - 1.1 uV
+   * - headroom above VDSAT, vbl 0.25 to 0.40 V
+     - at least 50 mV (own row)
+     - 51.6 mV (slow_hot)
+     - 52.0 mV (slow_hot)
+   * - anode impedance at 1 MHz, timing mode
+     - at most 3.38 kOhm (own row)
+     - 2.42 kOhm (slow_hot)
+     - 2.49 kOhm (slow_hot)
+   * - height
+     - at most 58.4 um
+     - 57.06 um
+     - 57.08 um
+   * - length
+     - at most 300 um (goal)
+     - 443.9 um (open)
+     - 471.6 um (open)
+
+The comparator's fall delay at the slow slope of a ToT pulse is 12 to 17 ns on the schematic at tt, which is most of the 16 ns that code 31 allows. The kick bench prints the steering delay, from ``out`` falling to the sink letting go, beside the kick. The ToT, two-photon, kick, toggle, step and threshold benches run at vbl 0.30 V only.
+
+DRC is clean in the kit's decks and LVS matches every device and the 19 ports in both flavours. The sign-off does not run antenna rules. The five planted faults of ``signoff/channel.toml`` are caught on the small flavour; on the large one ``c_in_tenth`` cannot be judged while the step row misses at fast_cold without it.
 
 Static hysteresis
 -----------------
 
-The hysteresis bench forces the anode through DC sweeps, so the comparator's delay adds nothing. As built, the comparator's static hysteresis is below the sweep's resolution of 0.05 mV (``hysteresis_mv`` prints 0 on the extracted small flavour at tt). The 0.45 mV (schematic) and 1.15 to 1.39 mV (extracted) that the first channel's bench printed with a 10 mV/us ramp were the comparator's delay times the ramp.
+The hysteresis bench forces the anode through DC sweeps, so the comparator's delay adds nothing. As built, the comparator's static hysteresis is below the sweep's resolution of 0.1 mV (``hysteresis_mv`` prints 0 to 0.0005 mV for both flavours at every corner in the sign-off run at fadc881). The 0.45 mV (schematic) and 1.15 to 1.39 mV (extracted) that the first channel's bench printed with a 10 mV/us ramp were the comparator's delay times the ramp.
 
 Settling
 --------
