@@ -209,3 +209,11 @@ def test_operating_points_are_checked_by_name_not_count(small_record):
 def test_headroom_refuses_a_nan_vdsat(small_record):
     with pytest.raises(spice.SimulationError, match="non-finite"):
         check.headroom(small_record, {("a", pair(small_record)): point(0.30, float("nan"))})
+
+
+def test_lengthened_doubles_a_narrow_mirror_and_stops_at_8_um():
+    from sanfrontsizer.sizing.channel import lengthened
+    assert lengthened(0.5, 4.0) == (0.5, 4.0)
+    assert lengthened(0.41, 4.0) == pytest.approx((0.82, 8.0), abs=0)
+    assert lengthened(0.1, 4.0) == pytest.approx((0.42, 8.0), abs=0)
+    assert lengthened(0.5, 2.0, fingers=2) == pytest.approx((1.0, 4.0), abs=0)

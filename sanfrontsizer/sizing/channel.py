@@ -181,6 +181,13 @@ def size_input_stage(flavour, targets, devices, line_cg):
     return sipm.size_anode(flavour, line_cg, channel_c, t.anode_plate_fraction)
 
 
+def lengthened(width, length, fingers=1):
+    """A mirror narrower than its fingers allow, drawn longer at the same W/L, up to 8 um."""
+    while width < SMALLEST_FINGER * fingers and length < 8.0:
+        width, length = width * 2, length * 2
+    return max(width, SMALLEST_FINGER * fingers), length
+
+
 def unit_width(kind, length, gm_id, current, vds):
     point = gmid.lookup(MODELS[kind], length, gm_id, vds)
     return max(0.42, round(current / point["id_w"] / 0.01) * 0.01)
@@ -228,11 +235,8 @@ def size_references(targets, devices, istep):
     t = targets
     current = t.tot_reference_units * istep
     reference = devices["bias.XB0"]
-    width, length = reference.finger * current / BIAS_CURRENT * reference.fingers, reference.length
-    # a reference narrower than one finger allows is drawn longer instead
-    while width < SMALLEST_FINGER and length < 8.0:
-        width, length = width * 2, length * 2
-    devices["bias.XB5"] = make("nlvt", max(width, SMALLEST_FINGER), length, fingers=1, current=current, note="DAC reference")
+    width, length = lengthened(reference.finger * current / BIAS_CURRENT * reference.fingers, reference.length)
+    devices["bias.XB5"] = make("nlvt", width, length, fingers=1, current=current, note="DAC reference")
     devices["bias.XSR"] = make("n", 0.42, 0.15, note="DAC reference enable", role="switch")
     devices["bias.XSRP"] = make("p", 0.42, 0.15, note="DAC reference pull-up", role="switch")
     diode = from_gm_id("plvt", t.threshold_unit_length, t.threshold_unit_gm_id, current, vds=0.5, note="DAC reference diode")
@@ -284,11 +288,9 @@ def size_channel(flavour, line_cg, targets=None):
     ratio = max(2 * i0 / targets.clamp_current, SMALLEST_FINGER / follower.width)
     devices["input_stage.XD"] = scaled(follower, ratio, fingers=1, current=2 * i0, note="dump follower")
     reference = devices["bias.XB0"]
-    width, length = reference.finger * i0 / BIAS_CURRENT * reference.fingers, reference.length
-    while width < SMALLEST_FINGER and length < 8.0:
-        width, length = width * 2, length * 2
+    width, length = lengthened(reference.finger * i0 / BIAS_CURRENT * reference.fingers, reference.length)
     # the keeper only has to conduct, so it may leave saturation when the dumped sink is at full scale
-    devices["input_stage.XDK"] = make("nlvt", max(width, SMALLEST_FINGER), length, fingers=1, current=i0, note="dump keeper", role="swing")
+    devices["input_stage.XDK"] = make("nlvt", width, length, fingers=1, current=i0, note="dump keeper", role="swing")
     p_width = size_references(targets, devices, istep)
     size_threshold_dac(targets, devices, p_width, istep)
     size_logic(targets, devices)
@@ -319,12 +321,8 @@ def calibrate(channel, folder):
         found = measure(f"reference{attempt}")
         if abs(found["i0"] / channel.i0 - 1) < 0.01:
             break
-        width = reference.width * channel.i0 / found["i0"]
-        length = reference.length
-        # a reference narrower than one finger allows is drawn longer instead
-        while width < SMALLEST_FINGER * reference.fingers and length < 8.0:
-            width, length = width * 2, length * 2
-        reference = make("nlvt", max(width, SMALLEST_FINGER * reference.fingers), length, fingers=reference.fingers,
+        width, length = lengthened(reference.width * channel.i0 / found["i0"], reference.length, reference.fingers)
+        reference = make("nlvt", width, length, fingers=reference.fingers,
                          current=reference.current, note=reference.note, role=reference.role)
         channel.devices["bias.XB5"] = reference
     else:
