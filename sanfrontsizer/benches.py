@@ -63,7 +63,7 @@ def set_code(tot=None, thr=None, mode=None):
 
 EVENT_START = 100e-9
 SECOND_PHOTON = (0.3e-6, 1e-6, 2e-6)
-# each threshold level is held for eight time constants of the reference node (32 kOhm and 2 pF)
+# each threshold level is held until the replica servo has settled, which half a microsecond does not allow
 THRESHOLD_STAIR = 2e-6
 KICK_EDGE = 0.3e-6
 # start-up ramp, then en_tot down and up, then en down and up

@@ -8,7 +8,7 @@ from .. import benches, netlist, spice
 from ..layout.netlist import MOS_MODELS, LayoutError, read_netlist
 from ..sizing import SizingError, check
 
-BASELINES = (0.25, 0.30, 0.40)
+BASELINES = benches.BASELINES
 # the comparator stays near its balance at threshold code +1 and -1, as it does in use; in ToT mode a threshold
 # under the anode's rest holds out high and the sink then drains the anode, which is no operating point
 POINTS = ((0, 31, 1), (0, 31, -1), (1, 31, 1))
