@@ -9,6 +9,12 @@ from .sizing import SizingError
 from .sizing.channel import BIAS_CURRENT, THRESHOLD_BITS, TOT_BITS, VBL, VDD
 
 TEMPLATES = Path(__file__).parent / "templates"
+# nodes that the noise and jitter benches read, as simulator paths below the cell
+NODES = {"anode": "anode", "reference": "vth", "follower_gate": "xinput.gate", "replica_gate": "xinput.rgate",
+         "first_stage": ["xcomp.pa", "xcomp.pb"], "decision": ["xcomp.pa", "xcomp.pb"]}
+# noise groups by instance path prefix; devices under none of them join the anode group
+NOISE_GROUPS = {"anode_servo": ["xinput.xservo."], "replica_servo": ["xinput.xrservo."], "comparator": ["xcomp."],
+                "reference": ["xinput.xrf", "xinput.xrk", "xinput.xrt", "xthr."]}
 PORTS = ("anode", "out", "en", "en_tot", *(f"tot{bit}" for bit in range(TOT_BITS)),
          *(f"thr{bit}" for bit in range(THRESHOLD_BITS + 1)), "vbl", "ibias", "vdd", "vss")
 
@@ -124,7 +130,8 @@ def record(channel, cell=None):
                  "series_resistance": channel.flavour.series_resistance, "latch_current": channel.flavour.latch_current},
         "i0": channel.i0, "istep": channel.istep, "i0_units": channel.i0_units, "lsb": channel.lsb,
         "threshold_lsb_current": channel.threshold_lsb_current, "tot_threshold_code": channel.targets.tot_threshold_lsb,
-        "predicted_tot_ns": channel.predicted_tot() * 1e9, "operating": channel.operating,
+        "predicted_tot_ns": channel.predicted_tot() * 1e9,
+        "nodes": NODES, "noise_groups": NOISE_GROUPS, "operating": channel.operating,
         "devices": devices, "capacitors": capacitors, "resistors": resistors,
     }
 
