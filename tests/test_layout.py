@@ -497,7 +497,8 @@ def test_channel_within_height(channels, flavour, tmp_path):
     channel, cell, text = channels[flavour]
     drawing, _ = plan_layout(text, channel_floorplan(channel, cell), tmp_path)
     assert drawing.height_um <= rules.MAX_HEIGHT_UM
-    assert drawing.width_um < 480
+    # the quiet servos' 1.8 pF caps and 8 um mirrors took the large strip from 471.6 to 486.6 um
+    assert drawing.width_um < 490
     assert {ring.group for ring in drawing.rings} == {"servo_n", "servo_p", "input_n", "input_switches", "blank", "tot", "lsb_n", "lsb_p", "msb_n",
                                                       "msb_p", "bias_n", "bias_p", "load", "pair", "gain"}
     ports = [(name, layer) for name, layer, _, _ in drawing.labels]

@@ -27,9 +27,13 @@ class Targets:
     gain_length: float = 0.35
     hysteresis_ratio: float = 1.25
     output_ratio: float = 0.5
-    servo_current: float = 2e-6
-    servo_length: float = 4.0
-    servo_compensation: float = 1e-12
+    # a slow servo with a 10 to 1 output mirror keeps its noise at the follower's gate under 50 uV from 100 kHz up
+    # (doc/probes/servo_noise.rst)
+    servo_current: float = 0.25e-6
+    servo_bias_current: float = 0.5e-6
+    servo_mirror_ratio: int = 10
+    servo_length: float = 8.0
+    servo_compensation: float = 1.8e-12
     clamp_current: float = 20e-6
     follower_gm_id: float = 22.0
     replica_ratio: float = 0.25
@@ -102,10 +106,10 @@ class Channel:
     def supply_estimate(self):
         t = self.targets
         comparator = t.preamp_current * (1 + t.gain_ratio * (1 + t.output_ratio))
-        servo = 2 * 2 * t.servo_current
+        servo = 2 * t.servo_current * (1 + 1 / t.servo_mirror_ratio)
         clamp = t.clamp_current * (1 + t.replica_ratio)
         reference = 2 * t.tot_reference_units * self.istep
-        bias = BIAS_CURRENT + t.servo_current + reference
+        bias = BIAS_CURRENT + t.servo_bias_current + reference
         return comparator + servo + clamp + bias
 
 
@@ -145,17 +149,23 @@ def size_bias(targets, devices):
     devices["bias.XB2"] = scaled(tail, BIAS_CURRENT / tail.current, current=BIAS_CURRENT, note="preamplifier tail diode")
     devices["bias.XSE"] = make("n", 2.0, 0.15, note="enable switch", role="switch")
     devices["bias.XSP"] = make("p", 1.0, 0.15, note="disable pull-up", role="switch")
-    devices["bias.XB3"] = scaled(reference, t.servo_current / BIAS_CURRENT, note="servo bias reference")
+    devices["bias.XB3"] = scaled(reference, t.servo_bias_current / BIAS_CURRENT, note="servo bias reference")
 
 
 def size_servo(targets, devices):
     t = targets
     branch = t.servo_current / 2
-    devices["servo.XT"] = from_gm_id("plvt", 1.0, 12.0, t.servo_current, vds=0.3, note="servo tail")
-    devices["servo.XP1"] = devices["servo.XP2"] = from_gm_id("plvt", 1.0, 14.0, branch, vds=0.3, vsb=0.4, note="servo pair")
-    devices["servo.XNA"] = devices["servo.XNB"] = devices["servo.XNC"] = devices["servo.XNF"] = from_gm_id("n", t.servo_length, 16.0, branch, vds=0.4, fingers=1, note="servo mirror")
-    devices["servo.XPD"] = devices["servo.XPE"] = from_gm_id("plvt", t.servo_length, 14.0, branch, vds=0.5, fingers=4, note="servo output source")
-    devices["bias.XB4"] = scaled(devices["servo.XT"], 1.0, note="servo tail diode")
+    ratio = t.servo_mirror_ratio
+    diode = from_gm_id("plvt", 1.0, 12.0, t.servo_bias_current, vds=0.3, note="servo tail diode")
+    devices["bias.XB4"] = diode
+    devices["servo.XT"] = scaled(diode, t.servo_current / t.servo_bias_current, note="servo tail")
+    devices["servo.XP1"] = devices["servo.XP2"] = from_gm_id("plvt", 1.0, 20.0, branch, vds=0.3, vsb=0.4, note="servo pair")
+
+    # the output mirror divides by width; its ratio only sets the loop's bandwidth, and fingers of 8 um would
+    # stretch the strip
+    devices["servo.XNA"] = devices["servo.XNB"] = make("n", 0.64 * ratio, t.servo_length, fingers=1, current=branch, note="servo mirror diode")
+    devices["servo.XNC"] = devices["servo.XNF"] = make("n", 0.64, t.servo_length, fingers=1, current=branch / ratio, note="servo mirror output")
+    devices["servo.XPD"] = devices["servo.XPE"] = make("plvt", 0.84, t.servo_length, fingers=1, current=branch / ratio, note="servo output source")
 
 
 def size_input_stage(flavour, targets, devices, line_cg):
