@@ -1,0 +1,119 @@
+Servo noise
+===========
+
+Each servo is a PMOS pair with NMOS diode loads, whose two currents are mirrored onto the follower's gate, one by an NMOS and one through a PMOS mirror. The gate carries the compensation capacitor, so the loop is an integrator around the follower, and whatever current noise the output devices and the pair put on the gate reaches the anode (or the replica node) inside the loop's bandwidth. The first channel's servos had a 2 uA tail, a 1 to 1 output mirror of 4 um devices and 1 pF, a loop of about 2.5 MHz, and passed about 220 uV to the anode from 100 kHz up.
+
+The probe replaces the servo subcircuit of the schematic netlist (both servos share it) and runs one deck per variant: the operating point in timing mode at threshold code +1, ``.noise`` at the anode and at the reference node with the servo's devices summed by instance path, and the anode's impedance at 1 MHz, highest of vbl 0.25, 0.30 and 0.40 V. The figures are integrated from 100 kHz to 10 GHz, and from 1 kHz in the fifth column, which the jitter bench adds as a static offset per event.
+
+Variants
+--------
+
+``python3 doc/probes/servo_noise.py built quiet_tail plan plan_long plan_4pf mirror_4``, ``python3 doc/probes/servo_noise.py plan_long long_pair long_pair_4pf wide_pair --corner tt slow_hot fast_cold`` and ``python3 doc/probes/servo_noise.py even_10 even_10_4pf even_10_1p8 sized`` after ``make build-all`` at commit 3bd0802 (the first channel's servo as ``built``), small flavour, tt. The tail is mirrored from the 2 uA diode of the bias block. The output mirror divides by whole fingers of 0.64 um in these variants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - tail
+     - output mirror
+     - gate capacitor
+     - output devices L
+     - servo at anode
+     - servo at reference
+     - at anode from 1 kHz
+     - anode impedance
+   * - built
+     - 2 uA
+     - 1 to 1
+     - 1 pF
+     - 4 um
+     - 219.5 uV
+     - 177.2 uV
+     - 229.4 uV
+     - 1.42 kOhm
+   * - quiet_tail
+     - 0.25 uA
+     - 1 to 1
+     - 2 pF
+     - 4 um
+     - 110.1 uV
+     -
+     - 144.1 uV
+     - 2.42 kOhm
+   * - plan
+     - 0.25 uA
+     - 10 to 1
+     - 2 pF
+     - 4 um
+     - 32.7 uV
+     - 32.2 uV
+     - 121.1 uV
+     - 2.37 kOhm
+   * - even_10
+     - 0.25 uA
+     - 10 to 1, 8 um diodes
+     - 2 pF
+     - 8 um
+     - 32.1 uV
+     - 31.7 uV
+     - 109.1 uV
+     - 2.38 kOhm
+   * - even_10_4pf
+     - 0.25 uA
+     - 10 to 1, 8 um diodes
+     - 4 pF
+     - 8 um
+     - 16.2 uV
+     - 15.8 uV
+     - 80.3 uV
+     - 2.33 kOhm
+   * - even_10_1p8
+     - 0.25 uA
+     - 10 to 1, 8 um diodes
+     - 1.8 pF
+     - 8 um
+     - 35.6 uV
+     - 35.2 uV
+     - 114.3 uV
+     - 2.39 kOhm
+
+Cutting the tail alone halves the noise. The 10 to 1 output mirror brings the loop to a few tens of kHz, so most of what is left falls below 100 kHz. A wider or longer input pair changed the figures by under 1 uV (``long_pair``, ``wide_pair``). The part below 100 kHz tracks the gate capacitance (thermal noise of the output devices over the loop, kT/C in kind), so it is not removed by a slower loop.
+
+Two servo capacitors of 2 pF each took two MIM squares of 22.2 um, and a first build with ten 8 um fingers in each mirror diode made the small strip 561 um long. The servo as built has a single MIM of 29.85 um (1.8 pF, the largest square the sizer draws) and its mirror diodes in one finger of 6.4 um, and the strips grew by 15 um (458.9 and 486.6 um).
+
+As built
+--------
+
+``python3 doc/probes/servo_noise.py --flavour small built --corner tt slow_hot fast_cold`` and the same with ``--flavour large``, after ``make build-all`` at commit 362cb26: tail 0.25 uA, pair at gm/ID 20, mirror diodes 6.4 um by 8 um, output devices 0.64 um (NMOS) and 0.84 um (PMOS) by 8 um, 1.8 pF. The two flavours agree within 0.2 uV, and the small one is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - servo at anode
+     - servo at reference
+     - at anode from 1 kHz
+     - anode impedance
+     - gate
+   * - tt
+     - 25.5 uV
+     - 25.2 uV
+     - 104.3 uV
+     - 2.38 kOhm
+     - 0.849 V
+   * - slow_hot
+     - 20.8 uV
+     - 20.5 uV
+     - 106.6 uV
+     - 3.12 kOhm
+     - 0.838 V
+   * - fast_cold
+     - 30.5 uV
+     - 30.2 uV
+     - 101.2 uV
+     - 1.94 kOhm
+     - 0.869 V
+
+The anode rests within 0.6 mV of vbl at every corner. The anode's impedance at 1 MHz is now the follower's own, 3.12 kOhm at slow_hot against the 3.38 kOhm of the first channel, because the servo's loop gain is gone at that frequency.
+
+On the schematic at tt and slow_hot (``toggle``, ``twophoton``, ``kick``, ``impedance`` and ``hysteresis`` benches, both flavours, commit 362cb26) the toggle bench gave no false pulse in either flavour, the start-up pulse of the small flavour at slow_hot coming at 5.3 us, inside the 40 us settling time. The output devices carry 12.5 nA, so the gate slews at about 7 mV/us, and the anode's recovery after a ToT pulse is the follower's, not the servo's.
