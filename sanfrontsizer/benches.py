@@ -36,6 +36,9 @@ def preamble(record, mode=0, tot=0, thr=0, enable=1, drive=None, threshold_sourc
         raise ValueError(f"no digital input {', '.join(sorted(unknown))}")
     lines = [f"Xdut {' '.join(record['ports'])} {record['cell']}", f"Vdd vdd 0 {drive.get('vdd', '{vdd}')}", "Vss vss 0 0",
              f"Vbl vbl 0 {record['vbl']:g}", f"Ib 0 ibias {record['ibias']:g}"]
+    # the threshold resistor's model has a false root with vth some volts below ground, which an operating point
+    # reached from a previous run's solution can land on (extracted cell, fast_cold, tot bench)
+    lines.append(f".nodeset v(xdut.{record.get('nodes', {}).get('reference', 'vth')})={record['vbl']:g}")
     for name, level in levels.items():
         lines.append(f"B{name} {name} 0 V = v(vdd) * v(set_{name})")
         if threshold_source and name.startswith("thr"):

@@ -149,7 +149,10 @@ def size_bias(targets, devices):
     devices["bias.XB2"] = scaled(tail, BIAS_CURRENT / tail.current, current=BIAS_CURRENT, note="preamplifier tail diode")
     devices["bias.XSE"] = make("n", 2.0, 0.15, note="enable switch", role="switch")
     devices["bias.XSP"] = make("p", 1.0, 0.15, note="disable pull-up", role="switch")
-    devices["bias.XB3"] = scaled(reference, t.servo_bias_current / BIAS_CURRENT, note="servo bias reference")
+    # a single narrow finger at L 4 mirrored 20 % low; twice as wide and as long holds the ratio
+    ratio = t.servo_bias_current / BIAS_CURRENT
+    devices["bias.XB3"] = make("nlvt", 2 * reference.width * ratio, 2 * reference.length, fingers=1,
+                               current=t.servo_bias_current, gm=reference.gm * ratio, note="servo bias reference")
 
 
 def size_servo(targets, devices):
