@@ -27,6 +27,10 @@ HEAD_RESISTOR = "x0.rend1"
 LINEAR_RESISTOR = "sfs_noise_resistor"
 # lowest frequency of the static offset that tables() draws for each event
 OFFSET_START = 1e3
+# static check: (period, step, settle, lowest bin, highest bin) of each run; the first period sets the lowest bin
+# at START, and the comparator's noise at the first stage reaches past 1 GHz, which the fine run holds
+SPLIT = 1e8
+STATIC_RUNS = ((1e-5, 1e-9, 5e-7, 0.0, SPLIT), (1e-7, 5e-11, 2e-8, SPLIT, math.inf))
 
 # each group's source: a current into a record node, or a voltage in series with the gates of the
 # devices that match an instance pattern; the last entry is the output its density is referred at
@@ -729,7 +733,7 @@ def analyse(header, netlist_text, record, vdd, temp, folder, modes=tuple(MODES),
 
     results = {}
     for mode in modes:
-        result = {"resistance": resistances[mode], "powers": {}, "totals": {}, "densities": []}
+        result = {"resistance": resistances[mode], "powers": {}, "totals": {}, "spectra": {}, "densities": []}
         spectra = {}
         for names in outputs(record):
             vectors = read_raw(run / f"{mode}_{names[0]}.raw")
@@ -737,6 +741,7 @@ def analyse(header, netlist_text, record, vdd, temp, folder, modes=tuple(MODES),
             for name in names:
                 result["powers"][name] = powers
                 result["totals"][name] = totals[(mode, names[0])]
+                result["spectra"][name] = (frequency, vectors["onoise_spectrum"].real ** 2)
                 spectra[name] = spectra[names[0]]
         for group in GROUPS:
             output = INJECTION[group][2]
@@ -764,6 +769,158 @@ def densities(header, netlist_text, record, vdd, temp, mode, folder, schematic=N
     mode = mode_of(mode)
     return analyse(header, netlist_text, record, vdd, temp, folder, (mode,), schematic, root)[mode]["densities"]
 
+
+
+# time series
+
+def series(density, step, points, rng):
+    """White samples at the step plus the 1/f part drawn over the bins of the record.
+
+    Linear interpolation between the samples gives the white density up to about a quarter of 1/step. The first
+    sample is zero, so that the operating point that ngspice finds at the start is the noiseless rest.
+    """
+    white = rng.normal(0.0, math.sqrt(density["white"] / (2 * step)), points)
+    frequency = numpy.fft.rfftfreq(points, step)
+    spectrum = numpy.zeros(frequency.size, dtype=complex)
+    scale = numpy.sqrt(density["flicker"] / frequency[1:] * points / (4 * step))
+    spectrum[1:] = scale * (rng.normal(size=frequency.size - 1) + 1j * rng.normal(size=frequency.size - 1))
+    if points % 2 == 0:
+        spectrum[-1] = spectrum[-1].real * math.sqrt(2)
+    values = white + numpy.fft.irfft(spectrum, n=points)
+    values[0] = 0.0
+    return values
+
+
+def multisine(density, step, points, rng, low=0.0, high=math.inf):
+    """One period of the record's bins from low up to high, each at exactly its share of the density and at a random
+    phase, raised by the loss that linear interpolation between the samples causes."""
+    frequency = numpy.fft.rfftfreq(points, step)
+    inside = (frequency > 0) & (frequency >= low) & (frequency < high)
+    amplitude = numpy.zeros(frequency.size)
+    amplitude[inside] = numpy.sqrt((density["white"] + density["flicker"] / frequency[inside]) * points / (2 * step))
+    amplitude[inside] /= numpy.sinc(frequency[inside] * step) ** 2
+    if points % 2 == 0:
+        amplitude[-1] /= math.sqrt(2)
+    phase = numpy.exp(2j * math.pi * rng.random(frequency.size))
+    return numpy.fft.irfft(amplitude * phase, n=points)
+
+
+def check_densities(densities):
+    for density in densities:
+        if density.get("group") not in GROUPS or density.get("unit") not in ("A", "V"):
+            raise NoiseError(f"not a noise source: {density}")
+        if not all(isinstance(density.get(key), (int, float)) and math.isfinite(density[key]) and density[key] >= 0 for key in ("white", "flicker")):
+            raise NoiseError(f"{density['group']}: densities must be finite and not negative")
+
+
+def write_table(path, step, values):
+    numpy.savetxt(path, numpy.column_stack((numpy.arange(values.size) * step, values)), fmt="%.6e")
+    return path
+
+
+def below(density, window, start=OFFSET_START):
+    """Variance of the fitted density from start up to 1/window, the part that a window cannot hold."""
+    top = 1 / window
+    if top <= start:
+        return 0.0
+    return density["white"] * (top - start) + density["flicker"] * math.log(top / start)
+
+
+def tables(densities, seed, count, window, step, folder):
+    """For each of count events, each group's filesource table over the window and its static offset."""
+    check_densities(densities)
+    if not (count >= 1 and window > 0 and 0 < step < window):
+        raise NoiseError(f"cannot draw {count} events of {window:g} s at steps of {step:g} s")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rng = numpy.random.default_rng(seed)
+    points = int(round(window / step)) + 1
+    events = []
+    for event in range(count):
+        drawn = {}
+        for density in densities:
+            values = series(density, step, points, rng)
+            offset = float(rng.normal(0.0, math.sqrt(below(density, window))))
+            path = write_table(folder / f"event{event:04d}_{density['group']}.txt", step, values)
+            drawn[density["group"]] = {"file": path, "offset": offset}
+        events.append(drawn)
+    return events
+
+
+def filesource(entry, offset=True):
+    """The source value that insert() turns into a filesource driven by a table from tables()."""
+    text = f'filesource file="{Path(entry["file"]).resolve()}"'
+    return text + (f" amploffset=[{entry['offset']:.6e}]" if offset else "")
+
+
+def band(frequency, power, low):
+    """Integral of a power-law spectrum from low to its last frequency."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    power = numpy.asarray(power, dtype=float)
+    if low <= frequency[0]:
+        return integrate(frequency, power)
+    index = int(numpy.searchsorted(frequency, low)) - 1
+    if index >= frequency.size - 1:
+        return 0.0
+    first, second = power[index], power[index + 1]
+    if first > 0 and second > 0:
+        start = first * (low / frequency[index]) ** (math.log(second / first) / math.log(frequency[index + 1] / frequency[index]))
+    else:
+        start = first + (second - first) * (low - frequency[index]) / (frequency[index + 1] - frequency[index])
+    return integrate(numpy.concatenate(([low], frequency[index + 1:])), numpy.concatenate(([start], power[index + 1:])))
+
+
+def static(header, netlist_text, record, vdd, temp, folder, densities, seed, schematic=None, root=Path(".")):
+    """Rms of transients at rest in timing mode, every source on, at the first stage and the decision node.
+
+    Each source repeats with the run's period, and its bins carry exactly the fitted density at random phases, so
+    that the rms over one period does not scatter with the draw of amplitudes. A long run at a coarse step holds
+    the bins below SPLIT and a short run at a fine step those above, and their powers add.
+    """
+    check_densities(densities)
+    folder = Path(folder)
+    rng = numpy.random.default_rng(seed)
+    lines = logical(netlist_text)
+    circuits, cell = cell_of(lines, record)
+    flat = is_flat(lines, circuits, cell)
+    probes = {output: [probe(record, name, flat) for name in nets(record, output)] for output in ("first_stage", "decision")}
+    columns = sorted({name for names in probes.values() for name in names})
+    powers = {output: 0.0 for output in probes}
+    for number, (period, step, settle, low, high) in enumerate(STATIC_RUNS):
+        points = int(round(period / step))
+        lead = int(round(settle / step))
+        run = folder / f"static{number}"
+        run.mkdir(parents=True, exist_ok=True)
+        values = {}
+        for density in densities:
+            cycle = multisine(density, step, points, rng, low, high)
+            drive = numpy.concatenate((cycle[points - lead:], cycle, cycle[:1]))
+            drive[0] = 0.0
+            path = write_table(run / f"{density['group']}.txt", step, drive)
+            values[density["group"]] = filesource({"file": path}, offset=False)
+        placed = insert(netlist_text, record, values, schematic_text(record, schematic, root) if flat else None)
+        stop = (lead + points) * step
+        deck = "\n".join([f"static noise of {record['cell']}", header, f".temp {temp}", placed,
+                          testbench(record, "timing").replace("{vdd}", f"{vdd:g}"), ".control", "set wr_singlescale",
+                          f"tran {step:g} {stop:g} 0 {step:g}", f"linearize {' '.join(f'v({name})' for name in columns)}",
+                          f"wrdata static.txt {' '.join(f'v({name})' for name in columns)}", ".endc", ".end"]) + "\n"
+        spice.run(deck, run, name="static")
+        path = run / "static.txt"
+        try:
+            data = numpy.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise NoiseError(f"{path}: {error}") from None
+        if data.shape[1] != len(columns) + 1 or not numpy.all(numpy.isfinite(data)):
+            raise NoiseError(f"{path}: expected time and {len(columns)} finite columns")
+        kept = data[(data[:, 0] >= lead * step - step / 2) & (data[:, 0] < stop - step / 2)]
+        if kept.shape[0] != points:
+            raise NoiseError(f"{path}: {kept.shape[0]} samples in the measured period, expected {points}")
+        for output, names in probes.items():
+            signal = kept[:, 1 + columns.index(names[0])]
+            if len(names) == 2:
+                signal = signal - kept[:, 1 + columns.index(names[1])]
+            powers[output] += float(numpy.var(signal))
+    return {output: math.sqrt(power) for output, power in powers.items()}
 
 def servo_noise(results):
     """Worst of the anode servo at the anode and the replica servo at the reference node, over the modes."""
