@@ -885,7 +885,9 @@ def static(header, netlist_text, record, vdd, temp, folder, densities, seed, sch
     flat = is_flat(lines, circuits, cell)
     probes = {output: [probe(record, name, flat) for name in nets(record, output)] for output in ("first_stage", "decision")}
     columns = sorted({name for names in probes.values() for name in names})
-    powers = {output: 0.0 for output in probes}
+    vectors = " ".join(f"v({name})" for name in columns)
+
+    decks = []
     for number, (period, step, settle, low, high) in enumerate(STATIC_RUNS):
         points = int(round(period / step))
         lead = int(round(settle / step))
@@ -896,23 +898,28 @@ def static(header, netlist_text, record, vdd, temp, folder, densities, seed, sch
             cycle = multisine(density, step, points, rng, low, high)
             drive = numpy.concatenate((cycle[points - lead:], cycle, cycle[:1]))
             drive[0] = 0.0
-            path = write_table(run / f"{density['group']}.txt", step, drive)
-            values[density["group"]] = filesource({"file": path}, offset=False)
+            values[density["group"]] = filesource({"file": write_table(run / f"{density['group']}.txt", step, drive)}, offset=False)
         placed = insert(netlist_text, record, values, schematic_text(record, schematic, root) if flat else None)
         stop = (lead + points) * step
         deck = "\n".join([f"static noise of {record['cell']}", header, f".temp {temp}", placed,
                           testbench(record, "timing").replace("{vdd}", f"{vdd:g}"), ".control", "set wr_singlescale",
-                          f"tran {step:g} {stop:g} 0 {step:g}", f"linearize {' '.join(f'v({name})' for name in columns)}",
-                          f"wrdata static.txt {' '.join(f'v({name})' for name in columns)}", ".endc", ".end"]) + "\n"
-        spice.run(deck, run, name="static")
-        path = run / "static.txt"
+                          f"tran {step:g} {stop:g} 0 {step:g}", f"linearize {vectors}", f"wrdata {folder.resolve()}/static{number}.txt {vectors}",
+                          ".endc", ".end"]) + "\n"
+        decks.append((f"static{number}", deck))
+    spice.run_many(decks, folder, workers=len(decks))
+
+    powers = {output: 0.0 for output in probes}
+    for number, (period, step, settle, _, _) in enumerate(STATIC_RUNS):
+        points = int(round(period / step))
+        lead = int(round(settle / step))
+        path = folder / f"static{number}.txt"
         try:
             data = numpy.loadtxt(path, ndmin=2)
         except (OSError, ValueError) as error:
             raise NoiseError(f"{path}: {error}") from None
         if data.shape[1] != len(columns) + 1 or not numpy.all(numpy.isfinite(data)):
             raise NoiseError(f"{path}: expected time and {len(columns)} finite columns")
-        kept = data[(data[:, 0] >= lead * step - step / 2) & (data[:, 0] < stop - step / 2)]
+        kept = data[(data[:, 0] >= (lead - 0.5) * step) & (data[:, 0] < (lead + points - 0.5) * step)]
         if kept.shape[0] != points:
             raise NoiseError(f"{path}: {kept.shape[0]} samples in the measured period, expected {points}")
         for output, names in probes.items():
