@@ -115,16 +115,19 @@ def cell_of(lines, record):
 def uses(lines, circuits, cell):
     """How many times each subcircuit is instantiated below the cell, counted through the hierarchy."""
     counts = {cell: 1}
-    order = [cell]
-    while order:
-        name = order.pop(0)
+
+    def visit(name, depth):
+        if depth > 20:
+            raise NoiseError(f"subcircuit nesting too deep at {name}")
         for index in body(lines, circuits[name]):
             if lines[index].split()[0][:1].lower() != "x":
                 continue
             target = instance_fields(lines[index])[2]
             if target in circuits:
-                counts[target] = counts.get(target, 0) + counts[name]
-                order.append(target)
+                counts[target] = counts.get(target, 0) + 1
+                visit(target, depth + 1)
+
+    visit(cell, 0)
     return counts
 
 
@@ -170,7 +173,7 @@ def flat_devices(lines, circuit):
         if not length or len(positional) != count + 2:
             raise NoiseError(f"cannot read the device line: {lines[index]}")
         found.append({"name": fields[0].lower(), "index": index, "model": model, "l": float(length.group(1)),
-                      "nets": [net(field) for field in positional[1:count + 1]]})
+                      "nets": [net(field) for field in positional[1:count + 1]], "gate": positional[2]})
     return found
 
 
@@ -301,11 +304,11 @@ def flat_gate(lines, devices, group, pattern, value):
             chosen.append(device)
     if not chosen:
         raise NoiseError(f"{group}: no extracted transistor matches {pattern}")
-    gates = {device["nets"][1] for device in chosen}
+    gates = {device["gate"] for device in chosen}
     if len(gates) != 1:
         raise NoiseError(f"{group}: the devices that match {pattern} have gates on {', '.join(sorted(gates))}")
     gate = gates.pop()
-    inner = f"{gate}_noise_{group}"
+    inner = f"{net(gate)}_noise_{group}"
     changed = {}
     for device in chosen:
         fields = lines[device["index"]].split()
@@ -651,7 +654,8 @@ def split(vectors, record, devices, total, where):
 
 
 def fit(frequency, power, gain):
-    """White and 1/f densities whose output power matches a group's in every interval, weighted by its share.
+    """White and 1/f densities through the gain that fit a group's output power between each pair of frequencies,
+    each interval's error taken relative to its power.
 
     The fit holds the group's total output power exactly; a negative coefficient is set to zero.
     """
@@ -726,7 +730,7 @@ def analyse(header, netlist_text, record, vdd, temp, folder, modes=tuple(MODES),
 
     replaced = list(lines)
     replaced[resistor["index"]] = " ".join(linear_resistor(lines, resistor))
-    placed, where = place("\n".join(replaced), record, {group: "dc 0 ac 0" for group in GROUPS}, schematic_text(record, schematic, root))
+    placed, where = place("\n".join(replaced), record, {group: "dc 0 ac 0" for group in GROUPS}, schematic_text(record, schematic, root) if flat else None)
     run = folder / "noise"
     text, _ = spice.run(noise_deck(header, placed, record, vdd, temp, resistor, where, resistances, modes, flat), run, name="noise")
     totals = read_totals(text, modes, record)
@@ -768,7 +772,6 @@ def densities(header, netlist_text, record, vdd, temp, mode, folder, schematic=N
     """Each group's source as {"group", "unit", "white", "flicker"}: density white + flicker/f, in unit^2/Hz."""
     mode = mode_of(mode)
     return analyse(header, netlist_text, record, vdd, temp, folder, (mode,), schematic, root)[mode]["densities"]
-
 
 
 # time series
