@@ -953,7 +953,7 @@ def report(results):
     lines = []
     for mode in modes:
         result = results[mode]
-        lines.append(f"{mode} mode, threshold code +{THRESHOLD_CODE}, {START:g} Hz to {STOP:g} Hz, rms in uV; "
+        lines.append(f"{mode} mode, threshold code +{THRESHOLD_CODE}, {START / 1e3:g} kHz to {STOP / 1e9:g} GHz, rms in uV; "
                      f"threshold resistor as a linear {result['resistance'] / 1e3:.2f} kOhm, its value in the kit's model at this operating point")
         lines.append(f"  {'group':<14}" + "".join(f"{output:>13}" for output in OUTPUTS))
         for group in GROUPS:
