@@ -482,7 +482,7 @@ def resistance_deck(header, text, record, vdd, temp, resistor, modes):
     for mode in modes:
         lines += [benches.set_code(mode=MODES[mode]), "op",
                   f"let resistance = (v({resistor['nets'][0]}) - v({resistor['nets'][1]})) / {current}",
-                  f"echo resistance {mode} $&resistance"]
+                  f"echo resistance {mode} $&resistance", "let level = v(out)", f"echo output {mode} $&level"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -700,8 +700,9 @@ def read_totals(text, modes, record):
     return found
 
 
-def read_resistances(text, modes):
+def read_resistances(text, modes, vdd):
     found = {}
+    rest = set()
     for line in text.splitlines():
         fields = line.split()
         if fields[:1] == ["resistance"]:
@@ -709,9 +710,16 @@ def read_resistances(text, modes):
             if value is None or value <= 0:
                 raise NoiseError(f"unparsed resistance: {line}")
             found[fields[1]] = value
-    missing = [mode for mode in modes if mode not in found]
+        elif fields[:1] == ["output"]:
+            value = spice.number(fields[2]) if len(fields) == 3 else None
+            if value is None:
+                raise NoiseError(f"unparsed output level: {line}")
+            if value > vdd / 2:
+                raise NoiseError(f"out is high ({value:.3f} V) at rest in {fields[1]} mode, so the channel is not at rest")
+            rest.add(fields[1])
+    missing = [mode for mode in modes if mode not in found or mode not in rest]
     if missing:
-        raise NoiseError(f"no threshold resistance in {', '.join(missing)} mode")
+        raise NoiseError(f"no threshold resistance or output level in {', '.join(missing)} mode")
     return found
 
 
@@ -726,7 +734,7 @@ def analyse(header, netlist_text, record, vdd, temp, folder, modes=tuple(MODES),
     resistor = threshold_resistor(lines, circuits, cell, record, devices)
 
     text, _ = spice.run(resistance_deck(header, "\n".join(lines), record, vdd, temp, resistor, modes), folder / "resistance", name="resistance")
-    resistances = read_resistances(text, modes)
+    resistances = read_resistances(text, modes, vdd)
 
     replaced = list(lines)
     replaced[resistor["index"]] = " ".join(linear_resistor(lines, resistor))
