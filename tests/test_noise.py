@@ -127,6 +127,14 @@ def test_missing_total_fails():
         noise.read_totals(text, ["timing"], record)
 
 
+def test_channel_not_at_rest_fails():
+    text = "resistance timing 31867.4\noutput timing 1.19\nresistance tot 31867.4\noutput tot 1e-7\n"
+    with pytest.raises(noise.NoiseError, match="not at rest"):
+        noise.read_resistances(text, ["timing", "tot"], 1.2)
+    with pytest.raises(noise.NoiseError, match="in tot mode"):
+        noise.read_resistances("resistance timing 31867.4\noutput timing 1e-7\n", ["timing", "tot"], 1.2)
+
+
 def test_extracted_device_of_no_schematic_device_fails(toy):
     schematic, flat, record = toy
     flat = flat.replace("C0 anode vss 1e-15", "X21 anode xinput_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5")
