@@ -290,6 +290,7 @@ def place(netlist_text, record, values, schematic=None):
 
 
 def insert(netlist_text, record, values, schematic=None):
+    """The netlist with the sources of the groups in values, placed as place() does."""
     return place(netlist_text, record, values, schematic)[0]
 
 
@@ -939,6 +940,7 @@ def static(header, netlist_text, record, vdd, temp, folder, densities, seed, sch
                 signal = signal - kept[:, 1 + columns.index(names[1])]
             powers[output] += float(numpy.var(signal))
     return {output: math.sqrt(power) for output, power in powers.items()}
+
 
 def servo_noise(results):
     """Worst of the anode servo at the anode and the replica servo at the reference node, over the modes."""
