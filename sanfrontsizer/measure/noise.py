@@ -886,8 +886,9 @@ def static(header, netlist_text, record, vdd, temp, folder, densities, seed, sch
     """Rms of transients at rest in timing mode, every source on, at the first stage and the decision node.
 
     Each source repeats with the run's period, and its bins carry exactly the fitted density at random phases, so
-    that the rms over one period does not scatter with the draw of amplitudes. A long run at a coarse step holds
-    the bins below SPLIT and a short run at a fine step those above, and their powers add.
+    that the rms over one period does not scatter with the draw of amplitudes. The cross terms between groups that
+    share a bin still do, by a few percent with the seed. A long run at a coarse step holds the bins below SPLIT
+    and a short run at a fine step those above, and their powers add.
     """
     check_densities(densities)
     folder = Path(folder)
