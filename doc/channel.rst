@@ -136,6 +136,65 @@ The comparator's fall delay at the slow slope of a ToT pulse is 12 to 17 ns on t
 
 DRC is clean in the kit's decks and LVS matches every device and the 19 ports in both flavours. The sign-off does not run antenna rules. The five planted faults of ``signoff/channel.toml`` are caught on the small flavour; on the large one ``c_in_tenth`` cannot be judged while the step row misses at fast_cold without it.
 
+Noise
+-----
+
+The ``noise`` bench runs ``.noise`` of the channel at rest at threshold code +1 in both modes, from 100 kHz to 10 GHz, and sums the devices' spectra by origin. The anode group holds the follower, the sinks, the switches, the bias and the SiPM's resistors, and the reference group the replica follower and sink, the threshold resistor and the threshold DAC. The kit's poly resistors are silent in ``.noise``, so the bench replaces the threshold resistor by a linear resistor of the value that the kit's model has at that operating point (31.9 kOhm at tt). The first-stage output is the comparator's differential pair of drains, which is also its last linear node today.
+
+Extracted small flavour at tt, timing mode, rms in uV, from ``signoff sim signoff/channel.toml noise --corner tt`` at commit 463151d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - at the anode
+     - at the reference node
+     - at the first-stage output
+   * - anode
+     - 67.3
+     - 13.3
+     - 121.1
+   * - reference
+     - 1.1
+     - 46.8
+     - 104.6
+   * - anode servo
+     - 24.6
+     - 0.4
+     - 54.5
+   * - replica servo
+     - 0.8
+     - 25.1
+     - 55.8
+   * - comparator
+     - 3.7
+     - 3.5
+     - 309.4
+   * - total
+     - 71.8
+     - 54.9
+     - 357.0
+
+The reference group's 46.8 uV is the 2 pF node's kT/C (45.5 uV). Each servo's share at its own node, the ``servo_noise`` row, is the larger of both modes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - tt
+     - slow_hot
+     - fast_cold
+   * - small
+     - 25.1 uV
+     - 18.6 uV
+     - 33.2 uV
+   * - large
+     - 25.1 uV
+     - 18.6 uV
+     - 33.1 uV
+
+The comparator's own noise is most of what reaches its first-stage output.
+
 Static hysteresis
 -----------------
 
