@@ -30,7 +30,8 @@ class Targets:
     # a slow servo with a 10 to 1 output mirror keeps its noise at the follower's gate under 50 uV from 100 kHz up
     # (doc/probes/servo_noise.rst)
     servo_current: float = 0.25e-6
-    servo_bias_current: float = 0.5e-6
+    # the blanking timer shares the servo's bias diode, which must stay stiff against the timer's steps
+    servo_bias_current: float = 2e-6
     servo_mirror_ratio: int = 10
     servo_length: float = 8.0
     servo_compensation: float = 1.8e-12
@@ -149,19 +150,19 @@ def size_bias(targets, devices):
     devices["bias.XB2"] = scaled(tail, BIAS_CURRENT / tail.current, current=BIAS_CURRENT, note="preamplifier tail diode")
     devices["bias.XSE"] = make("n", 2.0, 0.15, note="enable switch", role="switch")
     devices["bias.XSP"] = make("p", 1.0, 0.15, note="disable pull-up", role="switch")
-    # a single narrow finger at L 4 mirrored 20 % low; twice as wide and as long holds the ratio
-    ratio = t.servo_bias_current / BIAS_CURRENT
-    devices["bias.XB3"] = make("nlvt", 2 * reference.width * ratio, 2 * reference.length, fingers=1,
-                               current=t.servo_bias_current, gm=reference.gm * ratio, note="servo bias reference")
+    devices["bias.XB3"] = scaled(reference, t.servo_bias_current / BIAS_CURRENT, note="servo bias reference")
 
 
 def size_servo(targets, devices):
     t = targets
     branch = t.servo_current / 2
     ratio = t.servo_mirror_ratio
-    diode = from_gm_id("plvt", 1.0, 12.0, t.servo_bias_current, vds=0.3, note="servo tail diode")
+    # the tails and the blanking timer take whole fingers of the diode's own width, as a narrower finger at L 1
+    # carries some 20 % more than its share
+    share = t.servo_current / t.servo_bias_current
+    diode = from_gm_id("plvt", 1.0, 12.0, t.servo_bias_current, vds=0.3, fingers=round(1 / share), note="servo tail diode")
     devices["bias.XB4"] = diode
-    devices["servo.XT"] = scaled(diode, t.servo_current / t.servo_bias_current, note="servo tail")
+    devices["servo.XT"] = scaled(diode, share, note="servo tail")
     devices["servo.XP1"] = devices["servo.XP2"] = from_gm_id("plvt", 1.0, 20.0, branch, vds=0.3, vsb=0.4, note="servo pair")
 
     # the output mirror divides by width; its ratio only sets the loop's bandwidth, and fingers of 8 um would
@@ -283,7 +284,7 @@ def size_logic(targets, devices):
     devices["gates.XNS"] = make("n", 1.0, 0.15, note="logic, series", role="logic")
     devices["tot_logic.XQR"] = make("n", 1.0, 0.15, note="timer reset", role="switch")
     servo_tail = devices["bias.XB4"]
-    devices["tot_logic.XQC"] = scaled(servo_tail, t.blanking_current / servo_tail.current, fingers=1, current=t.blanking_current, note="timer charge", role="swing")
+    devices["tot_logic.XQC"] = scaled(servo_tail, t.blanking_current / servo_tail.current, current=t.blanking_current, note="timer charge", role="swing")
 
 
 def size_channel(flavour, line_cg, targets=None):
