@@ -43,7 +43,7 @@ Ports
 Circuit
 -------
 
-A symmetric OTA servo drives an NMOS follower (20 uA) whose source, the node ``fs``, carries a sink of the same current and rests at ``vbl``. The servo is slow on purpose: a 0.25 uA tail, its two branch currents mirrored 10 to 1 onto the follower's gate by 8 um devices, and 1.8 pF of MIM on that gate give a loop of a few tens of kHz, so that the servo puts 21 to 31 uV rms on the anode from 100 kHz up (schematic, ``doc/probes/servo_noise.rst``). At 1 MHz the anode sees the follower alone. In timing mode a 16 um low-threshold switch joins ``fs`` to the anode. It carries no DC current. In ToT mode that switch is open and two switches join ``fs`` to the anode instead: the hold switch (0.42 um by 1 um), closed whenever the ToT sink is off, and the restore switch (1.5 um), closed while ``out`` is blanked after each pulse. The servo senses ``fs`` in both modes, so it sees nothing of a pulse, and the follower's gate stays where it was when the mode changes.
+A symmetric OTA servo drives an NMOS follower (20 uA) whose source, the node ``fs``, carries a sink of the same current and rests at ``vbl``. The servo is slow on purpose: a 0.25 uA tail, its two branch currents mirrored 10 to 1 onto the follower's gate by 8 um devices, and 1.8 pF of MIM on that gate give a loop of a few tens of kHz, so that the servo puts 23 to 30 uV rms on the anode from 100 kHz up (schematic, ``doc/probes/servo_noise.rst``). At 1 MHz the anode sees the follower alone. In timing mode a 16 um low-threshold switch joins ``fs`` to the anode. It carries no DC current. In ToT mode that switch is open and two switches join ``fs`` to the anode instead: the hold switch (0.42 um by 1 um), closed whenever the ToT sink is off, and the restore switch (1.5 um), closed while ``out`` is blanked after each pulse. The servo senses ``fs`` in both modes, so it sees nothing of a pulse, and the follower's gate stays where it was when the mode changes.
 
 The ToT sink is a 5-bit offset DAC of unit NMOS mirrors (L = 2 um) on the node ``md``. I0 is (Q1 - C_slow Vth) / 180 ns at threshold code +2, and the step is I0 over a whole number of units, so that code 31 gives a 1-photon ToT of 11 ns by the sizer's model with a 5 ns decision delay. While ``out`` is high the DAC's current is steered into the anode, break before make, and otherwise into a small dump follower whose gate is the clamp's own, so that ``md`` stays near the anode's rest and brings little charge when it steers back. A keeper of I0 on the dump follower stops its source from floating up while the sink is on the anode. The steering switch is as wide as the restore switch plus two thirds of the hold switch's gate area, so that its charge and theirs, as they close when it opens, cancel at the anode (``doc/probes/steering.rst``). A one-shot of about 100 ns after each pulse blanks ``out`` while the restore switch drains what is left above rest.
 

@@ -79,12 +79,12 @@ Variants
 
 Cutting the tail alone halves the noise. The 10 to 1 output mirror brings the loop to a few tens of kHz, so most of what is left falls below 100 kHz. A wider or longer input pair changed the figures by under 1 uV (``long_pair``, ``wide_pair``). The part below 100 kHz tracks the gate capacitance (thermal noise of the output devices over the loop, kT/C in kind), so it is not removed by a slower loop.
 
-Two servo capacitors of 2 pF each took two MIM squares of 22.2 um, and a first build with ten 8 um fingers in each mirror diode made the small strip 561 um long. The servo as built has a single MIM of 29.85 um (1.8 pF, the largest square the sizer draws) and its mirror diodes in one finger of 6.4 um, and the strips grew by 15 um (458.9 and 486.6 um).
+Two servo capacitors of 2 pF each took two MIM squares of 22.2 um, and a first build with ten 8 um fingers in each mirror diode made the small strip 561 um long. The servo as built has a single MIM of 29.85 um (1.8 pF, the largest square the sizer draws) and its mirror diodes in one finger of 6.4 um, and the strips grew to 464.7 and 487.8 um.
 
 As built
 --------
 
-``python3 doc/probes/servo_noise.py --flavour small built --corner tt slow_hot fast_cold`` and the same with ``--flavour large``, after ``make build-all`` at commit 362cb26: tail 0.25 uA, pair at gm/ID 20, mirror diodes 6.4 um by 8 um, output devices 0.64 um (NMOS) and 0.84 um (PMOS) by 8 um, 1.8 pF. The two flavours agree within 0.2 uV, and the small one is given.
+``python3 doc/probes/servo_noise.py --flavour small built --corner tt slow_hot fast_cold`` and the same with ``--flavour large``, after ``make build-all`` at commit 40280ca: tail 0.25 uA, one finger of the 2 uA bias diode's eight, pair at gm/ID 20, mirror diodes 6.4 um by 8 um, output devices 0.64 um (NMOS) and 0.84 um (PMOS) by 8 um, 1.8 pF. The two flavours agree within 0.2 uV, and the small one is given.
 
 .. list-table::
    :header-rows: 1
@@ -96,24 +96,26 @@ As built
      - anode impedance
      - gate
    * - tt
-     - 25.5 uV
-     - 25.2 uV
-     - 104.3 uV
+     - 26.3 uV
+     - 26.0 uV
+     - 104.9 uV
      - 2.38 kOhm
      - 0.849 V
    * - slow_hot
-     - 20.8 uV
-     - 20.5 uV
-     - 106.6 uV
+     - 22.7 uV
+     - 22.4 uV
+     - 108.6 uV
      - 3.12 kOhm
      - 0.838 V
    * - fast_cold
-     - 30.5 uV
-     - 30.2 uV
-     - 101.2 uV
+     - 30.0 uV
+     - 29.7 uV
+     - 101.0 uV
      - 1.94 kOhm
      - 0.869 V
 
 The anode rests within 0.6 mV of vbl at every corner. The anode's impedance at 1 MHz is now the follower's own, 3.12 kOhm at slow_hot against the 3.38 kOhm of the first channel, because the servo's loop gain is gone at that frequency.
 
-On the schematic at tt and slow_hot (``toggle``, ``twophoton``, ``kick``, ``impedance`` and ``hysteresis`` benches, both flavours, commit 362cb26) the toggle bench gave no false pulse in either flavour, the start-up pulse of the small flavour at slow_hot coming at 5.3 us, inside the 40 us settling time. The output devices carry 12.5 nA, so the gate slews at about 7 mV/us, and the anode's recovery after a ToT pulse is the follower's, not the servo's.
+The blanking timer charges from the servo's bias diode. A first build fed the servos from a 0.5 uA diode, and the timer's steps then pulled that diode's gate, so the one-shot ran about 35 % long and a second photon 0.3 us after the first was still blanked (schematic ``twophoton`` bench, small flavour, tt: shift -29.8 % against +0.3 % with the first channel's servo). The diode is back at 2 uA, in eight fingers of 0.68 um, and the tails and the timer take whole fingers of it.
+
+On the schematic at tt and slow_hot at commit 40280ca (``toggle``, ``twophoton`` and ``kick`` benches, both flavours) the toggle bench gave no false pulse, and the kick stayed within 0.11 fC. The output devices carry 12.5 nA, so the gate slews at about 7 mV/us, and the anode's recovery after a ToT pulse is the follower's, not the servo's.
