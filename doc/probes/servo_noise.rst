@@ -116,6 +116,6 @@ As built
 
 The anode rests within 0.6 mV of vbl at every corner. The anode's impedance at 1 MHz is now the follower's own, 3.12 kOhm at slow_hot against the 3.38 kOhm of the first channel, because the servo's loop gain is gone at that frequency.
 
-The blanking timer charges from the servo's bias diode. A first build fed the servos from a 0.5 uA diode, and the timer's steps then pulled that diode's gate, so the one-shot ran about 35 % long and a second photon 0.3 us after the first was still blanked (schematic ``twophoton`` bench, small flavour, tt: shift -29.8 % against +0.3 % with the first channel's servo). The diode is back at 2 uA, in eight fingers of 0.68 um, and the tails and the timer take whole fingers of it.
+The blanking timer charges from the servo's bias diode. A first build fed the servos from a 0.5 uA diode, and the timer's steps then pulled that diode's gate, so the one-shot ran about 30 % long and a second photon 0.3 us after the first was still blanked (schematic ``twophoton`` bench, small flavour, tt: shift -29.8 % against -0.3 % with the first channel's servo). The diode is back at 2 uA, in eight fingers of 0.68 um, and the tails and the timer take whole fingers of it.
 
 On the schematic at tt and slow_hot at commit 40280ca (``toggle``, ``twophoton`` and ``kick`` benches, both flavours) the toggle bench gave no false pulse, and the kick stayed within 0.11 fC. The output devices carry 12.5 nA, so the gate slews at about 7 mV/us, and the anode's recovery after a ToT pulse is the follower's, not the servo's.
