@@ -152,7 +152,40 @@ Second round: the clamp in ToT mode
 Third round: the timing path
 ----------------------------
 
-J1 to J10 belong to the timing path and are not built yet: the jitter bench, the servos' noise and the comparator.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - J1
+     - The two servos passed their wideband noise to the follower gates: 223 uV at the anode and 193 uV at the reference node (tt), against about 45 uV each.
+     - blocker
+     - Each servo has a 0.25 uA tail, its branch currents mirrored 10 to 1 onto the follower's gate by 8 um devices, and 1.8 pF on that gate, so its loop sits at a few tens of kHz (``doc/probes/servo_noise.rst``, which reproduced 219.5 and 177.2 uV with the first servo). The blanking timer keeps its own whole fingers of the servo's 2 uA bias diode.
+     - Own row ``servo_noise`` of the ``noise`` bench, at most 50 uV, every corner, extracted, both flavours. ``.noise`` by group is printed at the anode, the reference node, the first-stage output and the decision node.
+   * - J2
+     - The comparator decides late: gain 2.25 at 89 MHz in the first stage, and a hysteretic stage that flips 4 to 6 ns late.
+     - blocker
+     - Not built (the timing path's second part).
+     - Not built.
+   * - J4
+     - The kit's poly resistors are silent in ``.noise``, and several ``trnoise`` sources aborted ngspice 45.
+     - major
+     - The noise deck replaces the threshold resistor by a linear resistor of the value the kit's model has at that operating point. The sources are XSPICE ``filesource`` tables from a fixed numpy seed, one per group, white plus 1/f fitted to ``.noise`` through the transfer from each source.
+     - ``tests/test_noise.py::test_sources_reproduce_the_noise_at_the_first_stage`` (schematic, tt, timing mode, within 10 % of ``.noise``); ``test_ngspice_rc_spectrum_gives_kt_over_c_of_the_reference_node``.
+   * - J6
+     - The threshold resistor simulated at 21.3 kOhm against the sized 16.6 kOhm.
+     - major
+     - As M3: the resistor's value comes from a sweep of the kit's model, and the sizer trims it against an operating point.
+     - ``tests/test_sizing.py::test_threshold_resistor_against_its_own_operating_point``.
+   * - J7, J8
+     - The rewritten noise target and the first stage's loads.
+     - blocker
+     - Not built (the timing path's second part).
+     - Not built.
 
 Repairs from the review of the first channel
 --------------------------------------------
