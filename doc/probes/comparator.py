@@ -26,7 +26,8 @@ NFET = "sky130_fd_pr__nfet_01v8_lvt"
 LOGIC_P = "sky130_fd_pr__pfet_01v8"
 LOGIC_N = "sky130_fd_pr__nfet_01v8"
 RESISTORS = {"high": "sky130_fd_pr__res_high_po_0p35", "xhigh": "sky130_fd_pr__res_xhigh_po_0p35"}
-BOLTZMANN = 1.380649e-23
+# the decision stage's output inverter and the switched hysteresis source swing rail to rail by design
+SWITCHING = ("XO", "XOL", "XHS")
 
 # ptail diode: 10 uA in four fingers of 1.99 um at L 0.5 um
 TAIL_FINGER = 1.99
@@ -114,6 +115,13 @@ def comparator(chain):
 def last_nodes(chain):
     count = len(chain["stages"])
     return f"p{count}", f"n{count}"
+
+
+def nodesets(chain, prefix="xdut.xcomp"):
+    """starting points for the stage outputs, because the kit's poly resistor has a false root some megavolts below
+    ground that an operating point can land on"""
+    nodes = [f"v({prefix}.{side}{index})=0.4" for index in range(1, len(chain["stages"]) + 1) for side in "pn"]
+    return ".nodeset " + " ".join(nodes)
 
 
 def replaced(cell, text):
@@ -249,7 +257,7 @@ def headroom(record, cell, vdd, devices):
     for baseline in (0.25, 0.40):
         lines += [f"alter Vbl dc = {baseline}", "op"]
         for name, model, _, length, _ in devices:
-            if "res" in model or length < 0.35:
+            if "res" in model or length < 0.35 or name in SWITCHING:
                 continue
             inner = f"@m.xdut.xcomp.{name.lower()}.m{model}"
             lines += [f"let q = {inner}[id]", f"let d = {inner}[vds]", f"let s = {inner}[vdsat]",
@@ -269,14 +277,15 @@ def probe(name, corner, scratch, workers):
     record = netlist.read_record(ROOT / "build" / "netlist" / "channel_small.json")
     built = (ROOT / "build" / "netlist" / "channel_small.spice").read_text()
     text, devices = comparator(chain)
-    cell = replaced(built, text)
+    bare = replaced(built, text) + "\n" + nodesets(chain, "xcomp") + "\n"
+    cell = replaced(built, text) + "\n" + nodesets(chain) + "\n"
     _, _, vdd = check.CORNERS[corner]
     folder = scratch / f"{name}_{corner}"
     vbl = record["vbl"]
     found = {}
 
     # comparator alone
-    output = run(alone(cell, vdd, vbl, chain), folder / "alone", "alone", corner)
+    output = run(alone(bare, vdd, vbl, chain), folder / "alone", "alone", corner)
     values = spice.values(output)
     found["supply_ua"] = values["supply"] * 1e6
     found["gm_id"] = values["pair_gm"] / values["pair_id"]
@@ -295,7 +304,7 @@ def probe(name, corner, scratch, workers):
         found[f"{label}_bandwidth_mhz"] = frequency[below[0]] / 1e6 if below.size else float("nan")
 
     # input-referred noise of the comparator alone
-    run(alone_noise(linear_loads(cell, loads), vdd, vbl, chain), folder / "noise", "noise", corner)
+    run(alone_noise(linear_loads(bare, loads), vdd, vbl, chain), folder / "noise", "noise", corner)
     for label in ("first", "last"):
         frequency, columns = table(folder / "noise" / f"{label}.txt")
         for point in (1e7, 1e8):
