@@ -33,16 +33,16 @@ SWITCHING = ("XO", "XOL", "XHS")
 TAIL_FINGER = 1.99
 TAIL_FINGER_UA = 2.5
 
-# linear stages as (tail uA, pair width um, pair fingers, load length um); decision stage as (tail uA, pair width,
-# pair fingers, mirror width, mirror fingers); hysteresis as (source width, source length) mirrored from ptail
+# linear stages as (tail uA, pair width um, pair fingers, pair length um, load resistor, load length um); decision
+# stage as (tail uA, pair width, pair fingers, mirror width, mirror fingers); hysteresis source as (width, length)
 CANDIDATES = {
     "review": {"stages": [(120, 48.0, 16, 0.35, "high", 6.4), (40, 12.0, 4, 0.35, "xhigh", 2.65),
                           (40, 12.0, 4, 0.35, "xhigh", 2.65)],
-               "decision": (30, 8.0, 4, 2.0, 2), "hysteresis": (0.84, 0.50)},
+               "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50)},
     "two_stage": {"stages": [(220, 140.0, 28, 0.50, "high", 3.5), (60, 24.0, 8, 0.35, "xhigh", 2.0)],
-                  "decision": (30, 8.0, 4, 2.0, 2), "hysteresis": (0.84, 0.50)},
+                  "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50)},
     "two_stage_narrow": {"stages": [(220, 100.0, 20, 0.50, "high", 3.5), (60, 24.0, 8, 0.35, "xhigh", 2.0)],
-                         "decision": (30, 8.0, 4, 2.0, 2), "hysteresis": (0.84, 0.50)},
+                         "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50)},
 }
 
 
@@ -118,9 +118,13 @@ def last_nodes(chain):
 
 
 def nodesets(chain, prefix="xdut.xcomp"):
-    """starting points for the stage outputs, because the kit's poly resistor has a false root some megavolts below
-    ground that an operating point can land on"""
-    nodes = [f"v({prefix}.{side}{index})=0.4" for index in range(1, len(chain["stages"]) + 1) for side in "pn"]
+    """starting points for the stage outputs and the load resistors' inner nodes, because the kit's poly resistor
+    has a false root some megavolts below ground that an operating point in ToT mode landed on"""
+    nodes = []
+    for index in range(1, len(chain["stages"]) + 1):
+        for side, load in (("p", "xrb"), ("n", "xra")):
+            nodes += [f"v({prefix}.{side}{index})=0.4", f"v({prefix}.{load}{index}.x0.t1)=0.39",
+                      f"v({prefix}.{load}{index}.x0.t2)=0.01"]
     return ".nodeset " + " ".join(nodes)
 
 
@@ -232,15 +236,16 @@ def event(record, cell, vdd, mode, chain, stop):
 
 def rest(record, cell, vdd):
     lines = [cell, benches.preamble(record, mode=0, thr=1).replace("{vdd}", f"{vdd:g}"), ".control",
-             "set num_threads=1", "op", "let rest = v(anode)", "print rest", ".endc"]
+             "set num_threads=1", "op", "let rest = v(anode)", "let channel = -i(Vdd)", "print rest channel",
+             ".endc"]
     return "\n".join(lines) + "\n"
 
 
 def ramp(record, cell, vdd, chain, level):
     """the anode forced up through the trip and back down, at code +1 in timing mode
 
-    A DC sweep loses the hysteresis here, because ngspice falls back to gmin stepping at every point and that
-    solves each point afresh, so the anode is ramped at 4 mV/us, slow beside the comparator's delay.
+    The anode is ramped at 4 mV/us, slow beside the comparator's delay, because a DC sweep of the channel fell back
+    to gmin stepping at every point in the first runs and then lost the hysteresis.
     """
     plus, minus = last_nodes(chain)
     bottom, top = level - 0.5e-3, level + 3.5e-3
@@ -314,6 +319,7 @@ def probe(name, corner, scratch, workers):
     # static trip, hysteresis and the decision stage's trip on the last linear node
     output = run(rest(record, cell, vdd), folder / "rest", "rest", corner)
     level = spice.values(output, ["rest"])["rest"]
+    found["channel_ua"] = spice.values(output, ["channel"])["channel"] * 1e6
     run(ramp(record, cell, vdd, chain, level), folder / "ramp", "ramp", corner)
     rows = np.loadtxt(folder / "ramp" / "ramp.txt")
     time, anode, out, last = (rows[:, index] for index in range(4))
@@ -350,6 +356,8 @@ def probe(name, corner, scratch, workers):
         rows = np.loadtxt(where / "event.txt")
         time = rows[:, 0]
         anode, reference, out, last, first, blank = (rows[:, index] for index in range(1, 7))
+        if max(abs(last[0]), abs(first[0])) > vdd:
+            raise spice.SimulationError(f"{name} {corner} mode {mode}: the operating point is on a false root")
         start = crossing(time, anode - reference, 0.0, after=99e-9)
         high = crossing(time, out, vdd / 2, after=99e-9)
         if start is None or high is None:
@@ -399,7 +407,8 @@ def probe(name, corner, scratch, workers):
     return found
 
 
-ROWS = [("supply_ua", "comparator current, uA", ".1f"), ("first_gain", "first-stage gain", ".2f"),
+ROWS = [("supply_ua", "comparator current, uA", ".1f"), ("channel_ua", "channel current, uA", ".1f"),
+        ("first_gain", "first-stage gain", ".2f"),
         ("first_bandwidth_mhz", "first-stage -3 dB, MHz", ".0f"), ("last_gain", "gain to the last linear node", ".1f"),
         ("last_bandwidth_mhz", "-3 dB to the last linear node, MHz", ".0f"),
         ("first_noise_10mhz_nv", "input noise of stage 1 at 10 MHz, nV/rtHz", ".2f"),
