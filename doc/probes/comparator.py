@@ -36,6 +36,8 @@ TAIL_FINGER_UA = 2.5
 # linear stages as (tail uA, pair width um, pair fingers, pair length um, load resistor, load length um); decision
 # stage as (tail uA, pair width, pair fingers, mirror width, mirror fingers); hysteresis source as (width, length)
 CANDIDATES = {
+    "two_stage_high": {"stages": [(220, 140.0, 28, 0.50, "high", 3.5), (60, 24.0, 8, 0.35, "high", 13.6)],
+                       "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50)},
     "review": {"stages": [(120, 48.0, 16, 0.35, "high", 6.4), (40, 12.0, 4, 0.35, "xhigh", 2.65),
                           (40, 12.0, 4, 0.35, "xhigh", 2.65)],
                "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50)},
@@ -121,10 +123,11 @@ def nodesets(chain, prefix="xdut.xcomp"):
     """starting points for the stage outputs and the load resistors' inner nodes, because the kit's poly resistor
     has a false root some megavolts below ground that an operating point in ToT mode landed on"""
     nodes = []
-    for index in range(1, len(chain["stages"]) + 1):
+    for index, stage in enumerate(chain["stages"], start=1):
         for side, load in (("p", "xrb"), ("n", "xra")):
-            nodes += [f"v({prefix}.{side}{index})=0.4", f"v({prefix}.{load}{index}.x0.t1)=0.39",
-                      f"v({prefix}.{load}{index}.x0.t2)=0.01"]
+            nodes.append(f"v({prefix}.{side}{index})=0.4")
+            if stage[4] == "xhigh":
+                nodes += [f"v({prefix}.{load}{index}.x0.t1)=0.39", f"v({prefix}.{load}{index}.x0.t2)=0.01"]
     return ".nodeset " + " ".join(nodes)
 
 
