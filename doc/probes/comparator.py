@@ -280,7 +280,7 @@ def run(text, folder, name, corner):
     return output
 
 
-def probe(name, corner, scratch, workers):
+def probe(name, corner, scratch):
     chain = CANDIDATES[name]
     record = netlist.read_record(ROOT / "build" / "netlist" / "channel_small.json")
     built = (ROOT / "build" / "netlist" / "channel_small.spice").read_text()
@@ -451,7 +451,7 @@ def main():
     jobs = [(name, corner) for name in arguments.candidates for corner in arguments.corner]
     scratch = ROOT / "build" / "probes" / "comparator"
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-        results = list(pool.map(lambda job: probe(*job, scratch, 1), jobs))
+        results = list(pool.map(lambda job: probe(*job, scratch), jobs))
     (scratch / "results.json").write_text(json.dumps({f"{name} {corner}": found for (name, corner), found
                                                       in zip(jobs, results)}, indent=1, default=str))
     print("| quantity | " + " | ".join(f"{name} {corner}" for name, corner in jobs) + " |")
