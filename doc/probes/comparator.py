@@ -38,6 +38,8 @@ TAIL_FINGER_UA = 2.5
 CANDIDATES = {
     "two_stage_high": {"stages": [(220, 140.0, 28, 0.50, "high", 3.5), (60, 24.0, 8, 0.35, "high", 13.6)],
                        "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50)},
+    "two_stage_local": {"stages": [(220, 140.0, 28, 0.50, "high", 3.5), (60, 24.0, 8, 0.35, "high", 13.6)],
+                        "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50), "local": 1.25},
     "review": {"stages": [(120, 48.0, 16, 0.35, "high", 6.4), (40, 12.0, 4, 0.35, "xhigh", 2.65),
                           (40, 12.0, 4, 0.35, "xhigh", 2.65)],
                "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50)},
@@ -48,14 +50,16 @@ CANDIDATES = {
 }
 
 
-def fingers_for(current):
-    return max(1, round(current / TAIL_FINGER_UA))
+def fingers_for(current, unit=TAIL_FINGER_UA):
+    return max(1, round(current / unit))
 
 
 def comparator(chain):
     """the sfs_comparator text and its device table (name, model, W, L, fingers)"""
     lines = [".subckt sfs_comparator inp inn out en_b blank ptail vdd vss"]
     devices = []
+    unit = chain.get("local", TAIL_FINGER_UA)
+    bias = "pb" if "local" in chain else "ptail"
 
     def mos(name, drain, gate, source, bulk, model, width, length, fingers):
         lines.append(f"{name} {drain} {gate} {source} {bulk} {model} W={width:.2f} L={length:.2f} nf={fingers}")
@@ -65,11 +69,19 @@ def comparator(chain):
         lines.append(f"{name} {top} vss vss {RESISTORS[kind]} l={length:.2f}")
         devices.append((name, RESISTORS[kind], 0.35, length, 1))
 
+    # local bias: one ptail finger turned round into a PMOS diode of lower overdrive, for the tails' headroom
+    if "local" in chain:
+        mos("XLP", "nb", "ptail", "vdd", "vdd", PFET, TAIL_FINGER, 0.50, 1)
+        mos("XLN", "nb", "nb", "vss", "vss", NFET, 2.00, 1.00, 1)
+        mos("XLM", "pb", "nb", "vss", "vss", NFET, 2.00, 1.00, 1)
+        diode = fingers_for(TAIL_FINGER_UA, unit)
+        mos("XLD", "pb", "pb", "vdd", "vdd", PFET, diode * TAIL_FINGER, 0.50, diode)
+
     # linear stages, p rising and n falling with inp
     plus, minus = "inp", "inn"
     for index, (current, width, fingers, length, kind, load) in enumerate(chain["stages"], start=1):
-        tail = fingers_for(current)
-        mos(f"XT{index}", f"t{index}", "ptail", "vdd", "vdd", PFET, tail * TAIL_FINGER, 0.50, tail)
+        tail = fingers_for(current, unit)
+        mos(f"XT{index}", f"t{index}", bias, "vdd", "vdd", PFET, tail * TAIL_FINGER, 0.50, tail)
         mos(f"XA{index}", f"n{index}", plus, f"t{index}", "vdd", PFET, width, length, fingers)
         mos(f"XB{index}", f"p{index}", minus, f"t{index}", "vdd", PFET, width, length, fingers)
         resistor(f"XRA{index}", f"n{index}", kind, load)
@@ -78,8 +90,8 @@ def comparator(chain):
 
     # decision stage, z rising with inp
     current, width, fingers, mirror, mirror_fingers = chain["decision"]
-    tail = fingers_for(current)
-    mos("XTD", "td", "ptail", "vdd", "vdd", PFET, tail * TAIL_FINGER, 0.50, tail)
+    tail = fingers_for(current, unit)
+    mos("XTD", "td", bias, "vdd", "vdd", PFET, tail * TAIL_FINGER, 0.50, tail)
     mos("XDA", "dm", plus, "td", "vdd", PFET, width, 0.35, fingers)
     mos("XDB", "z", minus, "td", "vdd", PFET, width, 0.35, fingers)
     mos("XMA", "dm", "dm", "vss", "vss", NFET, mirror, 0.35, mirror_fingers)
@@ -87,8 +99,8 @@ def comparator(chain):
 
     # one mirror finger against a ptail copy of its balanced current, so that y trips where z sits at balance
     mos("XO", "y", "z", "vss", "vss", NFET, mirror / mirror_fingers, 0.35, 1)
-    load = fingers_for(current / 2 / mirror_fingers)
-    mos("XOL", "y", "ptail", "vdd", "vdd", PFET, load * TAIL_FINGER, 0.50, load)
+    load = fingers_for(current / 2 / mirror_fingers, unit)
+    mos("XOL", "y", bias, "vdd", "vdd", PFET, load * TAIL_FINGER, 0.50, load)
 
     # hysteresis: a small ptail copy is switched into z while the decision is high
     source_width, source_length = chain["hysteresis"]
