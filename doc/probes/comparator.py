@@ -39,7 +39,7 @@ CANDIDATES = {
     "two_stage_high": {"stages": [(220, 140.0, 28, 0.50, "high", 3.5), (60, 24.0, 8, 0.35, "high", 13.6)],
                        "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50)},
     "two_stage_local": {"stages": [(220, 140.0, 28, 0.50, "high", 3.5), (60, 24.0, 8, 0.35, "high", 13.6)],
-                        "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50), "local": 1.25},
+                        "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50), "local": 1.4},
     "review": {"stages": [(120, 48.0, 16, 0.35, "high", 6.4), (40, 12.0, 4, 0.35, "xhigh", 2.65),
                           (40, 12.0, 4, 0.35, "xhigh", 2.65)],
                "decision": (30, 8.0, 4, 4.0, 2), "hysteresis": (0.84, 0.50)},
