@@ -1,14 +1,14 @@
 Comparator chain
 ================
 
-The comparator is a chain of PMOS pairs with poly resistor loads, a decision stage and the output gate. Every tail is a copy of ptail, whose diode in the bias block carries 10 uA in four fingers of 1.99 um at L 0.5 um, so each tail finger of 1.99 um carries about 2.5 uA. The loads go to vss and put the drains near 0.4 V, which leaves the pair's source (0.6 to 0.9 V) enough room for its tail at the slow corner. The first stage carries most of the gain, so that the later stages add little noise.
+The comparator is a chain of PMOS pairs with poly resistor loads, a decision stage and the output gate. The ptail diode in the bias block carries 10 uA in four fingers of 1.99 um at L 0.5 um. In the recommended chain one such finger (XLP) is turned round through an NMOS mirror into a local PMOS diode (XLD) that carries the same 2.5 uA in two fingers, and every tail is a copy of that diode at half the current density of ptail, so its VDSAT is lower. In the other candidates the tails are copies of ptail itself, at about 2.5 uA per finger. The loads go to vss and put the drains near 0.4 V, which leaves the pair's source (0.6 to 0.9 V) enough room for its tail at the slow corner. The first stage carries most of the gain, so that the later stages add little noise.
 
-The decision stage is a PMOS pair with an NMOS mirror load. Its output ``z`` drives one mirror finger (XO) against a ptail copy of half the current of one side (XOL), so the node ``y`` trips where ``z`` sits at balance, and the trip follows the mirror over process and temperature. Two logic inverters and the NOR gate with ``en_b`` and ``blank`` follow, and ``out`` is high while the anode is above ``vth``. While ``y`` is low, XHW switches a 0.84 um ptail copy (XHS, about 1 uA) into ``z``, which gives the hysteresis. XYE holds ``y`` low while the channel is disabled, because ptail then turns every tail off.
+The decision stage is a PMOS pair with an NMOS mirror load. Its output ``z`` drives one mirror finger (XO) against a tail copy of half the current of one side (XOL), so the node ``y`` trips where ``z`` sits at balance, and the trip follows the mirror over process and temperature. Two logic inverters and the NOR gate with ``en_b`` and ``blank`` follow, and ``out`` is high while the anode is above ``vth``. While ``y`` is low, XHW switches a 0.84 um ptail copy (XHS, about 1 uA) into ``z``, which gives the hysteresis. XYE holds ``y`` low while the channel is disabled, because ptail then turns every tail off.
 
 Recommended chain
 -----------------
 
-The chain ``two_stage_high`` is recommended. It has two linear stages and the decision stage, and draws 276 uA at tt (channel 312 uA).
+The chain ``two_stage_local`` is recommended. It has two linear stages and the decision stage, with every tail on a local bias, and draws 279 uA at tt and 263 uA at slow_hot (channel 315 and 299 uA).
 
 .. list-table::
    :header-rows: 1
@@ -19,12 +19,30 @@ The chain ``two_stage_high`` is recommended. It has two linear stages and the de
      - L, um
      - fingers
      - role
+   * - XLP
+     - pfet_01v8_lvt
+     - 1.99
+     - 0.50
+     - 1
+     - local bias, one ptail finger, 2.5 uA
+   * - XLN, XLM
+     - nfet_01v8_lvt
+     - 2.00
+     - 1.00
+     - 1
+     - local bias, diode and 1 to 1 mirror
+   * - XLD
+     - pfet_01v8_lvt
+     - 3.98
+     - 0.50
+     - 2
+     - local bias diode ``pb``, 2.5 uA
    * - XT1
      - pfet_01v8_lvt
-     - 175.12
+     - 312.43
      - 0.50
-     - 88
-     - stage 1 tail, 220 uA nominal
+     - 157
+     - stage 1 tail, 196 uA nominal
    * - XA1, XB1
      - pfet_01v8_lvt
      - 140.00
@@ -39,10 +57,10 @@ The chain ``two_stage_high`` is recommended. It has two linear stages and the de
      - stage 1 loads, 4.45 kOhm
    * - XT2
      - pfet_01v8_lvt
-     - 47.76
+     - 85.57
      - 0.50
-     - 24
-     - stage 2 tail, 60 uA nominal
+     - 43
+     - stage 2 tail, 54 uA nominal
    * - XA2, XB2
      - pfet_01v8_lvt
      - 24.00
@@ -57,10 +75,10 @@ The chain ``two_stage_high`` is recommended. It has two linear stages and the de
      - stage 2 loads, 14.5 kOhm
    * - XTD
      - pfet_01v8_lvt
-     - 23.88
+     - 41.79
      - 0.50
-     - 12
-     - decision tail, 30 uA nominal
+     - 21
+     - decision tail, 26 uA nominal
    * - XDA, XDB
      - pfet_01v8_lvt
      - 8.00
@@ -81,10 +99,10 @@ The chain ``two_stage_high`` is recommended. It has two linear stages and the de
      - trip device, one mirror finger
    * - XOL
      - pfet_01v8_lvt
-     - 5.97
+     - 9.95
      - 0.50
-     - 3
-     - trip load, 7.5 uA nominal
+     - 5
+     - trip load, 6.3 uA nominal
    * - XHS
      - pfet_01v8_lvt
      - 0.84
@@ -122,7 +140,7 @@ The chain ``two_stage_high`` is recommended. It has two linear stages and the de
      - 1
      - ``out`` = nor(``zb``, ``en_b``, ``blank``), as in the first channel
 
-The resistor values are those of the operating point at tt (``V/I`` of each load). The nominal tail currents are the finger counts times 2.5 uA. The measured stage 1 device current is 99 uA at tt (vbl 0.30 V) and 89 to 100 uA at slow_hot (vbl 0.40 to 0.25 V), below the nominal 110 uA, because the tail's VDS is smaller than its diode's. ``python3 doc/probes/comparator.py --netlist two_stage_high`` prints the subcircuit.
+The resistor values are those of the operating point at tt (``V/I`` of each load). The nominal tail currents are the finger counts times 1.25 uA, the current of one XLD finger. The measured stage 1 device current is 98 uA at tt (vbl 0.30 V) and 84 to 95 uA at slow_hot (vbl 0.40 to 0.25 V). ``python3 doc/probes/comparator.py --netlist two_stage_local`` prints the subcircuit.
 
 Candidates
 ----------
@@ -134,6 +152,10 @@ Candidates
      - stage 1
      - later linear stages
      - decision stage
+   * - ``two_stage_local``
+     - as ``two_stage_high``, tail on the local bias
+     - as ``two_stage_high``, tail on the local bias
+     - tail on the local bias
    * - ``two_stage_high``
      - 220 uA, pair 140/0.5 um, 3.5 um high_po loads
      - 60 uA, pair 24/0.35 um, 13.6 um high_po loads
@@ -151,7 +173,7 @@ Candidates
      - two of 40 uA, pair 12/0.35 um, 2.65 um xhigh_po loads
      - 30 uA
 
-``review`` is the chain of the design review (120, 40 and 40 uA) with this decision stage. Every candidate shares the decision stage, hysteresis source and output gate.
+``review`` is the chain of the design review (120, 40 and 40 uA) with this decision stage. Every candidate shares the decision stage, hysteresis source and output gate, whose tails are on the local bias in ``two_stage_local``.
 
 Method
 ------
@@ -169,12 +191,14 @@ The probe replaces ``sfs_comparator`` in the small flavour's schematic netlist a
 Results
 -------
 
-``python3 doc/probes/comparator.py --corner tt slow_hot two_stage review two_stage_narrow`` at commit 7a43f82 and ``python3 doc/probes/comparator.py --corner tt slow_hot two_stage_high`` at commit 171aa96, each after ``make build-all``, small flavour, schematic. The decks of the first three candidates are the same at both commits. The first run stopped at ``two_stage_narrow`` slow_hot, whose ToT-mode operating point landed on the resistor's false root (see below), so that column is missing. The noise densities are at 10 MHz, where the spectra are within 3% of their 100 MHz value.
+``python3 doc/probes/comparator.py --corner tt slow_hot two_stage review two_stage_narrow`` at commit 7a43f82, ``python3 doc/probes/comparator.py --corner tt slow_hot two_stage_high`` at commit 171aa96, and ``python3 doc/probes/comparator.py --corner tt slow_hot two_stage_local`` at commit e3f946e, each after ``make build-all``, small flavour, schematic. The decks of the earlier candidates are the same at all three commits. The first run stopped at ``two_stage_narrow`` slow_hot, whose ToT-mode operating point landed on the resistor's false root (see below), so that column is missing. The noise densities are at 10 MHz, where the spectra are within 3% of their 100 MHz value.
 
 .. list-table::
    :header-rows: 1
 
    * - quantity
+     - ``two_stage_local`` tt
+     - ``two_stage_local`` slow_hot
      - ``two_stage_high`` tt
      - ``two_stage_high`` slow_hot
      - ``two_stage`` tt
@@ -183,6 +207,8 @@ Results
      - ``review`` tt
      - ``review`` slow_hot
    * - comparator current, uA
+     - 279.0
+     - 263.3
      - 276.1
      - 270.6
      - 276.1
@@ -191,6 +217,8 @@ Results
      - 212.1
      - 207.4
    * - channel current, uA
+     - 314.9
+     - 299.3
      - 312.0
      - 306.7
      - 311.9
@@ -199,6 +227,8 @@ Results
      - 248.1
      - 243.4
    * - first-stage gain
+     - 4.28
+     - 3.82
      - 4.30
      - 3.92
      - 4.30
@@ -211,10 +241,14 @@ Results
      - 841
      - 891
      - 841
+     - 891
+     - 841
      - 1000
      - 1413
      - 1334
    * - gain to the last linear node
+     - 13.4
+     - 11.1
      - 13.5
      - 11.6
      - 13.5
@@ -227,10 +261,14 @@ Results
      - 562
      - 596
      - 562
+     - 596
+     - 562
      - 631
      - 398
      - 376
    * - input noise of stage 1 at 10 MHz, nV/rtHz
+     - 5.01
+     - 6.03
      - 4.99
      - 5.91
      - 4.99
@@ -239,6 +277,8 @@ Results
      - 7.09
      - 8.33
    * - input noise of the chain at 10 MHz, nV/rtHz
+     - 5.55
+     - 6.83
      - 5.53
      - 6.67
      - 5.53
@@ -247,6 +287,8 @@ Results
      - 8.53
      - 10.26
    * - input noise of the chain at 100 MHz, nV/rtHz
+     - 5.47
+     - 6.76
      - 5.46
      - 6.60
      - 5.46
@@ -255,6 +297,8 @@ Results
      - 8.32
      - 10.08
    * - stage 1 source, V
+     - 0.861
+     - 0.838
      - 0.862
      - 0.842
      - 0.862
@@ -263,6 +307,8 @@ Results
      - 0.776
      - 0.771
    * - stage 1 drain, V
+     - 0.437
+     - 0.409
      - 0.440
      - 0.430
      - 0.440
@@ -272,6 +318,8 @@ Results
      - 0.409
    * - input pair gm/ID, 1/V
      - 12.8
+     - 11.8
+     - 12.8
      - 11.6
      - 12.8
      - 11.6
@@ -279,6 +327,8 @@ Results
      - 11.1
      - 10.3
    * - input device cgg, fF
+     - 208
+     - 218
      - 209
      - 222
      - 209
@@ -288,6 +338,8 @@ Results
      - 59
    * - half-width offset ln 2 over gm/ID, mV
      - 54
+     - 59
+     - 54
      - 60
      - 54
      - 60
@@ -295,6 +347,8 @@ Results
      - 62
      - 67
    * - decision delay, timing mode, ns
+     - 1.65
+     - 1.94
      - 1.60
      - 1.85
      - 1.60
@@ -310,7 +364,11 @@ Results
      - yes
      - yes
      - yes
+     - yes
+     - yes
    * - decision delay, ToT mode, ns
+     - 1.68
+     - 1.99
      - 1.64
      - 1.91
      - 1.65
@@ -326,7 +384,11 @@ Results
      - yes
      - yes
      - yes
+     - yes
+     - yes
    * - ToT at code 0, ns
+     - 204
+     - 238
      - 203
      - 235
      - 202
@@ -340,9 +402,13 @@ Results
      - 111
      - 117
      - 111
+     - 117
+     - 111
      - 111
      - 117
    * - static trip above rest, mV
+     - 1.85
+     - 1.64
      - 1.88
      - 1.71
      - 1.88
@@ -351,6 +417,8 @@ Results
      - 1.83
      - 1.63
    * - falling trip above rest, mV
+     - 1.50
+     - 1.34
      - 1.53
      - 1.41
      - 1.53
@@ -359,6 +427,8 @@ Results
      - 1.62
      - 1.45
    * - hysteresis, mV
+     - 0.348
+     - 0.305
      - 0.349
      - 0.297
      - 0.349
@@ -367,6 +437,8 @@ Results
      - 0.209
      - 0.185
    * - fall_margin (bench), mV
+     - 1.55
+     - 1.35
      - 1.55
      - 1.45
      - failed
@@ -377,12 +449,16 @@ Results
    * - hysteresis (bench), mV
      - 0.00
      - 0.00
+     - 0.00
+     - 0.00
      - failed
      - 0.00
      - 0.00
      - 0.00
      - 0.00
    * - trip above the last node's zero crossing, input mV
+     - 0.099
+     - 0.143
      - 0.131
      - 0.210
      - 0.131
@@ -391,6 +467,8 @@ Results
      - 0.085
      - 0.140
    * - decision trip on the last linear node, mV
+     - 1.3
+     - 1.6
      - 1.8
      - 2.4
      - 1.8
@@ -399,6 +477,8 @@ Results
      - 2.0
      - 2.7
    * - noise at the last linear node, uV rms
+     - 2551
+     - 2465
      - 2557
      - 2520
      - 2560
@@ -407,6 +487,8 @@ Results
      - 5011
      - 4770
    * - slope there at the decision trip, mV/ns
+     - 118.3
+     - 93.2
      - 114.5
      - 96.8
      - 119.2
@@ -417,12 +499,16 @@ Results
    * - sigma_v over slope, last node, ps
      - 22
      - 26
+     - 22
+     - 26
      - 21
      - 26
      - 21
      - 34
      - 40
    * - noise at the stage 1 output, uV rms
+     - 880
+     - 897
      - 882
      - 906
      - 882
@@ -431,6 +517,8 @@ Results
      - 1000
      - 1065
    * - stage 1 slope at its zero crossing, mV/ns
+     - 58.4
+     - 53.9
      - 58.7
      - 55.2
      - 58.7
@@ -440,6 +528,8 @@ Results
      - 58.0
    * - sigma_v over slope, stage 1, ps
      - 15
+     - 17
+     - 15
      - 16
      - 15
      - 16
@@ -447,6 +537,8 @@ Results
      - 16
      - 18
    * - least margin above VDSAT, mV
+     - 100 (XDA at 0.25 V)
+     - 62 (XDA at 0.25 V)
      - 97 (XT1 at 0.4 V)
      - 38 (XT1 at 0.4 V)
      - 97 (XT1 at 0.4 V)
@@ -455,9 +547,9 @@ Results
      - 68 (XDA at 0.4 V)
      - 42 (XDA at 0.4 V)
 
-The decision row of sanfrontsizer architecture (Jitter budget) is 2 ns at tt and 3 ns at every other corner on the extracted netlist. With 30% added for extraction, ``two_stage_high`` gives 2.08 ns (timing) and 2.14 ns (ToT) at tt, just over the row, and 2.40 and 2.48 ns at slow_hot, inside it.
+The decision row of sanfrontsizer architecture (Jitter budget) is 2 ns at tt and 3 ns at every other corner on the extracted netlist. With 30% added for extraction, ``two_stage_local`` gives 2.15 ns (timing) and 2.18 ns (ToT) at tt, just over the row, and 2.52 and 2.59 ns at slow_hot, inside it. ``two_stage_high`` is about 0.05 ns faster at tt and 0.1 ns faster at slow_hot, where it draws 271 uA against 263 uA.
 
-Stage 1 of ``two_stage_high`` has a gain of 4.30 and 891 MHz at tt, and 5.0 nV/rtHz of its own. The chain to the last linear node gives 5.5 nV/rtHz at tt, inside the 6 nV/rtHz target, and 6.7 nV/rtHz at slow_hot, where the stage 1 gain falls to 3.92. The ``review`` chain misses the noise target by about 40% (8.5 nV/rtHz at tt), because its first stage gains only 3.1 and its second and third stages add almost as much noise as the first, and its sigma_v over slope at the last linear node is 34 ps against 21 ps.
+Stage 1 of ``two_stage_local`` has a gain of 4.28 and 891 MHz at tt, and 5.0 nV/rtHz of its own. The chain to the last linear node gives 5.6 nV/rtHz at tt, inside the 6 nV/rtHz target, and 6.8 nV/rtHz at slow_hot, where the stage 1 gain falls to 3.82. The ``review`` chain misses the noise target by about 40% (8.5 nV/rtHz at tt), because its first stage gains only 3.1 and its second and third stages add almost as much noise as the first, and its sigma_v over slope at the last linear node is 34 ps against 21 ps.
 
 Input pair
 ----------
@@ -469,14 +561,14 @@ Input pair
      - gm/ID
      - cgg per device
      - ln 2 over gm/ID
-   * - ``two_stage_high``, tt
+   * - ``two_stage_local``, tt
      - 12.8
-     - 209 fF
+     - 208 fF
      - 54 mV
-   * - ``two_stage_high``, slow_hot
-     - 11.6
-     - 222 fF
-     - 60 mV
+   * - ``two_stage_local``, slow_hot
+     - 11.8
+     - 218 fF
+     - 59 mV
    * - ``two_stage_narrow``, tt
      - 11.7
      - 164 fF
@@ -486,21 +578,23 @@ Input pair
      - 56 fF
      - 62 mV
 
-The half-width input fault gives about ln 2 over gm/ID of offset, which is 54 to 60 mV for ``two_stage_high`` against the 52 mV trim range. The inversion level was chosen for the noise and the gain, not for this figure. The gate capacitance of the ``two_stage_high`` pair (209 fF at tt) is part of the anode's 2 pF and comes out of ``c_in``. ``two_stage_narrow`` saves 45 fF per device and gives a stage 1 gain of 3.99 and 6.0 nV/rtHz for the chain at tt.
+The half-width input fault gives about ln 2 over gm/ID of offset, which is 54 to 59 mV for ``two_stage_local`` against the 52 mV trim range. The inversion level was chosen for the noise and the gain, not for this figure. The gate capacitance of the ``two_stage_local`` pair (208 fF at tt) is part of the anode's 2 pF and comes out of ``c_in``. ``two_stage_narrow`` saves 45 fF per device and gives a stage 1 gain of 3.99 and 6.0 nV/rtHz for the chain at tt.
 
 Hysteresis and re-triggering
 ----------------------------
 
-The hysteresis of the ramp is 0.35 mV at tt and 0.30 mV at slow_hot for ``two_stage_high``, and the falling trip stays 1.4 to 1.5 mV above the anode's rest at code +1. That meets the hysteresis row of the same section, and it is not enough on the code-0 ToT trailing edge (about 26 mV/us through about 200 uV rms, which is the 882 uV at the stage 1 output over its gain of 4.3), where the level-crossing estimate in sanfrontsizer architecture (Jitter budget) gives 0.4 to 1.8 extra pulses per edge at 0.3 mV. Five times the input noise (about 1 mV) would leave a falling trip only 0.7 to 0.9 mV above rest at code +1 before any offset.
+The hysteresis of the ramp is 0.35 mV at tt and 0.31 mV at slow_hot for ``two_stage_local``, and the falling trip stays 1.3 to 1.5 mV above the anode's rest at code +1. That meets the hysteresis row of the same section, and it is not enough on the code-0 ToT trailing edge (about 26 mV/us through about 200 uV rms, which is the 880 uV at the stage 1 output over its gain of 4.28), where the level-crossing estimate in sanfrontsizer architecture (Jitter budget) gives 0.4 to 1.8 extra pulses per edge at 0.3 mV. Five times the input noise (about 1 mV) would leave a falling trip only 0.6 to 0.9 mV above rest at code +1 before any offset.
 
 The one-shot that drives ``blank`` already holds ``out`` low after it falls in ToT mode. The probe measured it at 111 ns at tt and 117 ns at slow_hot after ``out`` falls, for every candidate. Blanking is therefore recommended over larger hysteresis, with the hysteresis kept near 0.3 mV for the timing mode. ``extra_pulses`` with the noise sources on has not been counted.
 
 Limits and open points
 ----------------------
 
-- At vbl 0.40 V and slow_hot the stage 1 tail XT1 keeps only 38 mV above VDSAT (VDS 0.225 V, VDSAT 0.186 V), below the 50 mV rule. Its VDSAT is set by ptail's diode. A local bias, with ptail mirrored into a wider PMOS diode of lower overdrive for the comparator's tails, or a pair at L 0.35 um with a lower source (and less gain) would remove it. At tt the least margin is 97 mV.
-- The stage 1 gain is 3.92 at slow_hot. The target of 4 is stated at tt, where it is 4.30.
+- With its tails on ptail (``two_stage_high``), the stage 1 tail XT1 keeps only 38 mV above VDSAT at vbl 0.40 V and slow_hot (VDS 0.225 V, VDSAT 0.186 V), below the 50 mV rule, because ptail's diode sets that VDSAT. The local bias of ``two_stage_local`` raises the least margin to 62 mV there (XDA at vbl 0.25 V). It costs tails of about twice the width (312 um for stage 1), and its current falls further at slow_hot (263 uA against 271 uA for ``two_stage_high``), which lowers the stage 1 gain there.
+- The stage 1 gain is 3.82 at slow_hot. The target of 4 is stated at tt, where it is 4.28.
+- The tails of the local bias are counted at 1.4 uA a finger against 1.25 uA in XLD, so that stage 1 runs near 100 uA a side at tt. Counted at 1.25 uA, stage 1 ran at 109 uA a side with its drains at 0.49 V and the comparator at 308 uA (operating point of a stopped run at commit 65fefb1).
 - The xhigh_po resistor model has a false root with a load node some megavolts below ground. The transient's operating point in ToT mode landed on it with ``two_stage_narrow`` at tt without ``.nodeset``, with ``two_stage`` at slow_hot with ``.nodeset`` on the stage outputs only, and with ``two_stage_narrow`` at slow_hot even with ``.nodeset`` on the resistors' inner nodes as well. The high_po loads of ``two_stage_high`` did not show it, which is why that chain is recommended over ``two_stage``, whose figures are otherwise the same. The probe fails a run whose operating point is outside the supply, and every bench that runs this comparator should carry the same starting points on the stage outputs.
 - In ToT mode the transient's operating point puts the anode and ``vth`` about 40 to 50 mV below vbl, drifting by a few mV over 1.5 us, with every candidate alike, so it does not come from the comparator. The ToT-mode delays start from that point. The cause was not pursued.
 - The project's ``hysteresis`` bench reads no hysteresis with these chains (its DC sweeps trip up and down at the same step), so its ``fall_margin`` is the rising trip. With ``two_stage`` at tt it failed outright, because ``out`` did not fall within the sweep at vbl 0.25 V in ToT mode. The trips and hysteresis of the ramp are the ones to use.
+- The current of the disabled comparator was not measured. With ptail at vdd, XLP turns off and ``pb`` is left to the diode XLD, so the tails only leak, and a switch that pulls ``pb`` to vdd while disabled would make that certain.
 - Everything here is on the schematic. The first-stage bandwidth and the decision delay must be measured again on the extracted netlist, and the noise sources, the Monte Carlo jitter and the offset Monte Carlo were not run.
