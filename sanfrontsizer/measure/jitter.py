@@ -17,6 +17,7 @@ SEED = 1
 THRESHOLD_CODE = 1
 TOT_CODE = 0
 MODES = ("timing", "tot")
+SETS = (*MODES, "tail")
 
 # every event starts from its operating point; the photon waits until the wideband noise has filled the anode pole
 PHOTON = 10e-9
@@ -203,6 +204,9 @@ def static_deck(header, netlist_text, record, probes, vdd, temp):
                   "let value = v(anode)", "set rest = \"$&value\"", "alter Vforce dc = $rest", "alter Rforce r = 1",
                   f"tran {RAMP_STEP / 10:.3g} {stop:.6g} 0 {RAMP_STEP:.3g}",
                   f"wrdata trip_{name}.txt v(anode) v(out) {probes.vectors()}", "alter Rforce r = 1e12"]
+    for mode, name in enumerate(MODES):
+        lines += [benches.set_code(mode=mode), f"tran {STEP / 10:.3g} {PHOTON + WINDOW:.6g} 0 {STEP:.3g}",
+                  f"wrdata quiet_{name}.txt v(out) {probes.vectors()}"]
     lines += [f"tran {QUIET_STEP / 10:.3g} {PHOTON + QUIET_STOP:.6g} 0 {QUIET_STEP:.3g}", "wrdata fall.txt v(out)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -234,36 +238,20 @@ def nodeset(values):
 
 
 class Plan:
-    """The runs of the event deck in order: a noiseless reference and the noisy events of each mode, then the tails.
+    """The event sets in the order the deck runs them, each with its mode, stop, noise step and noise start."""
 
-    The concatenated noise tables open with a block of zeros that the references read.
-    """
-
-    def __init__(self, events, fall):
+    def __init__(self, events, fall, modes=MODES):
         tail_start = PHOTON + fall - TAIL_BEFORE
-        stop = PHOTON + WINDOW
-        self.sets = [
-            {"name": "quiet_timing", "mode": 0, "count": 1, "stop": stop, "step": STEP, "noise": None},
-            {"name": "timing", "mode": 0, "count": events, "stop": stop, "step": STEP, "noise": 0.0},
-            {"name": "quiet_tot", "mode": 1, "count": 1, "stop": stop, "step": STEP, "noise": None},
-            {"name": "tot", "mode": 1, "count": events, "stop": stop, "step": STEP, "noise": 0.0},
-            {"name": "tail", "mode": 1, "count": events, "stop": tail_start + TAIL_BEFORE + TAIL_AFTER, "step": TAIL_STEP,
-             "noise": tail_start},
-        ]
-        self.zeros = max(entry["stop"] for entry in self.sets) + TAIL_STEP
-        base = self.zeros
+        self.sets = [{"name": name, "mode": MODES.index(name), "count": events, "stop": PHOTON + WINDOW, "step": STEP, "noise": 0.0}
+                     for name in modes]
+        self.sets.append({"name": "tail", "mode": 1, "count": events, "stop": tail_start + TAIL_BEFORE + TAIL_AFTER,
+                          "step": TAIL_STEP, "noise": tail_start})
+        base = 0.0
         for entry in self.sets:
             entry["bases"] = []
-            if entry["noise"] is None:
-                continue
             for _ in range(entry["count"]):
-                base += entry["step"]
                 entry["bases"].append(base)
-                base += entry["stop"]
-
-    @property
-    def noisy(self):
-        return [entry for entry in self.sets if entry["noise"] is not None]
+                base += entry["stop"] + entry["step"]
 
 
 def concatenate(plan, tables, groups, folder):
@@ -272,8 +260,8 @@ def concatenate(plan, tables, groups, folder):
     The first sample of every segment is zeroed, so that each event's operating point sees the static offset alone.
     """
     for group in groups:
-        rows = [np.array([[0.0, 0.0], [plan.zeros, 0.0]])]
-        for entry, events in zip(plan.noisy, tables):
+        rows = []
+        for entry, events in zip(plan.sets, tables):
             if len(events) != entry["count"]:
                 raise JitterError(f"{entry['name']}: {len(events)} noise tables for {entry['count']} events")
             for base, event in zip(entry["bases"], events):
@@ -296,19 +284,17 @@ def concatenate(plan, tables, groups, folder):
 
 
 def event_deck(header, netlist_text, record, probes, vdd, temp, plan, tables, models, operating):
+    """Every event of every set in one run, each from its own operating point with its static offsets"""
     definitions = [f'.model {model} filesource (file="noise_{group}.txt" amploffset=[0] amplscale=[1] timeoffset=0 '
                    "timescale=1 timerelative=false amplstep=false)" for group, model in models.items()]
     lines = [f"jitter events of {record['cell']}", header, f".temp {temp}", netlist_text, source(record, vdd, 0),
              photon(record), nodeset(operating), *definitions, ".control", "set num_threads=1", "set wr_singlescale"]
-    noisy = iter(tables)
-    for entry in plan.sets:
+    for entry, events in zip(plan.sets, tables):
         lines.append(benches.set_code(mode=entry["mode"]))
-        events = next(noisy) if entry["noise"] is not None else [None]
         vectors = "v(out)" if entry["name"] == "tail" else f"v(out) {probes.vectors()}"
-        for index in range(entry["count"]):
+        for index, (base, event) in enumerate(zip(entry["bases"], events)):
             for group, model in models.items():
-                base, offset = (entry["bases"][index], events[index][group][1]) if events[index] else (0.0, 0.0)
-                lines += [f"altermod @{model}[timeoffset] = {-base:.15e}", f"altermod @{model}[amploffset] = {offset:.9e}"]
+                lines += [f"altermod @{model}[timeoffset] = {-base:.15e}", f"altermod @{model}[amploffset] = {event[group][1]:.9e}"]
             lines += [f"tran {entry['step'] / 10:.3g} {entry['stop']:.6g} 0 {entry['step']:.3g}",
                       f"wrdata {entry['name']}_{index}.txt {vectors}"]
     lines += [".endc", ".end"]
@@ -317,7 +303,7 @@ def event_deck(header, netlist_text, record, probes, vdd, temp, plan, tables, mo
 
 def reference(folder, name, probes, half, trips, must_fall):
     """Noiseless event: its arrival, and the instant and slope where each node crosses its static trip level"""
-    time, out, *columns = read_wave(Path(folder) / f"quiet_{name}_0.txt", 2 + probes.count)
+    time, out, *columns = read_wave(Path(folder) / f"quiet_{name}.txt", 2 + probes.count)
     try:
         arrival, _, _ = pulse(time, out, half, PHOTON, must_fall)
     except JitterError as error:
@@ -399,17 +385,27 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     probes = Probes(record, netlist_text)
     half = vdd / 2
     started = clock.monotonic()
-    result, errors = {}, []
+    result, errors, quiet = {}, [], {}
 
-    # static trips, operating points and the noiseless code-0 fall
+    # static trips, operating points and noiseless events
     text, _ = spice.run(static_deck(header, netlist_text, record, probes, vdd, temp), folder, name="static")
     points = {name: operating_point(text, name) for name in MODES}
-    trips = {}
     for name in MODES:
         time, anode, out, *columns = read_wave(folder / f"trip_{name}.txt", 3 + probes.count)
-        level, trips[name] = trip((time, anode, out, *probes.split(columns)), half)
+        level, trips = trip((time, anode, out, *probes.split(columns)), half)
         result[named("trip_mv", name)] = (level - points[name]["anode"]) * 1e3
-        result[named("decision_trip_mv", name)] = trips[name][0][0] * 1e3
+        result[named("decision_trip_mv", name)] = trips[0][0] * 1e3
+        try:
+            quiet[name] = reference(folder, name, probes, half, trips, must_fall=name == "timing")
+        except JitterError as error:
+            errors.append(f"{error}, so its {count} noisy events are not run")
+            continue
+        result[named("quiet_delay_ns", name)] = (quiet[name]["arrival"] - PHOTON) * 1e9
+        for key, prefix in (("decision", ""), ("first", "first_")):
+            rate = quiet[name][key]["slope"]
+            result[named(f"{prefix}slope_mv_per_ns", name)] = rate * 1e-6
+            if not rate > 0:
+                errors.append(f"{name} mode: the {key} node's slope at its static trip level is {rate * 1e-6:.3g} mV/ns, not positive")
     time, out = read_wave(folder / "fall.txt", 2)
     try:
         arrival, _, falling = pulse(time, out, half, PHOTON, must_fall=True)
@@ -418,7 +414,7 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     result["quiet_tot_ns"] = (falling[0] - arrival) * 1e9
 
     # noise tables and the event deck
-    plan = Plan(count, falling[0] - PHOTON)
+    plan = Plan(count, falling[0] - PHOTON, [name for name in MODES if name in quiet])
     densities = [sources.densities(header, netlist_text, record, vdd, temp, mode, folder / f"density_{name}")
                  for mode, name in enumerate(MODES)]
     groups = sorted(density["group"] for density in densities[0])
@@ -427,29 +423,21 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     for name, listed in zip(MODES, densities):
         for density in listed:
             result[named(f"white_{density['group']}", name)] = density["white"]
-    tables = [sources.tables(densities[entry["mode"]], seed_of(seed, index), entry["count"], entry["stop"] - entry["noise"],
-                             entry["step"], folder / f"tables_{entry['name']}") for index, entry in enumerate(plan.noisy)]
+    tables = [sources.tables(densities[entry["mode"]], seed_of(seed, SETS.index(entry["name"])),
+                             entry["count"], entry["stop"] - entry["noise"], entry["step"], folder / f"tables_{entry['name']}")
+              for entry in plan.sets]
     concatenate(plan, tables, groups, folder)
     models = {group: f"sfs_noise_{group}" for group in groups}
     inserted = sources.insert(netlist_text, record, models)
+    events_started = clock.monotonic()
     spice.run(event_deck(header, inserted, record, probes, vdd, temp, plan, tables, models, points["timing"]), folder, name="events")
+    result["events_s"] = clock.monotonic() - events_started
     result["run_s"] = clock.monotonic() - started
 
-    # references and statistics of each mode
+    # statistics of each mode
     modes = {}
-    for mode, name in enumerate(MODES):
-        try:
-            quiet = reference(folder, name, probes, half, trips[name], must_fall=name == "timing")
-        except JitterError as error:
-            errors.append(str(error))
-            continue
-        result[named("quiet_delay_ns", name)] = (quiet["arrival"] - PHOTON) * 1e9
-        for key, prefix in (("decision", ""), ("first", "first_")):
-            rate = quiet[key]["slope"]
-            result[named(f"{prefix}slope_mv_per_ns", name)] = rate * 1e-6
-            if not rate > 0:
-                errors.append(f"{name} mode: the {key} node's slope at its static trip level is {rate * 1e-6:.3g} mV/ns, not positive")
-        arrivals, extra, sampled, crossed, faults = events(folder, name, count, probes, half, quiet, must_fall=name == "timing")
+    for name in quiet:
+        arrivals, extra, sampled, crossed, faults = events(folder, name, count, probes, half, quiet[name], must_fall=name == "timing")
         result[f"fired_{name}"] = len(arrivals)
         if faults:
             errors.append(summary(f"{name} mode", faults, count))
@@ -458,11 +446,10 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
             errors.append(f"{name} mode: {extra} extra pulses in {count} events")
         np.savetxt(folder / f"arrivals_{name}.txt", arrivals - PHOTON, fmt="%.9e",
                    header=f"arrival at out after the photon (s), {name} mode, {count} events, seed {seed}")
-        modes[name] = figures(arrivals, sampled, crossed, quiet)
-        modes[name]["slope_mv_per_ns"] = quiet["decision"]["slope"] * 1e-6
+        modes[name] = figures(arrivals, sampled, crossed, quiet[name])
         for key, value in modes[name].items():
-            if key != "slope_mv_per_ns":
-                result[named(key, name)] = value
+            result[named(key, name)] = value
+        modes[name]["slope_mv_per_ns"] = quiet[name]["decision"]["slope"] * 1e-6
     extra, faults = tail(folder, count, half)
     if faults:
         errors.append(summary("code-0 trailing edges", faults, count))
