@@ -141,6 +141,7 @@ class Probes:
 
     def __init__(self, record, netlist_text):
         nodes = record.get("nodes", {})
+        self.flat = len(re.findall(r"^\.subckt\s", netlist_text, re.MULTILINE | re.IGNORECASE)) == 1
         try:
             self.decision = [self.name(path, netlist_text) for path in nodes["decision"]]
             self.first = [self.name(path, netlist_text) for path in nodes["first_stage"]]
@@ -150,12 +151,14 @@ class Probes:
             raise JitterError("decision and first-stage nodes must be differential pairs")
         self.same = self.first == self.decision
 
-    @staticmethod
-    def name(path, netlist_text):
+    def name(self, path, netlist_text):
+        """extracted cells are flat, with Magic's nets named by the path joined with underscores"""
+        if not self.flat:
+            return f"xdut.{path}"
         flat = path.replace(".", "_")
-        if re.search(rf"(?<!\S){re.escape(flat)}(?!\S)", netlist_text, re.IGNORECASE):
-            return f"xdut.{flat}"
-        return f"xdut.{path}"
+        if not re.search(rf"(?<!\S){re.escape(flat)}(?!\S)", netlist_text, re.IGNORECASE):
+            raise JitterError(f"the flat netlist has no net {flat} for the record's node {path}")
+        return f"xdut.{flat}"
 
     def vectors(self):
         names = self.decision + ([] if self.same else self.first)
@@ -301,9 +304,9 @@ def event_deck(header, netlist_text, record, probes, vdd, temp, plan, tables, mo
     return "\n".join(lines) + "\n"
 
 
-def reference(folder, name, probes, half, trips, must_fall):
+def reference(path, name, probes, half, trips, must_fall):
     """Noiseless event: its arrival, and the instant and slope where each node crosses its static trip level"""
-    time, out, *columns = read_wave(Path(folder) / f"quiet_{name}.txt", 2 + probes.count)
+    time, out, *columns = read_wave(path, 2 + probes.count)
     try:
         arrival, _, _ = pulse(time, out, half, PHOTON, must_fall)
     except JitterError as error:
@@ -396,7 +399,7 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
         result[named("trip_mv", name)] = (level - points[name]["anode"]) * 1e3
         result[named("decision_trip_mv", name)] = trips[0][0] * 1e3
         try:
-            quiet[name] = reference(folder, name, probes, half, trips, must_fall=name == "timing")
+            quiet[name] = reference(folder / f"quiet_{name}.txt", name, probes, half, trips, must_fall=name == "timing")
         except JitterError as error:
             errors.append(f"{error}, so its {count} noisy events are not run")
             continue
