@@ -185,3 +185,10 @@ def test_standin_segment_and_static_offset_against_hand_values():
     values = np.concatenate([noise_standin.segment(density, np.random.default_rng(index), 4001, step) for index in range(20)])
     assert np.std(values) == pytest.approx(math.sqrt(1e-22 / (2 * step)), rel=0.05)
     assert noise_standin.static_sigma(density, 1e-6) == pytest.approx(math.sqrt(1e-22 * (1e6 - 1e3)))
+    flat = dict(density, transfer=[[1e3, 1e10], [2e3, 2e3]])
+    assert noise_standin.static_sigma(flat, 1e-6) == pytest.approx(math.sqrt(1e-22 * (1e6 - 1e3)), rel=1e-3)
+    # one pole at 10 kHz: 10 kHz times (atan 100 - atan 0.1) from 1 kHz to 1 MHz, over the gain at 1 kHz squared
+    frequency = np.geomspace(1e3, 1e10, 2000)
+    pole = dict(density, transfer=[frequency.tolist(), (1 / np.sqrt(1 + (frequency / 1e4) ** 2)).tolist()])
+    hand = 1e4 * (math.atan(100) - math.atan(0.1)) * (1 + 0.01)
+    assert noise_standin.static_sigma(pole, 1e-6) == pytest.approx(math.sqrt(1e-22 * hand), rel=0.01)

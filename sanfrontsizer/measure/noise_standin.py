@@ -41,7 +41,8 @@ def densities(header, netlist_text, record, vdd, temp, mode, folder):
     area = float(np.trapezoid(impedance ** 2, frequency))
     if not area > 0:
         raise StandinError("the anode impedance integrates to zero")
-    return [{"group": GROUP, "unit": "A", "white": TARGET ** 2 / area, "flicker": 0.0}]
+    return [{"group": GROUP, "unit": "A", "white": TARGET ** 2 / area, "flicker": 0.0,
+             "transfer": [frequency.tolist(), impedance.tolist()]}]
 
 
 def insert(netlist_text, record, values):
@@ -53,11 +54,22 @@ def insert(netlist_text, record, values):
 
 
 def static_sigma(density, window):
-    """rms of the part below the window's reach, from LOWEST up to one over the window"""
+    """rms of the part below the window's reach, from LOWEST up to one over the window.
+
+    A static offset acts through the circuit's DC response, so with a transfer (frequency and magnitude) the band
+    is weighted by it and referred back through its value at LOWEST; unweighted, a source whose transfer falls
+    before the reach would move the node far more than its noise does.
+    """
     reach = 1 / window
     if reach <= LOWEST:
         return 0.0
-    return math.sqrt(density["white"] * (reach - LOWEST) + density["flicker"] * math.log(reach / LOWEST))
+    if "transfer" not in density:
+        return math.sqrt(density["white"] * (reach - LOWEST) + density["flicker"] * math.log(reach / LOWEST))
+    frequency, magnitude = (np.asarray(values, dtype=float) for values in density["transfer"])
+    band = np.geomspace(LOWEST, reach, 400)
+    gain = np.interp(band, frequency, magnitude)
+    power = (density["white"] + density["flicker"] / band) * gain ** 2
+    return math.sqrt(float(np.trapezoid(power, band))) / gain[0]
 
 
 def segment(density, generator, points, step):
