@@ -46,11 +46,16 @@ def densities(header, netlist_text, record, vdd, temp, mode, folder):
 
 
 def insert(netlist_text, record, values):
-    """The anode source sits at the top level, on the port, so the cell is left as it is."""
+    """The anode source sits at the top level, on the port, so the cell is left as it is.
+
+    The table drives a voltage that a transconductance turns into the current; a current output of the
+    filesource straight into the anode took about a third more Newton iterations a time point.
+    """
     unknown = set(values) - {GROUP}
     if unknown:
         raise StandinError(f"the stand-in has no group {', '.join(sorted(unknown))}")
-    return f"{netlist_text}\nAnoise_{GROUP} %id([0 anode]) {values[GROUP]}\n"
+    return (f"{netlist_text}\nAnoise_{GROUP} %v([noise_{GROUP}]) {values[GROUP]}\nRnoise_{GROUP} noise_{GROUP} 0 1\n"
+            f"Gnoise_{GROUP} 0 anode noise_{GROUP} 0 1\n")
 
 
 def static_sigma(density, window):
