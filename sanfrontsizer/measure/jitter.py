@@ -433,7 +433,9 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     models = {group: f"sfs_noise_{group}" for group in groups}
     inserted = sources.insert(netlist_text, record, models)
     events_started = clock.monotonic()
-    spice.run(event_deck(header, inserted, record, probes, vdd, temp, plan, tables, models, points["timing"]), folder, name="events")
+    # ToT mode's operating point is the node set: started from timing mode's, a few ToT-mode events at tt on the
+    # schematic converged to a root with out high
+    spice.run(event_deck(header, inserted, record, probes, vdd, temp, plan, tables, models, points["tot"]), folder, name="events")
     result["events_s"] = clock.monotonic() - events_started
     result["run_s"] = clock.monotonic() - started
 
