@@ -53,7 +53,8 @@ def main():
             compared += 1
             label = "first stage" if node else "decision node"
             print(f"{mode} mode, {label}: out {measured:.1f} ps, sigma_v over slope {estimate:.1f} ps, ratio {ratio:.2f}, "
-                  f"{'within' if within else 'outside'} {AGREEMENT:.0%}")
+                  f"{'within' if within else 'outside'} {AGREEMENT:.0%}; the node's own crossings "
+                  f"{result[f'{node}node_jitter_{mode}_ps']:.1f} ps")
     if not compared:
         print("no mode gave both figures")
     return 0 if compared and agree and not errors else 1

@@ -394,6 +394,9 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     text, _ = spice.run(static_deck(header, netlist_text, record, probes, vdd, temp), folder, name="static")
     points = {name: operating_point(text, name) for name in MODES}
     for name in MODES:
+        if points[name].get("out", 0.0) > half:
+            raise JitterError(f"out is high at the operating point in {name} mode")
+    for name in MODES:
         time, anode, out, *columns = read_wave(folder / f"trip_{name}.txt", 3 + probes.count)
         level, trips = trip((time, anode, out, *probes.split(columns)), half)
         result[named("trip_mv", name)] = (level - points[name]["anode"]) * 1e3
