@@ -8,6 +8,7 @@ from .jitter import JitterError, rms
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # the backend must be chosen before pyplot loads
+from matplotlib.ticker import MaxNLocator
 
 BINS = 20
 
@@ -37,6 +38,7 @@ def histogram(arrivals_path, png_path, title=None, bins=BINS):
     axes.hist(spread, bins=bins, color="0.35", edgecolor="white")
     axes.set_xlabel("arrival time about the mean (ps)")
     axes.set_ylabel("events")
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
     axes.set_title(title or f"{values.size} events, {jitter:.1f} ps rms", fontsize=10)
     figure.tight_layout()
     figure.savefig(png_path)
