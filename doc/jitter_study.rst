@@ -1,0 +1,153 @@
+Jitter bench and its acceptance
+===============================
+
+The ``jitter`` bench (``python3 -m sanfrontsizer.measure.jitter``, a command bench of ``signoff/channel.toml``) fires one photon on the SiPM equivalent circuit of the other benches (Vov 0.5 V) at threshold code +1 and ToT code 0, and times the rising edge of ``out`` at half supply. Its figure ``jitter_ps`` is the rms of the arrival times about their mean, the worse of timing and ToT mode. Every event is also read at the decision node, the differential pair that the sizing record names under ``decision`` (``xcomp.pa`` minus ``xcomp.pb`` today, the same pair as ``first_stage``). The node's sigma_v over its slope, taken where it crosses the decision stage's static trip level, is printed beside the Monte Carlo figure.
+
+Method
+------
+
+A first ngspice run holds the static work. It takes the operating point of each mode, then forces the anode through 1 ohm and ramps it at 1 mV/us from 1 mV below its rest to 4 mV above. The anode and the decision node at the instant ``out`` crosses half supply give the static trip levels, and the sign of the node's move from rest to trip orients it, so that it rises toward the trip in every event. A DC sweep is not used, because the SiPM model's avalanche switch sits in its hysteresis band at rest and made every sweep point take about 50 Newton iterations. On the schematic at tt the ramp puts the anode trip 30 uV above a DC sweep's. The same run fires a noiseless photon in each mode for 35 ns, which gives the crossing instant and the slope (a centred difference over 100 ps), and one more at code 0 for 1 us, which gives the instant at which ``out`` falls.
+
+A second ngspice run holds all the events. Each event is its own ``tran`` from its own operating point, which ngspice finds from the ToT-mode node set in 6 (ToT mode) to 34 (timing mode) iterations on the extracted cell, with the group's static offset as a DC value. Each noise group has one XSPICE ``filesource`` table in which every event has a fresh segment, and ``altermod`` moves the table's time offset and amplitude offset before each event. The first sample of every segment is zero, so that the operating point sees the static offset alone. A table is read only where the time step is at most its own step, so ``tran`` runs with that step as its largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - mode
+     - events
+     - run
+     - noise step
+     - noise on
+     - an event fails the bench when
+   * - ``timing``
+     - timing (``en_tot`` low)
+     - 100
+     - 35 ns, photon at 10 ns
+     - 200 ps
+     - whole run
+     - it does not fire, ``out`` does not fall, or it fires twice or before the photon
+   * - ``tot``
+     - ToT, code 0
+     - 100
+     - 35 ns, photon at 10 ns
+     - 200 ps
+     - whole run
+     - it does not fire, or it fires twice or before the photon
+   * - ``tail``
+     - ToT, code 0
+     - 100
+     - to 150 ns after the noiseless fall
+     - 1 ns
+     - from 30 ns before the noiseless fall
+     - it does not fire or ``out`` does not fall; further pulses are counted in ``extra_pulses_noise``
+
+A single ToT set at code 0 would need the 200 ps step over the whole 400 ns run, about 2000 time points an event, against about 175 and 400 in the two sets. Two sets cost less than half as much, so the ToT-mode arrival times and the trailing edges come from separate events at the same codes. A mode whose noiseless event does not fire fails the bench with that reason, and its noisy set is not run. The seed is ``SIGNOFF_SEED``, or 1 when it is not set, and each set draws from its own stream of it.
+
+The noise sources come from three calls: ``densities`` for each mode, ``insert`` into the netlist text, and ``tables`` for each set. Until the noise split by origin group is on this branch, a stand-in (``sanfrontsizer.measure.noise_standin``) answers them with one white current into the anode port, at the density that gives 200 uV rms at the anode from 1 kHz to 10 GHz (its ``.ac`` impedance in each mode). Its static offset covers 1 kHz to one over the segment's length, weighted by the anode impedance and referred back through its value at 1 kHz, because a DC current moves the anode by the DC impedance while the band's noise falls off above the anode's pole. In ToT mode on the schematic at tt only about 54 uV rms of the 200 uV lies above one over the 35 ns run, and the rest reaches the events as the offset.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``jitter_ps``
+     - rms arrival time at ``out``, worse mode; printed only when both modes complete
+   * - ``jitter_timing_ps``, ``jitter_tot_ps``
+     - the same for each mode
+   * - ``sigma_v_<mode>_uv``
+     - rms of the oriented decision node over the events, at the noiseless event's crossing instant
+   * - ``slope_<mode>_mv_per_ns``
+     - the noiseless decision node's slope at its static trip level; a slope that is not positive fails the bench
+   * - ``estimate_<mode>_ps``
+     - sigma_v over the slope
+   * - ``node_jitter_<mode>_ps``
+     - rms of the instants at which the decision node crosses its trip level
+   * - ``first_...``
+     - the same four figures at the first-stage pair
+   * - ``fired_timing``, ``fired_tot``
+     - events that fired and fell as required
+   * - ``extra_pulses_noise``
+     - pulses beyond one per event over the 100 trailing edges at code 0
+   * - ``trip_<mode>_mv``, ``decision_trip_<mode>_mv``
+     - static trip of the anode above its rest, and of the oriented decision node
+   * - ``quiet_delay_<mode>_ns``, ``quiet_tot_ns``
+     - noiseless delay from the photon to ``out``, and the noiseless 1-photon ToT at code 0
+   * - ``events_s``, ``run_s``
+     - wall time of the event run and of the whole bench
+
+The arrival times of each mode are saved as ``arrivals_<mode>.txt`` in the bench's folder. ``python3 -m sanfrontsizer.measure.histogram ARRIVALS PNG [TITLE]`` draws their histogram for the datasheet.
+
+Acceptance study
+----------------
+
+The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the decision node within 25%, with 200 events on the schematic at tt. The study ran as ``python3 doc/jitter_study.py FOLDER`` at commit 9bf598f (small flavour, seed 1, stand-in noise) and does not pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (schematic, tt, 200 events)
+     - timing mode
+     - ToT mode
+   * - events fired
+     - noiseless event does not fire, not run
+     - 200
+   * - jitter at ``out``
+     -
+     - 239.5 ps
+   * - sigma_v at the decision node
+     -
+     - 450 uV
+   * - slope at the static trip level
+     -
+     - 7.13 mV/ns
+   * - sigma_v over the slope
+     -
+     - 63.1 ps
+   * - decision node's own crossings
+     -
+     - 64.2 ps
+   * - ratio of ``out`` to sigma_v over the slope
+     -
+     - 3.80
+   * - extra pulses on 200 trailing edges
+     -
+     - 0
+
+The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within 2%. The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters 3.8 times more. The noiseless delay from the photon to ``out`` is 5.0 ns in ToT mode, and in timing mode a 1-photon event at code +1 does not switch ``out`` at all. The comparator is rebuilt with the timing path's second part, and the study is repeated on it.
+
+The run took 676 s on one core for 200 ToT-mode events and 200 trailing edges, on a machine shared with other work at a load of 6 to 10 on 8 cores.
+
+Extracted netlist
+-----------------
+
+``signoff sim signoff/channel.toml jitter --corner tt`` on the extracted small flavour at commit 9bf598f failed, as it must, on the timing mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (extracted, tt, 100 events)
+     - ToT mode
+   * - events fired
+     - 100
+   * - jitter at ``out``
+     - 443.4 ps
+   * - sigma_v at the decision node
+     - 422 uV
+   * - slope at the static trip level
+     - 4.54 mV/ns
+   * - sigma_v over the slope
+     - 93.0 ps
+   * - decision node's own crossings
+     - 89.5 ps
+   * - noiseless delay to ``out``
+     - 11.1 ns
+   * - noiseless 1-photon ToT at code 0
+     - 243.0 ns
+   * - extra pulses on 100 trailing edges
+     - 0
+
+The sign-off run took 7 min 51 s, of which the bench's own run was 463 s and its event run 424 s, on the shared machine. That is about 2 s for each 35 ns event and 2.5 s for each trailing edge. A filesource that drives the cell raises ngspice's Newton iterations a time point two to three times over those of the noiseless run. Once the timing mode fires, its 100 events will add about 200 s, above the 8 minutes a corner of the CI budget.
