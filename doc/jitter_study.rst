@@ -124,30 +124,43 @@ The run took 676 s on one core for 200 ToT-mode events and 200 trailing edges, o
 Extracted netlist
 -----------------
 
-``signoff sim signoff/channel.toml jitter --corner tt`` on the extracted small flavour at commit 9bf598f failed, as it must, on the timing mode.
+``signoff sim signoff/channel.toml jitter --corner tt`` on the extracted small flavour at commit 9bf598f failed, as it must, on the timing mode. The same command with ``--corner slow_hot`` at commit 380ef44, whose bench is the same, failed in the same way.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (extracted, tt, 100 events)
-     - ToT mode
+   * - figure (extracted, ToT mode, 100 events)
+     - tt
+     - slow_hot
    * - events fired
+     - 100
      - 100
    * - jitter at ``out``
      - 443.4 ps
+     - 500.3 ps
    * - sigma_v at the decision node
      - 422 uV
+     - 429 uV
    * - slope at the static trip level
      - 4.54 mV/ns
+     - 4.01 mV/ns
    * - sigma_v over the slope
      - 93.0 ps
+     - 107.2 ps
    * - decision node's own crossings
      - 89.5 ps
+     - 106.8 ps
    * - noiseless delay to ``out``
      - 11.1 ns
+     - 13.1 ns
    * - noiseless 1-photon ToT at code 0
      - 243.0 ns
+     - 281.0 ns
    * - extra pulses on 100 trailing edges
      - 0
+     - 0
+   * - bench run time
+     - 463 s
+     - 378 s
 
-The sign-off run took 7 min 51 s, of which the bench's own run was 463 s and its event run 424 s, on the shared machine. That is about 2 s for each 35 ns event and 2.5 s for each trailing edge. A filesource that drives the cell raises ngspice's Newton iterations a time point two to three times over those of the noiseless run. Once the timing mode fires, its 100 events will add about 200 s, above the 8 minutes a corner of the CI budget.
+At tt the sign-off run took 7 min 51 s, of which the bench's own run was 463 s and its event run 424 s, on the shared machine. That is about 2 s for each 35 ns event and 2.5 s for each trailing edge. A filesource that drives the cell raises ngspice's Newton iterations a time point two to three times over those of the noiseless run. Once the timing mode fires, its 100 events will add about 200 s, above the 8 minutes a corner of the CI budget.
