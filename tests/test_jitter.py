@@ -4,6 +4,7 @@ import tomllib
 import numpy as np
 import pytest
 
+from sanfrontsizer import spice
 from sanfrontsizer.measure import histogram, jitter, noise_standin
 
 CASES = "tests/cases"
@@ -192,3 +193,24 @@ def test_standin_segment_and_static_offset_against_hand_values():
     pole = dict(density, transfer=[frequency.tolist(), (1 / np.sqrt(1 + (frequency / 1e4) ** 2)).tolist()])
     hand = 1e4 * (math.atan(100) - math.atan(0.1)) * (1 + 0.01)
     assert noise_standin.static_sigma(pole, 1e-6) == pytest.approx(math.sqrt(1e-22 * hand), rel=0.01)
+
+
+def test_filesource_follows_the_time_and_amplitude_offsets(tmp_path):
+    # two segments of 20 ns, flat at 1 and 2 after their zeroed first sample, read through a 1 ohm load
+    time = np.arange(0, 20e-9 + 1e-12, 1e-9)
+    first, second = np.ones_like(time), 2 * np.ones_like(time)
+    first[0] = second[0] = 0.0
+    table = np.vstack([np.column_stack((time, first)), np.column_stack((time + 21e-9, second))])
+    np.savetxt(tmp_path / "noise_anode.txt", table, fmt="%.15e")
+    deck = "\n".join(["filesource offsets", "Anoise %v([n]) sfs_noise_anode", "Rload n 0 1",
+                      '.model sfs_noise_anode filesource (file="noise_anode.txt" amploffset=[0] amplscale=[1] timeoffset=0 '
+                      "timescale=1 timerelative=false amplstep=false)", ".control", "set num_threads=1",
+                      "tran 0.1n 20n 0 1n", "meas tran first avg v(n) from=5n to=20n",
+                      "altermod @sfs_noise_anode[timeoffset] = -2.1e-08", "altermod @sfs_noise_anode[amploffset] = 0.5",
+                      "op", "let dc_second = v(n)", "print dc_second",
+                      "tran 0.1n 20n 0 1n", "meas tran second avg v(n) from=5n to=20n", ".endc", ".end"]) + "\n"
+    text, _ = spice.run(deck, tmp_path, name="filesource")
+    figures = spice.values(text, ["first", "second", "dc_second"])
+    assert figures["first"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["second"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["dc_second"] == pytest.approx(0.5, abs=1e-9)
