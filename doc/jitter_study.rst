@@ -6,7 +6,7 @@ The ``jitter`` bench (``python3 -m sanfrontsizer.measure.jitter``, a command ben
 Method
 ------
 
-A first ngspice run holds the static work. It takes the operating point of each mode, then forces the anode through 1 ohm and ramps it at 1 mV/us from 1 mV below its rest to 4 mV above. The anode and the decision node at the instant ``out`` crosses half supply give the static trip levels, and the sign of the node's move from rest to trip orients it, so that it rises toward the trip in every event. A DC sweep is not used, because the SiPM model's avalanche switch sits in its hysteresis band at rest and made every sweep point take about 50 Newton iterations. On the schematic at tt the ramp puts the anode trip 30 uV above a DC sweep's. The same run fires a noiseless photon in each mode for 35 ns, which gives the crossing instant and the slope (a centred difference over 100 ps), and one more at code 0 for 1 us, which gives the instant at which ``out`` falls.
+A first ngspice run holds the static work. It takes the operating point of each mode, then forces the anode through 1 ohm and ramps it at 1 mV/us from 1 mV below its rest to 4 mV above. The anode and the decision node at the instant ``out`` crosses half supply give the static trip levels, and the sign of the node's move from rest to trip orients it, so that it rises toward the trip in every event. A DC sweep is not used, because the SiPM model's avalanche switch sits in its hysteresis band at rest and made every sweep point take about 50 Newton iterations. On the schematic at tt the ramp puts the anode trip 30 uV above a DC sweep's. The same run fires a noiseless photon in timing mode for 200 ns and in ToT mode for 35 ns, which gives the crossing instant, the slope (a centred difference over 100 ps) and, in timing mode, the fall of ``out``. One more at code 0 for 1 us gives the instant at which ``out`` falls in ToT mode.
 
 A second ngspice run holds all the events. Each event is its own ``tran`` from its own operating point, which ngspice finds from the ToT-mode node set in 6 (ToT mode) to 34 (timing mode) iterations on the extracted cell, with the group's static offset as a DC value. Each noise group has one XSPICE ``filesource`` table in which every event has a fresh segment, and ``altermod`` moves the table's time offset and amplitude offset before each event. The first sample of every segment is zero, so that the operating point sees the static offset alone. A table is read only where the time step is at most its own step, so ``tran`` runs with that step as its largest.
 
@@ -23,7 +23,7 @@ A second ngspice run holds all the events. Each event is its own ``tran`` from i
    * - ``timing``
      - timing (``en_tot`` low)
      - 100
-     - 35 ns, photon at 10 ns
+     - 35 ns, photon at 10 ns, or to 10 ns past the noiseless fall when that is later
      - 200 ps
      - whole run
      - it does not fire, ``out`` does not fall, or it fires twice or before the photon
@@ -76,6 +76,8 @@ Figures
      - static trip of the anode above its rest, and of the oriented decision node
    * - ``quiet_delay_<mode>_ns``, ``quiet_tot_ns``
      - noiseless delay from the photon to ``out``, and the noiseless 1-photon ToT at code 0
+   * - ``timing_stop_ns``
+     - length of each timing-mode event
    * - ``events_s``, ``run_s``
      - wall time of the event run and of the whole bench
 

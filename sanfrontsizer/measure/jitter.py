@@ -24,6 +24,10 @@ PHOTON = 10e-9
 WINDOW = 25e-9
 STEP = 200e-12
 
+# timing-mode runs last until the noiseless pulse has fallen and this much longer, because out must fall in each
+QUIET_TIMING = 200e-9
+FALL_MARGIN = 10e-9
+
 # code-0 trailing edges: noise from shortly before the noiseless fall to past the re-trigger blanking
 QUIET_STOP = 1e-6
 QUIET_STEP = 2e-9
@@ -208,7 +212,8 @@ def static_deck(header, netlist_text, record, probes, vdd, temp):
                   f"tran {RAMP_STEP / 10:.3g} {stop:.6g} 0 {RAMP_STEP:.3g}",
                   f"wrdata trip_{name}.txt v(anode) v(out) {probes.vectors()}", "alter Rforce r = 1e12"]
     for mode, name in enumerate(MODES):
-        lines += [benches.set_code(mode=mode), f"tran {STEP / 10:.3g} {PHOTON + WINDOW:.6g} 0 {STEP:.3g}",
+        stop = PHOTON + (QUIET_TIMING if name == "timing" else WINDOW)
+        lines += [benches.set_code(mode=mode), f"tran {STEP / 10:.3g} {stop:.6g} 0 {STEP:.3g}",
                   f"wrdata quiet_{name}.txt v(out) {probes.vectors()}"]
     lines += [f"tran {QUIET_STEP / 10:.3g} {PHOTON + QUIET_STOP:.6g} 0 {QUIET_STEP:.3g}", "wrdata fall.txt v(out)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -243,9 +248,10 @@ def nodeset(values):
 class Plan:
     """The event sets in the order the deck runs them, each with its mode, stop, noise step and noise start."""
 
-    def __init__(self, events, fall, modes=MODES):
+    def __init__(self, events, fall, modes=MODES, timing_fall=0.0):
         tail_start = PHOTON + fall - TAIL_BEFORE
-        self.sets = [{"name": name, "mode": MODES.index(name), "count": events, "stop": PHOTON + WINDOW, "step": STEP, "noise": 0.0}
+        stops = {"timing": max(PHOTON + WINDOW, PHOTON + timing_fall + FALL_MARGIN), "tot": PHOTON + WINDOW}
+        self.sets = [{"name": name, "mode": MODES.index(name), "count": events, "stop": stops[name], "step": STEP, "noise": 0.0}
                      for name in modes]
         self.sets.append({"name": "tail", "mode": 1, "count": events, "stop": tail_start + TAIL_BEFORE + TAIL_AFTER,
                           "step": TAIL_STEP, "noise": tail_start})
@@ -308,10 +314,10 @@ def reference(path, name, probes, half, trips, must_fall):
     """Noiseless event: its arrival, and the instant and slope where each node crosses its static trip level"""
     time, out, *columns = read_wave(path, 2 + probes.count)
     try:
-        arrival, _, _ = pulse(time, out, half, PHOTON, must_fall)
+        arrival, _, falling = pulse(time, out, half, PHOTON, must_fall)
     except JitterError as error:
         raise JitterError(f"noiseless event in {name} mode: {error}") from None
-    result = {"arrival": arrival}
+    result = {"arrival": arrival, "fall": falling[0] if falling else None}
     for key, signal, (level, sign) in zip(("decision", "first"), probes.split(columns), trips):
         oriented = sign * signal - level
         instant = crossing_before(time, oriented, arrival)
@@ -420,7 +426,10 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     result["quiet_tot_ns"] = (falling[0] - arrival) * 1e9
 
     # noise tables and the event deck
-    plan = Plan(count, falling[0] - PHOTON, [name for name in MODES if name in quiet])
+    timing_fall = quiet["timing"]["fall"] - PHOTON if "timing" in quiet else 0.0
+    plan = Plan(count, falling[0] - PHOTON, [name for name in MODES if name in quiet], timing_fall)
+    if "timing" in quiet:
+        result["timing_stop_ns"] = plan.sets[0]["stop"] * 1e9
     densities = [sources.densities(header, netlist_text, record, vdd, temp, mode, folder / f"density_{name}")
                  for mode, name in enumerate(MODES)]
     groups = sorted(density["group"] for density in densities[0])
