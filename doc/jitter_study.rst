@@ -23,7 +23,7 @@ A second ngspice run holds all the events. Each event is its own ``tran`` from i
    * - ``timing``
      - timing (``en_tot`` low)
      - 100
-     - 35 ns, photon at 10 ns, or to 10 ns past the noiseless fall when that is later
+     - 35 ns, photon at 10 ns, or from the photon 1.5 times as long as the noiseless pulse took to fall when that is longer
      - 200 ps
      - whole run
      - it does not fire, ``out`` does not fall, or it fires twice or before the photon

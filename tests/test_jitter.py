@@ -166,7 +166,7 @@ def test_plan_places_the_tails_around_the_fall():
     bases = [base for entry in plan.sets for base in entry["bases"]]
     assert all(later > earlier for earlier, later in zip(bases, bases[1:]))
     assert plan.sets[0]["stop"] == pytest.approx(jitter.PHOTON + jitter.WINDOW)
-    assert jitter.Plan(3, 240e-9, timing_fall=40e-9).sets[0]["stop"] == pytest.approx(jitter.PHOTON + 40e-9 + jitter.FALL_MARGIN)
+    assert jitter.Plan(3, 240e-9, timing_fall=80e-9).sets[0]["stop"] == pytest.approx(jitter.PHOTON + 120e-9)
 
 
 def test_concatenated_tables_rise_and_start_each_event_at_zero(tmp_path):

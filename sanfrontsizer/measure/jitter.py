@@ -24,9 +24,10 @@ PHOTON = 10e-9
 WINDOW = 25e-9
 STEP = 200e-12
 
-# timing-mode runs last until the noiseless pulse has fallen and this much longer, because out must fall in each
+# out must fall in every timing-mode event, so each runs half as long again as the noiseless pulse took to fall;
+# with 10 ns of margin the large flavour's noisy pulses fell up to 9 ns later than the noiseless one
 QUIET_TIMING = 200e-9
-FALL_MARGIN = 10e-9
+STRETCH = 1.5
 
 # code-0 trailing edges: noise from shortly before the noiseless fall to past the re-trigger blanking
 QUIET_STOP = 1e-6
@@ -250,7 +251,7 @@ class Plan:
 
     def __init__(self, events, fall, modes=MODES, timing_fall=0.0):
         tail_start = PHOTON + fall - TAIL_BEFORE
-        stops = {"timing": max(PHOTON + WINDOW, PHOTON + timing_fall + FALL_MARGIN), "tot": PHOTON + WINDOW}
+        stops = {"timing": PHOTON + max(WINDOW, STRETCH * timing_fall), "tot": PHOTON + WINDOW}
         self.sets = [{"name": name, "mode": MODES.index(name), "count": events, "stop": stops[name], "step": STEP, "noise": 0.0}
                      for name in modes]
         self.sets.append({"name": "tail", "mode": 1, "count": events, "stop": tail_start + TAIL_BEFORE + TAIL_AFTER,
