@@ -126,43 +126,54 @@ The run took 676 s on one core for 200 ToT-mode events and 200 trailing edges, o
 Extracted netlist
 -----------------
 
-``signoff sim signoff/channel.toml jitter --corner tt`` on the extracted small flavour at commit 9bf598f failed, as it must, on the timing mode. The same command with ``--corner slow_hot`` at commit 380ef44, whose bench is the same, failed in the same way.
+``signoff sim signoff/channel.toml jitter --corner tt`` ran on the extracted small flavour at commit bbb5d54 and with ``--corner slow_hot`` at commit 380ef44. Both failed, as they must, because the noiseless event in timing mode does not fire. The large flavour ran at tt at commit bbb5d54 (``-D flavour=large -D top=channel_large``). Its timing mode fires, 14.0 ns after the photon, but ``out`` then stays high until 79.6 ns after the photon, and 3 of its 100 noisy timing-mode events had not fallen by the end of their run (99.6 ns, then 10 ns past the noiseless fall). The timing-mode runs have since been lengthened to 1.5 times the noiseless fall.
 
 .. list-table::
    :header-rows: 1
 
    * - figure (extracted, ToT mode, 100 events)
-     - tt
-     - slow_hot
+     - small, tt
+     - small, slow_hot
+     - large, tt
    * - events fired
+     - 100
      - 100
      - 100
    * - jitter at ``out``
      - 443.4 ps
      - 500.3 ps
+     - 311.4 ps
    * - sigma_v at the decision node
      - 422 uV
      - 429 uV
+     - 418 uV
    * - slope at the static trip level
      - 4.54 mV/ns
      - 4.01 mV/ns
+     - 4.78 mV/ns
    * - sigma_v over the slope
      - 93.0 ps
      - 107.2 ps
+     - 87.4 ps
    * - decision node's own crossings
      - 89.5 ps
      - 106.8 ps
+     - 89.1 ps
    * - noiseless delay to ``out``
      - 11.1 ns
      - 13.1 ns
+     - 10.4 ns
    * - noiseless 1-photon ToT at code 0
      - 243.0 ns
      - 281.0 ns
+     - 180.5 ns
    * - extra pulses on 100 trailing edges
      - 0
      - 0
-   * - bench run time
-     - 463 s
-     - 378 s
+     - 0
+   * - bench run time (sets run)
+     - 405 s (ToT, tail)
+     - 378 s (ToT, tail)
+     - 722 s (timing, ToT, tail)
 
-At tt the sign-off run took 7 min 51 s, of which the bench's own run was 463 s and its event run 424 s, on the shared machine. That is about 2 s for each 35 ns event and 2.5 s for each trailing edge. A filesource that drives the cell raises ngspice's Newton iterations a time point two to three times over those of the noiseless run. Once the timing mode fires, its 100 events will add about 200 s, above the 8 minutes a corner of the CI budget.
+The small flavour at tt gave the same figures at commit 9bf598f on a busier machine (load 6 to 10 on 8 cores), where the bench took 463 s and the whole ``signoff sim`` 7 min 51 s. At bbb5d54 (load 2 to 4) it took 405 s and 6 min 56 s. A 35 ns event costs about 1.6 to 2 s and a trailing edge about 2.1 to 2.5 s. The large flavour's timing-mode events ran 100 ns each, because of the long pulse, and took most of its 722 s. A filesource that drives the cell raises ngspice's Newton iterations a time point two to three times over those of a noiseless run (extracted small, tt, ToT mode). With both modes firing, the bench as built does not fit the 8 minutes a corner of the CI budget.
