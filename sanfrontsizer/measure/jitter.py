@@ -142,7 +142,7 @@ def trip(ramp, half):
 
 
 class Probes:
-    """Simulator names of out and of the differential nodes that the record names."""
+    """Simulator names of the differential nodes that the record names"""
 
     def __init__(self, record, netlist_text):
         nodes = record.get("nodes", {})
