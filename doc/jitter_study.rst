@@ -176,4 +176,4 @@ Extracted netlist
      - 378 s (ToT, tail)
      - 722 s (timing, ToT, tail)
 
-The small flavour at tt gave the same figures at commit 9bf598f on a busier machine (load 6 to 10 on 8 cores), where the bench took 463 s and the whole ``signoff sim`` 7 min 51 s. At bbb5d54 (load 2 to 4) it took 405 s and 6 min 56 s. A 35 ns event costs about 1.6 to 2 s and a trailing edge about 2.1 to 2.5 s. The large flavour's timing-mode events ran 100 ns each, because of the long pulse, and took most of its 722 s. A filesource that drives the cell raises ngspice's Newton iterations a time point two to three times over those of a noiseless run (extracted small, tt, ToT mode). With both modes firing, the bench as built does not fit the 8 minutes a corner of the CI budget.
+The small flavour at tt gave the same figures at commit 9bf598f on a busier machine (load 6 to 10 on 8 cores), where the bench took 463 s and the whole ``signoff sim`` 7 min 51 s. At bbb5d54 (load 2 to 4) it took 405 s and 6 min 56 s. A 35 ns event costs about 1.6 to 2 s and a trailing edge about 2.1 to 2.5 s. The large flavour's timing-mode events ran 100 ns each, because of the long pulse, and took most of its 722 s. On the extracted cell a Newton iteration takes 1.4 to 1.8 ms and a time point about 2.7 iterations, while each event's operating point from the ToT-mode node set takes about 6 iterations. Started from the timing-mode node set, the ToT-mode operating points fell back to gmin and source stepping once a filesource was connected, at about 1000 iterations an event, which is why the node set is ToT mode's. With both modes firing, the bench as built does not fit the 8 minutes a corner of the CI budget.

@@ -46,11 +46,8 @@ def densities(header, netlist_text, record, vdd, temp, mode, folder):
 
 
 def insert(netlist_text, record, values):
-    """The anode source sits at the top level, on the port, so the cell is left as it is.
-
-    The table drives a voltage that a transconductance turns into the current; a current output of the
-    filesource straight into the anode took about a third more Newton iterations a time point.
-    """
+    """The anode source sits at the top level, on the port, so the cell is left as it is; the table drives a
+    voltage that a transconductance of 1 S turns into the current."""
     unknown = set(values) - {GROUP}
     if unknown:
         raise StandinError(f"the stand-in has no group {', '.join(sorted(unknown))}")
