@@ -126,16 +126,18 @@ The run took 676 s on one core for 200 ToT-mode events and 200 trailing edges, o
 Extracted netlist
 -----------------
 
-``signoff sim signoff/channel.toml jitter --corner tt`` ran on the extracted small flavour at commit bbb5d54 and with ``--corner slow_hot`` at commit 380ef44. Both failed, as they must, because the noiseless event in timing mode does not fire. The large flavour ran at tt at commit bbb5d54 (``-D flavour=large -D top=channel_large``). Its timing mode fires, 14.0 ns after the photon, but ``out`` then stays high until 79.6 ns after the photon, and 3 of its 100 noisy timing-mode events had not fallen by the end of their run (99.6 ns, then 10 ns past the noiseless fall). The timing-mode runs have since been lengthened to 1.5 times the noiseless fall.
+``signoff sim signoff/channel.toml jitter --corner tt`` ran on the extracted small flavour at commit bbb5d54 and with ``--corner slow_hot`` at commit 380ef44. Both failed, as they must, because the noiseless event in timing mode does not fire. The large flavour ran at tt (``-D flavour=large -D top=channel_large``) at commit db0a7e1. Its timing mode fires 14.0 ns after the photon, and ``out`` then stays high until about 80 ns after the photon. A first run at bbb5d54, whose timing-mode events stopped 10 ns past the noiseless fall, failed because 3 of 100 noisy pulses had not fallen by then, so the events now run 1.5 times as long as the noiseless pulse takes to fall. At db0a7e1 every event fired and fell, the bench printed ``jitter_ps`` of 1170 ps, and sign-off reports the ``jitter`` and ``jitter_goal`` rows as missed.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (extracted, ToT mode, 100 events)
-     - small, tt
-     - small, slow_hot
-     - large, tt
+   * - figure (extracted, 100 events a mode)
+     - small, tt, ToT
+     - small, slow_hot, ToT
+     - large, tt, ToT
+     - large, tt, timing
    * - events fired
+     - 100
      - 100
      - 100
      - 100
@@ -143,37 +145,75 @@ Extracted netlist
      - 443.4 ps
      - 500.3 ps
      - 311.4 ps
+     - 1170.2 ps
    * - sigma_v at the decision node
      - 422 uV
      - 429 uV
      - 418 uV
+     - 464 uV
    * - slope at the static trip level
      - 4.54 mV/ns
      - 4.01 mV/ns
      - 4.78 mV/ns
+     - 3.74 mV/ns
    * - sigma_v over the slope
      - 93.0 ps
      - 107.2 ps
      - 87.4 ps
+     - 123.9 ps
    * - decision node's own crossings
      - 89.5 ps
      - 106.8 ps
      - 89.1 ps
+     - 121.3 ps
    * - noiseless delay to ``out``
      - 11.1 ns
      - 13.1 ns
      - 10.4 ns
+     - 14.0 ns
    * - noiseless 1-photon ToT at code 0
      - 243.0 ns
      - 281.0 ns
      - 180.5 ns
+     -
    * - extra pulses on 100 trailing edges
      - 0
      - 0
      - 0
-   * - bench run time (sets run)
-     - 405 s (ToT, tail)
-     - 378 s (ToT, tail)
-     - 722 s (timing, ToT, tail)
+     -
 
-The small flavour at tt gave the same figures at commit 9bf598f on a busier machine (load 6 to 10 on 8 cores), where the bench took 463 s and the whole ``signoff sim`` 7 min 51 s. At bbb5d54 (load 2 to 4) it took 405 s and 6 min 56 s. A 35 ns event costs about 1.6 to 2 s and a trailing edge about 2.1 to 2.5 s. The large flavour's timing-mode events ran 100 ns each, because of the long pulse, and took most of its 722 s. On the extracted cell a Newton iteration takes 1.4 to 1.8 ms and a time point about 2.7 iterations, while each event's operating point from the ToT-mode node set takes about 6 iterations. Started from the timing-mode node set, the ToT-mode operating points fell back to gmin and source stepping once a filesource was connected, at about 1000 iterations an event, which is why the node set is ToT mode's. With both modes firing, the bench as built does not fit the 8 minutes a corner of the CI budget.
+.. list-table::
+   :header-rows: 1
+
+   * - run (extracted, tt unless named)
+     - sets
+     - bench
+     - ``signoff sim``
+     - machine load on 8 cores
+   * - small at 9bf598f
+     - ToT, tail
+     - 463 s
+     - 7 min 51 s
+     - 6 to 10
+   * - small at bbb5d54
+     - ToT, tail
+     - 405 s
+     - 6 min 56 s
+     - 2 to 4
+   * - small, slow_hot, at 380ef44
+     - ToT, tail
+     - 378 s
+     - 6 min 28 s
+     - 2 to 6
+   * - large at bbb5d54
+     - timing (100 ns), ToT, tail
+     - 722 s
+     - 12 min 13 s
+     - 2 to 4
+   * - large at db0a7e1
+     - timing (129 ns), ToT, tail
+     - 567 s
+     - 9 min 38 s
+     - 1 to 3
+
+A 35 ns event costs about 1 s on one core and a 400 ns trailing edge about 2.7 s, so the trailing edges take about two thirds of a run. On the extracted cell a Newton iteration takes 1.4 to 1.8 ms and a time point about 2.7 iterations, while each event's operating point from the ToT-mode node set takes about 6 iterations. Started from the timing-mode node set, the ToT-mode operating points fell back to gmin and source stepping once a filesource was connected, at about 1000 iterations an event, which is why the node set is ToT mode's. With both modes firing, the bench as built does not fit the 8 minutes a corner of the CI budget.
