@@ -189,31 +189,25 @@ Extracted netlist
      - sets
      - bench
      - ``signoff sim``
-     - machine load on 8 cores
    * - small at 9bf598f
      - ToT, tail
      - 463 s
      - 7 min 51 s
-     - 6 to 10
    * - small at bbb5d54
      - ToT, tail
      - 405 s
      - 6 min 56 s
-     - 2 to 4
    * - small, slow_hot, at 380ef44
      - ToT, tail
      - 378 s
      - 6 min 28 s
-     - 2 to 6
    * - large at bbb5d54
      - timing (100 ns), ToT, tail
      - 722 s
      - 12 min 13 s
-     - 2 to 4
    * - large at db0a7e1
      - timing (129 ns), ToT, tail
      - 567 s
      - 9 min 38 s
-     - 1 to 3
 
-A 35 ns event costs about 1 s on one core and a 400 ns trailing edge about 2.7 s, so the trailing edges take about two thirds of a run. On the extracted cell a Newton iteration takes 1.4 to 1.8 ms and a time point about 2.7 iterations, while each event's operating point from the ToT-mode node set takes about 6 iterations. Started from the timing-mode node set, the ToT-mode operating points fell back to gmin and source stepping once a filesource was connected, at about 1000 iterations an event, which is why the node set is ToT mode's. With both modes firing, the bench as built does not fit the 8 minutes a corner of the CI budget.
+Each run had one core, on a machine shared with other work at a load between about 1 and 10 on 8 cores, so the same work varied by about 15% (463 s and 405 s for the small flavour at tt). A 35 ns event costs about 1 s on one core and a 400 ns trailing edge about 2.7 s, so the trailing edges take about two thirds of a run. On the extracted cell a Newton iteration takes 1.4 to 1.8 ms and a time point about 2.7 iterations, while each event's operating point from the ToT-mode node set takes about 6 iterations. Started from the timing-mode node set, the ToT-mode operating points fell back to gmin and source stepping once a filesource was connected, at about 1000 iterations an event, which is why the node set is ToT mode's. With both modes firing, the bench as built does not fit the 8 minutes a corner of the CI budget.
