@@ -121,7 +121,7 @@ The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the 
 
 The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within 2%. The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters 3.8 times more. The noiseless delay from the photon to ``out`` is 5.0 ns in ToT mode, and in timing mode a 1-photon event at code +1 does not switch ``out`` at all. The comparator is rebuilt with the timing path's second part, and the study is repeated on it.
 
-The run took 676 s on one core for 200 ToT-mode events and 200 trailing edges, on a machine shared with other work at a load of 6 to 10 on 8 cores.
+The run took 676 s on one core for 200 ToT-mode events and 200 trailing edges, on a machine shared with other work at a load of about 5 to 10 on 8 cores.
 
 Extracted netlist
 -----------------
