@@ -8,7 +8,7 @@ Method
 
 A first ngspice run holds the static work. It takes the operating point of each mode, then forces the anode through 1 ohm and ramps it at 1 mV/us from 1 mV below its rest to 4 mV above. The anode and the decision node at the instant ``out`` crosses half supply give the static trip levels, and the sign of the node's move from rest to trip orients it, so that it rises toward the trip in every event. A DC sweep is not used, because the SiPM model's avalanche switch sits in its hysteresis band at rest and made every sweep point take about 50 Newton iterations. On the schematic at tt the ramp puts the anode trip 30 uV above a DC sweep's. The same run fires a noiseless photon in timing mode for 200 ns and in ToT mode for 35 ns, which gives the crossing instant, the slope (a centred difference over 100 ps) and, in timing mode, the fall of ``out``. One more at code 0 for 1 us gives the instant at which ``out`` falls in ToT mode.
 
-A second ngspice run holds all the events. Each event is its own ``tran`` from its own operating point, which ngspice finds from the ToT-mode node set in 6 (ToT mode) to 34 (timing mode) iterations on the extracted cell, with the group's static offset as a DC value. Each noise group has one XSPICE ``filesource`` table in which every event has a fresh segment, and ``altermod`` moves the table's time offset and amplitude offset before each event. The first sample of every segment is zero, so that the operating point sees the static offset alone. A table is read only where the time step is at most its own step, so ``tran`` runs with that step as its largest.
+A second ngspice run holds all the events. Each event is its own ``tran`` from its own operating point, which ngspice finds from the ToT-mode node set in 6 (ToT mode) to 34 (timing mode) iterations on the extracted cell, with the group's static offset as a DC value. Each noise group has one XSPICE ``filesource`` table in which every event has a fresh segment, and ``altermod`` moves the table's time offset and amplitude offset before each event. The first sample of every segment is zero, so that the operating point sees the static offset alone. ngspice reads a table only at its own time points and sets no breakpoints for it, so a longer time step aliases the noise (a 100 ps table into 2 kOhm and 2 pF read 520 uV rms at a 1 ns step against 222 uV at 100 ps), and ``tran`` runs with the table's step as its largest.
 
 .. list-table::
    :header-rows: 1
