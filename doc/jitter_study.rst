@@ -86,42 +86,65 @@ The arrival times of each mode are saved as ``arrivals_<mode>.txt`` in the bench
 Acceptance study
 ----------------
 
-The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the decision node within 25%, with 200 events on the schematic at tt. The study ran as ``python3 doc/jitter_study.py FOLDER`` at commit 9bf598f (small flavour, seed 1, stand-in noise) and does not pass.
+The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the decision node within 25%, with 200 events on the schematic at tt. The study ran as ``python3 doc/jitter_study.py FOLDER`` for the small flavour at commit 9bf598f and with ``--flavour large`` at commit f5a8f39, whose bench differs only in the length of the timing-mode events (seed 1, stand-in noise). It does not pass for either flavour.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (schematic, tt, 200 events)
-     - timing mode
-     - ToT mode
+   * - figure (schematic, tt, 200 events a mode)
+     - small, timing
+     - small, ToT
+     - large, timing
+     - large, ToT
    * - events fired
      - noiseless event does not fire, not run
+     - 200
+     - 200
      - 200
    * - jitter at ``out``
      -
      - 239.5 ps
+     - 371.3 ps
+     - 199.5 ps
    * - sigma_v at the decision node
      -
      - 450 uV
+     - 441 uV
+     - 443 uV
    * - slope at the static trip level
      -
      - 7.13 mV/ns
+     - 5.86 mV/ns
+     - 6.43 mV/ns
    * - sigma_v over the slope
      -
      - 63.1 ps
+     - 75.1 ps
+     - 68.9 ps
    * - decision node's own crossings
      -
      - 64.2 ps
+     - 78.9 ps
+     - 69.9 ps
    * - ratio of ``out`` to sigma_v over the slope
      -
      - 3.80
+     - 4.94
+     - 2.90
+   * - noiseless delay from the photon to ``out``
+     -
+     - 5.0 ns
+     - 6.0 ns
+     - 5.1 ns
    * - extra pulses on 200 trailing edges
      -
      - 0
+     -
+     - 0
 
-The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within 2%. The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters 3.8 times more. The noiseless delay from the photon to ``out`` is 5.0 ns in ToT mode, and in timing mode a 1-photon event at code +1 does not switch ``out`` at all. The comparator is rebuilt with the timing path's second part, and the study is repeated on it.
+The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within 5% in every case. The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters 2.9 to 4.9 times more. In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at all. The comparator is rebuilt with the timing path's second part, and the study is repeated on it.
 
-The run took 676 s on one core for 200 ToT-mode events and 200 trailing edges, on a machine shared with other work at a load of about 5 to 10 on 8 cores.
+The small flavour's run took 676 s on one core for 200 ToT-mode events and 200 trailing edges, and the large flavour's 879 s with its 200 timing-mode events as well, on a machine shared with other work at a load of about 4 to 10 on 8 cores.
 
 Extracted netlist
 -----------------
