@@ -142,7 +142,7 @@ The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the 
      -
      - 0
 
-The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within 5% in every case. The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters 2.9 to 4.9 times more. In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at all. The comparator is rebuilt with the timing path's second part, and the study is repeated on it.
+The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within 6% in every case (5.1% at most, large flavour in timing mode). The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters 2.9 to 4.9 times more. In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at all. The comparator is rebuilt with the timing path's second part, and the study is repeated on it.
 
 The small flavour's run took 676 s on one core for 200 ToT-mode events and 200 trailing edges, and the large flavour's 879 s with its 200 timing-mode events as well, on a machine shared with other work at a load of about 4 to 10 on 8 cores.
 
