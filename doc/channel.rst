@@ -43,7 +43,7 @@ Ports
 Circuit
 -------
 
-A symmetric OTA servo drives an NMOS follower (20 uA) whose source, the node ``fs``, carries a sink of the same current and rests at ``vbl``. In timing mode a 16 um low-threshold switch joins ``fs`` to the anode. It carries no DC current. In ToT mode that switch is open and two switches join ``fs`` to the anode instead: the hold switch (0.42 um by 1 um), closed whenever the ToT sink is off, and the restore switch (1.5 um), closed while ``out`` is blanked after each pulse. The servo senses ``fs`` in both modes, so it sees nothing of a pulse, and the follower's gate stays where it was when the mode changes.
+A symmetric OTA servo drives an NMOS follower (20 uA) whose source, the node ``fs``, carries a sink of the same current and rests at ``vbl``. The servo is slow on purpose: a 0.25 uA tail, its two branch currents mirrored 10 to 1 onto the follower's gate by 8 um devices, and 1.8 pF of MIM on that gate give a loop of a few tens of kHz, so that the servo puts 23 to 30 uV rms on the anode from 100 kHz up (schematic, ``doc/probes/servo_noise.rst``). At 1 MHz the anode sees the follower alone. In timing mode a 16 um low-threshold switch joins ``fs`` to the anode. It carries no DC current. In ToT mode that switch is open and two switches join ``fs`` to the anode instead: the hold switch (0.42 um by 1 um), closed whenever the ToT sink is off, and the restore switch (1.5 um), closed while ``out`` is blanked after each pulse. The servo senses ``fs`` in both modes, so it sees nothing of a pulse, and the follower's gate stays where it was when the mode changes.
 
 The ToT sink is a 5-bit offset DAC of unit NMOS mirrors (L = 2 um) on the node ``md``. I0 is (Q1 - C_slow Vth) / 180 ns at threshold code +2, and the step is I0 over a whole number of units, so that code 31 gives a 1-photon ToT of 11 ns by the sizer's model with a 5 ns decision delay. While ``out`` is high the DAC's current is steered into the anode, break before make, and otherwise into a small dump follower whose gate is the clamp's own, so that ``md`` stays near the anode's rest and brings little charge when it steers back. A keeper of I0 on the dump follower stops its source from floating up while the sink is on the anode. The steering switch is as wide as the restore switch plus two thirds of the hold switch's gate area, so that its charge and theirs, as they close when it opens, cancel at the anode (``doc/probes/steering.rst``). A one-shot of about 100 ns after each pulse blanks ``out`` while the restore switch drains what is left above rest.
 
@@ -135,6 +135,65 @@ From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` 
 The comparator's fall delay at the slow slope of a ToT pulse is 12 to 17 ns on the schematic at tt, which is most of the 16 ns that code 31 allows. The kick bench prints the steering delay, from ``out`` falling to the sink letting go, beside the kick. The ToT, two-photon, kick, toggle, step and threshold benches run at vbl 0.30 V only.
 
 DRC is clean in the kit's decks and LVS matches every device and the 19 ports in both flavours. The sign-off does not run antenna rules. The five planted faults of ``signoff/channel.toml`` are caught on the small flavour; on the large one ``c_in_tenth`` cannot be judged while the step row misses at fast_cold without it.
+
+Noise
+-----
+
+The ``noise`` bench runs ``.noise`` of the channel at rest at threshold code +1 in both modes, from 100 kHz to 10 GHz, and sums the devices' spectra by origin. The anode group holds the follower, the sinks, the switches, the bias and the SiPM's resistors, and the reference group the replica follower and sink, the threshold resistor and the threshold DAC. The kit's poly resistors are silent in ``.noise``, so the bench replaces the threshold resistor by a linear resistor of the value that the kit's model has at that operating point (31.9 kOhm at tt). The first-stage output is the comparator's differential pair of drains, which is also its last linear node today.
+
+Extracted small flavour at tt, timing mode, rms in uV, from ``signoff sim signoff/channel.toml noise --corner tt`` at commit 463151d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - at the anode
+     - at the reference node
+     - at the first-stage output
+   * - anode
+     - 67.3
+     - 13.3
+     - 121.1
+   * - reference
+     - 1.1
+     - 46.8
+     - 104.6
+   * - anode servo
+     - 24.6
+     - 0.4
+     - 54.5
+   * - replica servo
+     - 0.8
+     - 25.1
+     - 55.8
+   * - comparator
+     - 3.7
+     - 3.5
+     - 309.4
+   * - total
+     - 71.8
+     - 54.9
+     - 357.0
+
+The reference group's 46.8 uV is the 2 pF node's kT/C (45.5 uV). Each servo's share at its own node, the ``servo_noise`` row, is the larger of both modes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - tt
+     - slow_hot
+     - fast_cold
+   * - small
+     - 25.1 uV
+     - 18.6 uV
+     - 33.2 uV
+   * - large
+     - 25.1 uV
+     - 18.6 uV
+     - 33.1 uV
+
+The comparator's own noise is most of what reaches its first-stage output.
 
 Static hysteresis
 -----------------
