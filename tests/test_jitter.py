@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from sanfrontsizer import spice
-from sanfrontsizer.measure import histogram, jitter, noise_standin
+from sanfrontsizer.measure import histogram, jitter, noise
 
 CASES = "tests/cases"
 RECORD = {"nodes": {"decision": ["xcomp.pa", "xcomp.pb"], "first_stage": ["xcomp.pa", "xcomp.pb"]}}
@@ -172,7 +172,7 @@ def test_plan_places_the_tails_around_the_fall():
 def test_concatenated_tables_rise_and_start_each_event_at_zero(tmp_path):
     plan = jitter.Plan(2, 100e-9, ["tot"])
     density = [{"group": "anode", "unit": "A", "white": 1e-22, "flicker": 0.0}]
-    tables = [noise_standin.tables(density, index, entry["count"], entry["stop"] - entry["noise"], entry["step"], tmp_path / entry["name"])
+    tables = [noise.tables(density, index, entry["count"], entry["stop"] - entry["noise"], entry["step"], tmp_path / entry["name"])
               for index, entry in enumerate(plan.sets)]
     jitter.concatenate(plan, tables, ["anode"], tmp_path)
     table = np.loadtxt(tmp_path / "noise_anode.txt")
@@ -180,21 +180,6 @@ def test_concatenated_tables_rise_and_start_each_event_at_zero(tmp_path):
     for entry in plan.sets:
         for base in entry["bases"]:
             assert np.interp(base + entry["noise"], table[:, 0], table[:, 1]) == 0.0
-
-
-def test_standin_segment_and_static_offset_against_hand_values():
-    density = {"group": "anode", "unit": "A", "white": 1e-22, "flicker": 0.0}
-    step = 100e-12
-    values = np.concatenate([noise_standin.segment(density, np.random.default_rng(index), 4001, step) for index in range(20)])
-    assert np.std(values) == pytest.approx(math.sqrt(1e-22 / (2 * step)), rel=0.05)
-    assert noise_standin.static_sigma(density, 1e-6) == pytest.approx(math.sqrt(1e-22 * (1e6 - 1e3)))
-    flat = dict(density, transfer=[[1e3, 1e10], [2e3, 2e3]])
-    assert noise_standin.static_sigma(flat, 1e-6) == pytest.approx(math.sqrt(1e-22 * (1e6 - 1e3)), rel=1e-3)
-    # one pole at 10 kHz: 10 kHz times (atan 100 - atan 0.1) from 1 kHz to 1 MHz, over the gain at 1 kHz squared
-    frequency = np.geomspace(1e3, 1e10, 2000)
-    pole = dict(density, transfer=[frequency.tolist(), (1 / np.sqrt(1 + (frequency / 1e4) ** 2)).tolist()])
-    hand = 1e4 * (math.atan(100) - math.atan(0.1)) * (1 + 0.01)
-    assert noise_standin.static_sigma(pole, 1e-6) == pytest.approx(math.sqrt(1e-22 * hand), rel=0.01)
 
 
 def test_filesource_follows_the_time_and_amplitude_offsets(tmp_path):

@@ -9,7 +9,8 @@ import numpy as np
 
 from .. import benches, netlist, spice
 from ..sizing import SizingError
-from . import noise_standin as noise
+from ..layout.netlist import LayoutError
+from . import noise
 from .tot import crossings
 
 EVENTS = 100
@@ -277,7 +278,7 @@ def concatenate(plan, tables, groups, folder):
             for base, event in zip(entry["bases"], events):
                 if group not in event:
                     raise JitterError(f"{entry['name']}: an event has no noise table for {group}")
-                path, offset = event[group]
+                path, offset = event[group]["file"], event[group]["offset"]
                 data = np.loadtxt(path, ndmin=2)
                 if data.shape[1] != 2 or not np.all(np.isfinite(data)) or data[0, 0] != 0 or not math.isfinite(offset):
                     raise JitterError(f"{Path(path).name}: a noise table must hold finite time and value from time 0")
@@ -295,16 +296,14 @@ def concatenate(plan, tables, groups, folder):
 
 def event_deck(header, netlist_text, record, probes, vdd, temp, plan, tables, models, operating):
     """Every event of every set in one run, each from its own operating point with its static offsets"""
-    definitions = [f'.model {model} filesource (file="noise_{group}.txt" amploffset=[0] amplscale=[1] timeoffset=0 '
-                   "timescale=1 timerelative=false amplstep=false)" for group, model in models.items()]
     lines = [f"jitter events of {record['cell']}", header, f".temp {temp}", netlist_text, source(record, vdd, 0),
-             photon(record), nodeset(operating), *definitions, ".control", "set num_threads=1", "set wr_singlescale"]
+             photon(record), nodeset(operating), ".control", "set num_threads=1", "set wr_singlescale"]
     for entry, events in zip(plan.sets, tables):
         lines.append(benches.set_code(mode=entry["mode"]))
         vectors = "v(out)" if entry["name"] == "tail" else f"v(out) {probes.vectors()}"
         for index, (base, event) in enumerate(zip(entry["bases"], events)):
             for group, model in models.items():
-                lines += [f"altermod @{model}[timeoffset] = {-base:.15e}", f"altermod @{model}[amploffset] = {event[group][1]:.9e}"]
+                lines += [f"altermod @{model}[timeoffset] = {-base:.15e}", f"altermod @{model}[amploffset] = {event[group]['offset']:.9e}"]
             lines += [f"tran {entry['step'] / 10:.3g} {entry['stop']:.6g} 0 {entry['step']:.3g}",
                       f"wrdata {entry['name']}_{index}.txt {vectors}"]
     lines += [".endc", ".end"]
@@ -443,8 +442,9 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
                              entry["count"], entry["stop"] - entry["noise"], entry["step"], folder / f"tables_{entry['name']}")
               for entry in plan.sets]
     concatenate(plan, tables, groups, folder)
-    models = {group: f"sfs_noise_{group}" for group in groups}
-    inserted = sources.insert(netlist_text, record, models)
+    # insert() places each group's filesource with its model, named noise_<group>, at the top level
+    inserted = sources.insert(netlist_text, record, {group: f'filesource file="noise_{group}.txt"' for group in groups})
+    models = {group: f"noise_{group}" for group in groups}
     events_started = clock.monotonic()
     # ToT mode's operating point is the node set: started from timing mode's, a few ToT-mode events at tt on the
     # schematic converged to a root with out high
@@ -492,10 +492,9 @@ def main():
     except KeyError as error:
         print(f"jitter: environment variable {error} is not set", file=sys.stderr)
         return 1
-    except (JitterError, noise.StandinError, spice.SimulationError, SizingError, ValueError) as error:
+    except (JitterError, noise.NoiseError, spice.SimulationError, SizingError, LayoutError, ValueError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
-    print(f"noise sources: {noise.__name__.rsplit('.', 1)[-1]}")
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
     for error in errors:
