@@ -44,7 +44,12 @@ A second ngspice run holds all the events. Each event is its own ``tran`` from i
 
 A single ToT set at code 0 would need the 200 ps step over the whole 400 ns run, about 2000 time points an event, against about 175 and 400 in the two sets. Two sets cost less than half as much, so the ToT-mode arrival times and the trailing edges come from separate events at the same codes. A mode whose noiseless event does not fire fails the bench with that reason, and its noisy set is not run. The seed is ``SIGNOFF_SEED``, or 1 when it is not set, and each set draws from its own stream of it.
 
-The noise sources come from three calls: ``densities`` for each mode, ``insert`` into the netlist text, and ``tables`` for each set. Until the noise split by origin group is on this branch, a stand-in (``sanfrontsizer.measure.noise_standin``) answers them with one white current into the anode port, at the density that gives 200 uV rms at the anode from 1 kHz to 10 GHz (its ``.ac`` impedance in each mode). Its static offset covers 1 kHz to one over the segment's length, weighted by the anode impedance and referred back through its value at 1 kHz, because a DC current moves the anode by the DC impedance while the band's noise falls off above the anode's pole. In ToT mode on the schematic at tt only about 54 uV rms of the 200 uV lies above one over the 35 ns run, and the rest reaches the events as the offset.
+The noise sources come from the noise bench's three calls: ``densities`` for each mode, ``insert``, which places each group's filesource inside the cell and its model (``noise_<group>``) at the top level, and ``tables`` for each set. Every figure in the tables below was measured before those calls were on this branch, with a stand-in that answered them with one white current into the anode port, at the density that gave 200 uV rms at the anode from 1 kHz to 10 GHz (its ``.ac`` impedance in each mode). The stand-in weighted its static offset by the anode impedance and referred it back through its value at 1 kHz. In ToT mode on the schematic at tt only about 54 uV rms of its 200 uV lay above one over the 35 ns run, and the rest reached the events as the offset.
+
+Static offsets
+--------------
+
+A static offset acts through the circuit's DC response, while the noise it stands for, from 1 kHz up to one over the run, reaches the decision node through the response at those frequencies. For a source whose response falls well before the run's reach, an offset drawn from the source density alone is far too large. The noise bench fits each servo's group as a voltage in series with the servo's input, with a white density of about 1.4e-13 V^2/Hz in ToT mode (both servos) and in timing mode (replica servo), so that the servo's wideband output noise is reproduced through its slow loop. ``tables`` draws the offset from that density up to 1/35 ns, about 2 mV rms, and the servo passes it to the anode or the reference node one to one at DC, against the static trip of about 1.85 mV above rest and a few tens of uV of servo noise at those nodes. At commit 40a7c14, the first with the noise bench's sources, ``signoff sim signoff/channel.toml jitter --corner tt`` on the extracted small flavour failed with 33 of 100 ToT-mode events that started with ``out`` high or did not fire, and 12 of 100 trailing edges that started with ``out`` high. Among the first 90 ToT-mode events, those that fired arrived 3 to 32 ns after the start of the run. The bench took 625 s (10 min 36 s in ``signoff sim``) with five sources in place of one. The offsets must be weighted by each group's response from its source to the node it is referred at, as the stand-in did, before the bench's figures mean anything.
 
 Figures
 -------
