@@ -49,7 +49,7 @@ The noise sources come from the noise bench's three calls: ``densities`` for eac
 Static offsets
 --------------
 
-A static offset acts through the circuit's DC response, while the noise it stands for, from 1 kHz up to one over the run, reaches the decision node through the response at those frequencies. For a source whose response falls well before the run's reach, an offset drawn from the source density alone is far too large. The noise bench fits each servo's group as a voltage in series with the servo's input, with a white density of about 1.4e-13 V^2/Hz in ToT mode (both servos) and in timing mode (replica servo), so that the servo's wideband output noise is reproduced through its slow loop. ``tables`` draws the offset from that density up to 1/35 ns, about 2 mV rms, and the servo passes it to the anode or the reference node one to one at DC, against the static trip of about 1.85 mV above rest and a few tens of uV of servo noise at those nodes. At commit 40a7c14, the first with the noise bench's sources, ``signoff sim signoff/channel.toml jitter --corner tt`` on the extracted small flavour failed with 33 of 100 ToT-mode events that started with ``out`` high or did not fire, and 12 of 100 trailing edges that started with ``out`` high. Among the first 90 ToT-mode events, those that fired arrived 3 to 32 ns after the start of the run. The bench took 625 s (10 min 36 s in ``signoff sim``) with five sources in place of one. The offsets must be weighted by each group's response from its source to the node it is referred at, as the stand-in did, before the bench's figures mean anything.
+A static offset acts through the circuit's DC response, while the noise it stands for, from 1 kHz up to one over the run, reaches the decision node through the response at those frequencies. For a source whose response falls well before the run's reach, an offset drawn from the source density alone is far too large. The noise bench fits each servo's group as a voltage in series with the servo's input, with a white density of about 1.4e-13 V^2/Hz in ToT mode (both servos) and in timing mode (replica servo), so that the servo's wideband output noise is reproduced through its slow loop. ``tables`` draws the offset from that density up to 1/35 ns, about 2 mV rms, and the servo passes it to the anode or the reference node one to one at DC, against the static trip of about 1.85 mV above rest and a few tens of uV of servo noise at those nodes. At commit 40a7c14, the first with the noise bench's sources, ``signoff sim signoff/channel.toml jitter --corner tt`` on the extracted small flavour failed with 33 of 100 ToT-mode events that started with ``out`` high or did not fire, and 12 of 100 trailing edges that started with ``out`` high. Among the first 90 ToT-mode events, out rose in some before the photon and in the rest up to 22 ns after it. The bench took 625 s (10 min 36 s in ``signoff sim``) with five sources in place of one. The offsets must be weighted by each group's response from its source to the node it is referred at, as the stand-in did, before the bench's figures mean anything.
 
 Figures
 -------
