@@ -382,7 +382,7 @@ def summary(name, faults, count):
     return f"{name}: {len(faults)} of {count} events failed, first {faults[0]}"
 
 
-def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, root=Path("."), sources=noise):
+def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, root=Path(".")):
     """Run the static and event decks; returns (figures, errors), and an error list that is not empty fails the bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -430,7 +430,8 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     plan = Plan(count, falling[0] - PHOTON, [name for name in MODES if name in quiet], timing_fall)
     if "timing" in quiet:
         result["timing_stop_ns"] = plan.sets[0]["stop"] * 1e9
-    densities = [sources.densities(header, netlist_text, record, vdd, temp, mode, folder / f"density_{name}")
+    schematic = noise.schematic_text(record, root=root)
+    densities = [noise.densities(header, netlist_text, record, vdd, temp, mode, folder / f"density_{name}", schematic, root)
                  for mode, name in enumerate(MODES)]
     groups = sorted(density["group"] for density in densities[0])
     if groups != sorted(density["group"] for density in densities[1]):
@@ -438,12 +439,12 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     for name, listed in zip(MODES, densities):
         for density in listed:
             result[named(f"white_{density['group']}", name)] = density["white"]
-    tables = [sources.tables(densities[entry["mode"]], seed_of(seed, SETS.index(entry["name"])),
+    tables = [noise.tables(densities[entry["mode"]], seed_of(seed, SETS.index(entry["name"])),
                              entry["count"], entry["stop"] - entry["noise"], entry["step"], folder / f"tables_{entry['name']}")
               for entry in plan.sets]
     concatenate(plan, tables, groups, folder)
     # insert() places each group's filesource with its model, named noise_<group>, at the top level
-    inserted = sources.insert(netlist_text, record, {group: f'filesource file="noise_{group}.txt"' for group in groups})
+    inserted = noise.insert(netlist_text, record, {group: f'filesource file="noise_{group}.txt"' for group in groups}, schematic)
     models = {group: f"noise_{group}" for group in groups}
     events_started = clock.monotonic()
     # ToT mode's operating point is the node set: started from timing mode's, a few ToT-mode events at tt on the
