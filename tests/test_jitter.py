@@ -166,7 +166,7 @@ def test_plan_places_the_tails_around_the_fall():
     bases = [base for entry in plan.sets for base in entry["bases"]]
     assert all(later > earlier for earlier, later in zip(bases, bases[1:]))
     assert plan.sets[0]["stop"] == pytest.approx(jitter.PHOTON + jitter.WINDOW)
-    assert jitter.Plan(3, 240e-9, timing_fall=80e-9).sets[0]["stop"] == pytest.approx(jitter.PHOTON + 120e-9)
+    assert jitter.Plan(3, 240e-9, timing_fall=80e-9).sets[0]["stop"] == pytest.approx(jitter.PHOTON + jitter.STRETCH * 80e-9)
 
 
 def test_concatenated_tables_rise_and_start_each_event_at_zero(tmp_path):
@@ -179,7 +179,7 @@ def test_concatenated_tables_rise_and_start_each_event_at_zero(tmp_path):
     assert np.all(np.diff(table[:, 0]) > 0)
     for entry in plan.sets:
         for base in entry["bases"]:
-            assert np.interp(base + entry["noise"], table[:, 0], table[:, 1]) == 0.0
+            assert np.interp(base + entry["noise"], table[:, 0], table[:, 1]) == pytest.approx(0.0, abs=1e-15)
 
 
 def test_filesource_follows_the_time_and_amplitude_offsets(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import benches, netlist, spice
+from .. import benches, netlist, pdk, spice
 from ..sizing import SizingError
 from ..layout.netlist import LayoutError
 from . import noise
@@ -22,20 +22,21 @@ SETS = (*MODES, "tail")
 
 # every event starts from its operating point; the photon waits until the wideband noise has filled the anode pole
 PHOTON = 10e-9
-WINDOW = 25e-9
+WINDOW = 20e-9
 STEP = 200e-12
 
-# out must fall in every timing-mode event, so each runs half as long again as the noiseless pulse took to fall;
+# out must fall in every timing-mode event, so each runs a quarter as long again as the noiseless pulse took to fall;
 # with 10 ns of margin the large flavour's noisy pulses fell up to 9 ns later than the noiseless one
 QUIET_TIMING = 200e-9
-STRETCH = 1.5
+STRETCH = 1.25
 
-# code-0 trailing edges: noise from shortly before the noiseless fall to past the re-trigger blanking
+# code-0 trailing edges: noise from shortly before the noiseless fall to past the re-trigger blanking (100 to 117 ns),
+# at a step that holds the noise up to about the first stage's bandwidth
 QUIET_STOP = 1e-6
 QUIET_STEP = 2e-9
 TAIL_BEFORE = 30e-9
-TAIL_AFTER = 150e-9
-TAIL_STEP = 1e-9
+TAIL_AFTER = 130e-9
+TAIL_STEP = 2e-9
 
 # static trip: the anode forced through 1 ohm and ramped from below its rest to above the threshold; a DC sweep
 # converges slowly with the avalanche switch of the SiPM model in its hysteresis band
@@ -431,8 +432,10 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     if "timing" in quiet:
         result["timing_stop_ns"] = plan.sets[0]["stop"] * 1e9
     schematic = noise.schematic_text(record, root=root)
-    densities = [noise.densities(header, netlist_text, record, vdd, temp, mode, folder / f"density_{name}", schematic, root)
-                 for mode, name in enumerate(MODES)]
+    analysed = noise.analyse(header, netlist_text, record, vdd, temp, folder / "density", MODES, schematic, root,
+                             start=noise.OFFSET_START)
+    analyses = [analysed[noise.mode_of(mode)] for mode in range(len(MODES))]
+    densities = [analysis["densities"] for analysis in analyses]
     groups = sorted(density["group"] for density in densities[0])
     if groups != sorted(density["group"] for density in densities[1]):
         raise JitterError("the two modes give different noise groups")
@@ -442,6 +445,17 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     tables = [noise.tables(densities[entry["mode"]], seed_of(seed, SETS.index(entry["name"])),
                              entry["count"], entry["stop"] - entry["noise"], entry["step"], folder / f"tables_{entry['name']}")
               for entry in plan.sets]
+
+    # the noise below each window's reach is one offset an event at the comparator's input, from the whole channel's
+    # noise at the decision node; the servos would cancel a DC offset at their own nodes
+    for entry, drawn in zip(plan.sets, tables):
+        spread = noise.low_offset(analyses[entry["mode"]], entry["stop"] - entry["noise"])
+        result[f"offset_{entry['name']}_uv"] = spread * 1e6
+        draw = np.random.default_rng(seed_of(seed, len(SETS) + SETS.index(entry["name"])))
+        for event in drawn:
+            for group in event:
+                event[group]["offset"] = 0.0
+            event["comparator"]["offset"] = float(draw.normal(0.0, spread))
     concatenate(plan, tables, groups, folder)
     # insert() places each group's filesource with its model, named noise_<group>, at the top level
     inserted = noise.insert(netlist_text, record, {group: f'filesource file="noise_{group}.txt"' for group in groups}, schematic)
@@ -482,25 +496,53 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
     return result, errors
 
 
-def main():
-    try:
-        header = f'.include "{os.environ["SIGNOFF_HEADER"]}"'
-        seed_text = os.environ.get("SIGNOFF_SEED", "").strip()
-        if seed_text and not seed_text.isdigit():
-            raise JitterError(f"SIGNOFF_SEED {seed_text!r} is not a whole number")
-        result, errors = measure(header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
-                                 float(os.environ["SIGNOFF_TEMP"]), seed=int(seed_text) if seed_text else SEED)
-    except KeyError as error:
-        print(f"jitter: environment variable {error} is not set", file=sys.stderr)
-        return 1
-    except (JitterError, noise.NoiseError, spice.SimulationError, SizingError, LayoutError, ValueError) as error:
-        print(f"jitter: {error}", file=sys.stderr)
-        return 1
+# corners of the specification, for a run outside sign-off
+CORNERS = {"tt": ("tt", 27, 1.2, "typical"), "slow_hot": ("ss", 85, 1.14, "high"), "fast_cold": ("ff", -40, 1.26, "low")}
+
+
+def outside(argv):
+    """python3 -m sanfrontsizer.measure.jitter CORNER NETLIST FOLDER [SEED]: the bench on a netlist at one corner."""
+    if len(argv) not in (3, 4) or argv[0] not in CORNERS:
+        raise JitterError(f"usage: python3 -m sanfrontsizer.measure.jitter {{{','.join(CORNERS)}}} NETLIST FOLDER [SEED]")
+    process, temp, vdd, passives = CORNERS[argv[0]]
+    if len(argv) == 4 and not argv[3].isdigit():
+        raise JitterError(f"seed {argv[3]!r} is not a whole number")
+    header = f".param vdd={vdd:g}\n{pdk.model_header(process, passives, passives)}"
+    return measure(header, argv[1], argv[2], vdd, temp, seed=int(argv[3]) if len(argv) == 4 else SEED)
+
+
+def report(result, errors):
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
     for error in errors:
         print(f"jitter: {error}", file=sys.stderr)
     return 1 if errors else 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        try:
+            return report(*outside(argv))
+        except (JitterError, noise.NoiseError, spice.SimulationError, SizingError, LayoutError, ValueError, pdk.PdkError) as error:
+            print(f"jitter: {error}", file=sys.stderr)
+            return 1
+    try:
+        settings = {name: os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP")}
+    except KeyError as error:
+        print(f"jitter: environment variable {error} is not set", file=sys.stderr)
+        return 1
+    try:
+        header = f'.include "{settings["HEADER"]}"'
+        seed_text = os.environ.get("SIGNOFF_SEED", "").strip()
+        if seed_text and not seed_text.isdigit():
+            raise JitterError(f"SIGNOFF_SEED {seed_text!r} is not a whole number")
+        result, errors = measure(header, settings["NETLIST"], settings["DIR"], float(settings["VDD"]), float(settings["TEMP"]),
+                                 seed=int(seed_text) if seed_text else SEED)
+    except (JitterError, noise.NoiseError, spice.SimulationError, SizingError, LayoutError, ValueError) as error:
+        print(f"jitter: {error}", file=sys.stderr)
+        return 1
+    return report(result, errors)
 
 
 if __name__ == "__main__":

@@ -498,7 +498,7 @@ def outputs(record):
     return list(found.values())
 
 
-def noise_deck(header, text, record, vdd, temp, resistor, where, resistances, modes, flat):
+def noise_deck(header, text, record, vdd, temp, resistor, where, resistances, modes, flat, start=START):
     shared = outputs(record)
     lines = [f"noise of {record['cell']} by group", header, f".temp {temp}",
              f".subckt {LINEAR_RESISTOR} r0 r1 sub", "R0 r0 r1 1e4", ".ends", text,
@@ -508,13 +508,13 @@ def noise_deck(header, text, record, vdd, temp, resistor, where, resistances, mo
     for mode in modes:
         lines += [benches.set_code(mode=MODES[mode]), f"alter @r.xdut.{resistor['path']}.r0[resistance] = {resistances[mode]:.6g}"]
         for names in shared:
-            lines += [f"noise {output_probe(record, names[0], flat)} Vnoise_input dec {PER_DECADE} {START:g} {STOP:g} 1",
+            lines += [f"noise {output_probe(record, names[0], flat)} Vnoise_input dec {PER_DECADE} {start:g} {STOP:g} 1",
                       f"echo total {mode} {names[0]} $&onoise_total", "setplot noise1",
                       f"write {mode}_{names[0]}.raw", "destroy all"]
         for group in GROUPS:
             element = f"{'v' if INJECTION[group][0] == 'gate' else 'i'}.xdut.{where[group] + '.' if where[group] else ''}"
             element += f"{'v' if INJECTION[group][0] == 'gate' else 'i'}noise_{group}"
-            lines += [f"alter @{element}[acmag] = 1", f"ac dec {PER_DECADE} {START:g} {STOP:g}",
+            lines += [f"alter @{element}[acmag] = 1", f"ac dec {PER_DECADE} {start:g} {STOP:g}",
                       f"write {mode}_gain_{group}.raw {probes}", "destroy all", f"alter @{element}[acmag] = 0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -724,7 +724,7 @@ def read_resistances(text, modes, vdd):
     return found
 
 
-def analyse(header, netlist_text, record, vdd, temp, folder, modes=tuple(MODES), schematic=None, root=Path(".")):
+def analyse(header, netlist_text, record, vdd, temp, folder, modes=tuple(MODES), schematic=None, root=Path("."), start=START):
     """Noise of every group at every output, and each group's fitted source, for each mode."""
     modes = [mode_of(mode) for mode in modes]
     folder = Path(folder)
@@ -741,12 +741,12 @@ def analyse(header, netlist_text, record, vdd, temp, folder, modes=tuple(MODES),
     replaced[resistor["index"]] = " ".join(linear_resistor(lines, resistor))
     placed, where = place("\n".join(replaced), record, {group: "dc 0 ac 0" for group in GROUPS}, schematic_text(record, schematic, root) if flat else None)
     run = folder / "noise"
-    text, _ = spice.run(noise_deck(header, placed, record, vdd, temp, resistor, where, resistances, modes, flat), run, name="noise")
+    text, _ = spice.run(noise_deck(header, placed, record, vdd, temp, resistor, where, resistances, modes, flat, start), run, name="noise")
     totals = read_totals(text, modes, record)
 
     results = {}
     for mode in modes:
-        result = {"resistance": resistances[mode], "powers": {}, "totals": {}, "spectra": {}, "densities": []}
+        result = {"resistance": resistances[mode], "powers": {}, "totals": {}, "spectra": {}, "densities": [], "gains": {}}
         spectra = {}
         for names in outputs(record):
             vectors = read_raw(run / f"{mode}_{names[0]}.raw")
@@ -768,7 +768,8 @@ def analyse(header, netlist_text, record, vdd, temp, folder, modes=tuple(MODES),
                 response = values if index == 0 else response - values
             if not numpy.allclose(vectors["frequency"].real, frequency, rtol=1e-9):
                 raise NoiseError(f"{mode} mode: the {group} response is not on the noise frequencies")
-            white, flicker = fit(frequency, spectra[output][group], numpy.abs(response) ** 2)
+            result["gains"][group] = numpy.abs(response) ** 2
+            white, flicker = fit(frequency, spectra[output][group], result["gains"][group])
             result["densities"].append({"group": group, "unit": "V" if INJECTION[group][0] == "gate" else "A",
                                         "white": white, "flicker": flicker})
         results[mode] = result
@@ -781,6 +782,31 @@ def densities(header, netlist_text, record, vdd, temp, mode, folder, schematic=N
     """Each group's source as {"group", "unit", "white", "flicker"}: density white + flicker/f, in unit^2/Hz."""
     mode = mode_of(mode)
     return analyse(header, netlist_text, record, vdd, temp, folder, (mode,), schematic, root)[mode]["densities"]
+
+
+def sources(header, netlist_text, record, vdd, temp, mode, folder, window, schematic=None, root=Path(".")):
+    """Each group's source, as densities() gives it, and the rms of the channel's noise below a window's reach referred
+    to the comparator's input: all groups' noise at the decision node from OFFSET_START to 1/window, over the gain from
+    the comparator's source at the lowest frequency.
+
+    A static offset drawn from a group's own density would act through the circuit's DC response, which the servos
+    cancel at the anode and the reference node, so it is drawn once for the whole channel at the comparator's input.
+    """
+    mode = mode_of(mode)
+    result = analyse(header, netlist_text, record, vdd, temp, folder, (mode,), schematic, root, start=OFFSET_START)[mode]
+    return result["densities"], low_offset(result, window)
+
+
+def low_offset(result, window):
+    frequency, power = result["spectra"]["decision"]
+    gain = result["gains"]["comparator"]
+    top = 1 / window
+    if not frequency[0] < top <= frequency[-1]:
+        raise NoiseError(f"a window of {window:g} s reaches {top:g} Hz, outside the sweep of {frequency[0]:g} to {frequency[-1]:g} Hz")
+    if not gain[0] > 0:
+        raise NoiseError("the comparator's source does not reach the decision node")
+    below_top = band(frequency, power, frequency[0]) - band(frequency, power, top)
+    return math.sqrt(max(below_top, 0.0) / gain[0])
 
 
 # time series
