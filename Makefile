@@ -2,7 +2,7 @@ PYTHON ?= python3
 FLAVOUR ?= small
 FLAVOURS = small large
 
-.PHONY: all install tables build build-all extract test ring-check signoff clean
+.PHONY: all install tables build build-all extract test ring-check signoff jitter clean
 
 all: install build
 
@@ -27,6 +27,15 @@ extract:
 
 test:
 	$(PYTHON) -m pytest -q
+
+# the jitter bench outside sign-off, on the extracted cells at tt (about 10 to 15 minutes a flavour on one core), and
+# the datasheet's histograms of its ToT-mode arrival times; a bench that fails still leaves the modes it measured
+jitter:
+	for flavour in $(FLAVOURS); do \
+		$(PYTHON) -m sanfrontsizer.measure.jitter tt build/extracted/channel_$$flavour.merged.spice build/jitter/$${flavour}_tt \
+			|| echo "jitter bench of $$flavour failed"; \
+		$(PYTHON) -m sanfrontsizer.measure.histogram build/jitter/$${flavour}_tt/arrivals_tot.txt doc/jitter_$${flavour}_tt.png || exit 1; \
+	done
 
 ring-check:
 	$(PYTHON) -m sanfrontsizer.layout.rings build/layout/*/channel_*.gds

@@ -66,6 +66,11 @@ def test_slope_readout_on_a_ramp(root, probes):
     assert quiet["decision"]["slope"] * 1e-6 == pytest.approx(3.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("rate, fails", [(1e3, False), (0.0, True), (-3e6, True), (float("nan"), True)])
+def test_slope_that_is_not_positive_fails(rate, fails):
+    assert bool(jitter.slope_errors("timing", "decision", rate)) == fails
+
+
 def test_static_trip_and_orientation():
     time = np.linspace(0, 5e-6, 501)
     anode = 0.299 + 1e3 * time

@@ -375,6 +375,13 @@ def tail(folder, count, half):
     return extra, faults
 
 
+def slope_errors(mode, key, rate):
+    """The sigma_v over slope estimate needs a node still rising at its trip level."""
+    if rate > 0:
+        return []
+    return [f"{mode} mode: the {key} node's slope at its static trip level is {rate * 1e-6:.3g} mV/ns, not positive"]
+
+
 def seed_of(seed, index):
     return int(np.random.SeedSequence([seed, index]).generate_state(1)[0])
 
@@ -417,8 +424,7 @@ def measure(header, netlist_path, folder, vdd, temp, seed=SEED, count=EVENTS, ro
         for key, prefix in (("decision", ""), ("first", "first_")):
             rate = quiet[name][key]["slope"]
             result[named(f"{prefix}slope_mv_per_ns", name)] = rate * 1e-6
-            if not rate > 0:
-                errors.append(f"{name} mode: the {key} node's slope at its static trip level is {rate * 1e-6:.3g} mV/ns, not positive")
+            errors += slope_errors(name, key, rate)
     time, out = read_wave(folder / "fall.txt", 2)
     try:
         arrival, _, falling = pulse(time, out, half, PHOTON, must_fall=True)
