@@ -54,7 +54,7 @@ The sizer sizes every transistor from the project's gm/ID tables, trims the DAC 
 Results
 -------
 
-From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` and the same with ``large``, at commit fadc881, on the extracted layout (wiring capacitance, Magic's fingers merged into parallel groups) at tt, slow_hot and fast_cold. Each value is the worst corner, or the range over the corners. Rows marked open are on ``signoff/pending`` with their reasons.
+From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` and the same with ``large``, at commit 40280ca, on the extracted layout (wiring capacitance, Magic's fingers merged into parallel groups) at tt, slow_hot and fast_cold. Each value is the worst corner, or the range over the corners. Rows marked open are on ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -65,24 +65,24 @@ From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` 
      - large
    * - supply current
      - at most 400 uA
-     - 369.9 uA (fast_cold)
-     - 375.5 uA (fast_cold)
+     - 362.9 uA (fast_cold)
+     - 368.5 uA (fast_cold)
    * - 1-photon ToT at code 0
      - 127 to 254 ns
-     - 143.4 to 199.9 ns
-     - 155.1 to 168.5 ns
+     - 142.5 to 198.8 ns
+     - 154.4 to 167.9 ns
    * - 1-photon ToT at code 31
      - at most 16 ns
-     - 11.3 to 17.5 ns (open)
-     - 16.3 to 23.1 ns (open)
+     - 11.4 to 17.6 ns (open)
+     - 16.4 to 23.2 ns (open)
    * - ToT nonlinearity at code 0
      - at most 3 %
-     - 2.25 % (slow_hot)
-     - 1.10 % (fast_cold)
+     - 2.26 % (tt)
+     - 0.98 % (fast_cold)
    * - ToT nonlinearity at code 31
      - at most 3 % (goal)
-     - 1.73 % (fast_cold)
-     - 2.32 % (tt)
+     - 1.77 % (fast_cold)
+     - 2.36 % (fast_cold)
    * - extra pulses over every fired count, codes 0 and 31
      - 0 (own row)
      - 0
@@ -90,23 +90,23 @@ From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` 
    * - second photon's ToT shift, 0.3 to 2 us later
      - at most 10 % (own row)
      - one pulse at 0.3 us at tt and slow_hot (open)
-     - 25.9 % (slow_hot, open)
+     - 35.6 % (slow_hot, open)
    * - charge kicked into the anode as ``out`` falls
      - within 0.1 fC (own row)
-     - -0.49 to -1.08 fC (open)
-     - -0.86 to +0.40 fC (open)
+     - -1.22 to -0.42 fC (open)
+     - -0.66 to +0.41 fC (open)
    * - false pulses later than 40 us after start-up or a mode change
      - 0 (own row)
      - 0
      - 0
    * - smallest and largest threshold step over the 1-photon step
      - 0.2 to 0.5
-     - 0.307 to 0.413
-     - 0.266 to 0.427
+     - 0.294 to 0.462
+     - 0.255 to 0.456
    * - 1-photon step over the sized 5 mV
      - 0.9 to 1.1 (own row)
-     - 0.974 to 1.058
-     - 0.970 to 1.153 (fast_cold open)
+     - 0.970 to 1.054
+     - 0.967 to 1.150 (fast_cold open)
    * - static falling trip at code +1 above rest
      - at least 0.5 mV (own row)
      - 1.75 mV
@@ -117,20 +117,28 @@ From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` 
      - 1.1 uV
    * - headroom above VDSAT, vbl 0.25 to 0.40 V
      - at least 50 mV (own row)
-     - 51.6 mV (slow_hot)
-     - 52.0 mV (slow_hot)
+     - 52.5 mV (slow_hot)
+     - 52.9 mV (slow_hot)
+   * - servo noise at its node, 100 kHz to 10 GHz
+     - at most 50 uV (own row)
+     - 19.0 to 28.6 uV
+     - 19.0 to 28.6 uV
    * - anode impedance at 1 MHz, timing mode
      - at most 3.38 kOhm (own row)
-     - 2.42 kOhm (slow_hot)
-     - 2.49 kOhm (slow_hot)
+     - 3.15 kOhm (slow_hot)
+     - 3.14 kOhm (slow_hot)
+   * - 1-photon jitter
+     - at most 50 ps
+     - not in the sign-off (open, see Jitter)
+     - not in the sign-off (open, see Jitter)
    * - height
      - at most 58.4 um
      - 57.06 um
      - 57.08 um
    * - length
      - at most 300 um (goal)
-     - 443.9 um (open)
-     - 471.6 um (open)
+     - 464.7 um (open)
+     - 487.8 um (open)
 
 The comparator's fall delay at the slow slope of a ToT pulse is 12 to 17 ns on the schematic at tt, which is most of the 16 ns that code 31 allows. The kick bench prints the steering delay, from ``out`` falling to the sink letting go, beside the kick. The ToT, two-photon, kick, toggle, step and threshold benches run at vbl 0.30 V only.
 
@@ -195,10 +203,87 @@ The reference group's 46.8 uV is the 2 pF node's kT/C (45.5 uV). Each servo's sh
 
 The comparator's own noise is most of what reaches its first-stage output.
 
+Jitter
+------
+
+The ``jitter`` bench fires one photon 100 times at threshold code +1 in timing mode and in ToT mode, each event from its operating point with the noise sources of the ``noise`` bench, and times ``out`` at half supply. It also runs 100 code-0 trailing edges with noise and counts extra pulses on them. The bench and its acceptance are described in ``doc/jitter_study.rst``. It is not part of the sign-off yet, because with the comparator as built it takes 12 to 24 minutes a corner on one core, and it runs as ``python3 -m sanfrontsizer.measure.jitter CORNER NETLIST FOLDER`` or ``make jitter``.
+
+Extracted cells, 100 events a set, seed 1, from ``python3 -m sanfrontsizer.measure.jitter CORNER build/extracted/channel_FLAVOUR.merged.spice FOLDER`` at commit f79892e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - small tt
+     - small slow_hot
+     - small fast_cold
+     - large tt
+     - large slow_hot
+     - large fast_cold
+   * - jitter at ``out``, timing mode
+     - does not fire
+     - does not fire
+     - does not fire
+     - 1074 ps
+     - 1079 ps
+     - 917 ps
+   * - jitter at ``out``, ToT mode
+     - 406 ps
+     - 476 ps
+     - 337 ps
+     - 284 ps
+     - 340 ps
+     - 219 ps
+   * - sigma_v over slope at the decision node, ToT mode
+     - 93 ps
+     - 109 ps
+     - 70 ps
+     - 84 ps
+     - 122 ps
+     - 65 ps
+   * - noiseless delay from the photon to ``out``, ToT mode
+     - 11.1 ns
+     - 13.1 ns
+     - 9.5 ns
+     - 10.4 ns
+     - 12.6 ns
+     - 8.5 ns
+   * - static offset at the comparator's input, ToT set
+     - 167 uV
+     - 171 uV
+     - 161 uV
+     - 165 uV
+     - 168 uV
+     - 159 uV
+   * - extra pulses on 100 noisy code-0 trailing edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bench time on one core
+     - 727 s
+     - 728 s
+     - 733 s
+     - 1387 s
+     - 1421 s
+     - 1452 s
+
+In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at any corner, so the bench fails and the timing-mode set is not run. Sigma_v over the slope at the decision node (the first stage's drains) is four to five times smaller than the jitter at ``out``, because the comparator decides in the hysteretic gain stage after that node. Both belong to the comparator, which is rebuilt with the timing path's second part.
+
+.. figure:: jitter_small_tt.png
+
+   Arrival times at ``out`` about their mean, small flavour, extracted, tt, ToT mode, 100 events (the run above, drawn by ``python3 -m sanfrontsizer.measure.histogram``; ``make jitter`` redraws it).
+
+.. figure:: jitter_large_tt.png
+
+   The same for the large flavour.
+
 Static hysteresis
 -----------------
 
-The hysteresis bench forces the anode through DC sweeps, so the comparator's delay adds nothing. As built, the comparator's static hysteresis is below the sweep's resolution of 0.1 mV (``hysteresis_mv`` prints 0 to 0.0005 mV for both flavours at every corner in the sign-off run at fadc881). The 0.45 mV (schematic) and 1.15 to 1.39 mV (extracted) that the first channel's bench printed with a 10 mV/us ramp were the comparator's delay times the ramp.
+The hysteresis bench forces the anode through DC sweeps, so the comparator's delay adds nothing. As built, the comparator's static hysteresis is below the sweep's resolution of 0.1 mV (``hysteresis_mv`` prints 0 to 0.0005 mV for both flavours at every corner in the sign-off run at 40280ca). The 0.45 mV (schematic) and 1.15 to 1.39 mV (extracted) that the first channel's bench printed with a 10 mV/us ramp were the comparator's delay times the ramp.
 
 Settling
 --------

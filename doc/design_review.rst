@@ -171,11 +171,21 @@ Third round: the timing path
      - blocker
      - Not built (the timing path's second part).
      - Not built.
+   * - J3
+     - sigma_v over slope at the first-stage output agreed with the Monte Carlo there, while ``out`` jittered eight to nine times more.
+     - major
+     - The ``jitter`` bench times ``out`` itself, 100 events a mode in one ngspice process, and prints sigma_v over the slope at the decision node beside it, with the first stage's figures.
+     - ``doc/jitter_study.rst`` (200 events on the schematic at tt, both flavours): the decision node's own crossings agree with sigma_v over the slope within 6 %, ``out`` jitters 2.9 to 4.9 times more with the comparator as built, so the acceptance fails until the comparator is rebuilt. ``tests/test_jitter.py``.
    * - J4
      - The kit's poly resistors are silent in ``.noise``, and several ``trnoise`` sources aborted ngspice 45.
      - major
      - The noise deck replaces the threshold resistor by a linear resistor of the value the kit's model has at that operating point. The sources are XSPICE ``filesource`` tables from a fixed numpy seed, one per group, white plus 1/f fitted to ``.noise`` through the transfer from each source.
      - ``tests/test_noise.py::test_sources_reproduce_the_noise_at_the_first_stage`` (schematic, tt, timing mode, within 10 % of ``.noise``); ``test_ngspice_rc_spectrum_gives_kt_over_c_of_the_reference_node``.
+   * - J5
+     - 100 events 1 us apart on the extracted netlist took 66 minutes on one core.
+     - major
+     - Each event is its own short ``tran`` from its operating point, with a fresh segment of the noise tables, and the noise below the window's reach is one offset an event at the comparator's input, drawn from the whole channel's ``.noise`` at the decision node from 1 kHz.
+     - Run times in ``doc/jitter_study.rst``: 12 to 24 minutes a corner on one core with today's comparator (the large flavour's timing-mode pulses last 92 to 121 ns). The bench runs outside CI (``make jitter``) and is on the open list.
    * - J6
      - The threshold resistor simulated at 21.3 kOhm against the sized 16.6 kOhm.
      - major
@@ -184,8 +194,23 @@ Third round: the timing path
    * - J7, J8
      - The rewritten noise target and the first stage's loads.
      - blocker
-     - Not built (the timing path's second part).
+     - Not built (the timing path's second part). The probe of candidate chains is in ``doc/probes/comparator.rst``.
      - Not built.
+   * - J8b
+     - The CI line did not hold the jitter bench.
+     - blocker
+     - The bench needs 12 to 24 minutes a corner on one core with today's comparator, six runs a CI, far beyond the 60 minutes on two cores, so it is not part of ``signoff/channel.toml`` yet.
+     - ``doc/ci_budget.rst``; ``signoff/pending`` holds the jitter rows and the run time.
+   * - J9
+     - The cross-check taken when ``out`` crosses half supply reads a negative slope, because the node has already peaked.
+     - major
+     - The slope is read where the decision node crosses the decision stage's static trip level (a slow ramp of the anode with no noise), and the bench fails on a slope that is not positive.
+     - ``tests/test_jitter.py::test_slope_readout_on_a_ramp`` (against a hand value on a synthetic ramp) and ``test_slope_that_is_not_positive_fails``.
+   * - J10
+     - A few tenths of a mV of hysteresis chatter on the code-0 trailing edge in noise.
+     - major
+     - ``out`` is blanked for about 100 ns after it falls in ToT mode (the one-shot of the ToT logic), and the bench counts extra pulses over 100 noisy code-0 trailing edges.
+     - ``extra_pulses_noise`` of the ``jitter`` bench, 0 on the extracted small flavour at every corner (``doc/jitter_study.rst``).
 
 Repairs from the review of the first channel
 --------------------------------------------

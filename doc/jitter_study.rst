@@ -1,14 +1,16 @@
 Jitter bench and its acceptance
 ===============================
 
-The ``jitter`` bench (``python3 -m sanfrontsizer.measure.jitter``, a command bench of ``signoff/channel.toml``) fires one photon on the SiPM equivalent circuit of the other benches (Vov 0.5 V) at threshold code +1 and ToT code 0, and times the rising edge of ``out`` at half supply. Its figure ``jitter_ps`` is the rms of the arrival times about their mean, the worse of timing and ToT mode. Every event is also read at the decision node, the differential pair that the sizing record names under ``decision`` (``xcomp.pa`` minus ``xcomp.pb`` today, the same pair as ``first_stage``). The node's sigma_v over its slope, taken where it crosses the decision stage's static trip level, is printed beside the Monte Carlo figure.
+The ``jitter`` bench (``python3 -m sanfrontsizer.measure.jitter``) fires one photon on the SiPM equivalent circuit of the other benches (Vov 0.5 V) at threshold code +1 and ToT code 0, and times the rising edge of ``out`` at half supply. Its figure ``jitter_ps`` is the rms of the arrival times about their mean, the worse of timing and ToT mode. Every event is also read at the decision node, the differential pair that the sizing record names under ``decision`` (``xcomp.pa`` minus ``xcomp.pb`` today, the same pair as ``first_stage``). The node's sigma_v over its slope, taken where it crosses the decision stage's static trip level, is printed beside the Monte Carlo figure.
+
+The bench is written as a command bench of the sign-off, but it is not in ``signoff/channel.toml`` yet, because with today's comparator it takes 12 to 24 minutes a corner on one core (see Run time). Outside the sign-off it runs as ``python3 -m sanfrontsizer.measure.jitter CORNER NETLIST FOLDER [SEED]``, with the corner's models, supply and temperature, and ``make jitter`` runs it on both extracted cells at tt and draws the datasheet's histograms.
 
 Method
 ------
 
 A first ngspice run holds the static work. It takes the operating point of each mode, then forces the anode through 1 ohm and ramps it at 1 mV/us from 1 mV below its rest to 4 mV above. The anode and the decision node at the instant ``out`` crosses half supply give the static trip levels, and the sign of the node's move from rest to trip orients it, so that it rises toward the trip in every event. A DC sweep is not used, because the SiPM model's avalanche switch sits in its hysteresis band at rest and made every sweep point take about 50 Newton iterations. On the schematic at tt the ramp puts the anode trip 30 uV above a DC sweep's. The same run fires a noiseless photon in timing mode for 200 ns and in ToT mode for 35 ns, which gives the crossing instant, the slope (a centred difference over 100 ps) and, in timing mode, the fall of ``out``. One more at code 0 for 1 us gives the instant at which ``out`` falls in ToT mode.
 
-A second ngspice run holds all the events. Each event is its own ``tran`` from its own operating point, which ngspice finds from the ToT-mode node set in 6 (ToT mode) to 34 (timing mode) iterations on the extracted cell, with the group's static offset as a DC value. Each noise group has one XSPICE ``filesource`` table in which every event has a fresh segment, and ``altermod`` moves the table's time offset and amplitude offset before each event. The first sample of every segment is zero, so that the operating point sees the static offset alone. ngspice reads a table only at its own time points and sets no breakpoints for it, so a longer time step aliases the noise (a 100 ps table into 2 kOhm and 2 pF read 520 uV rms at a 1 ns step against 222 uV at 100 ps), and ``tran`` runs with the table's step as its largest.
+A second ngspice run holds all the events. Each event is its own ``tran`` from its own operating point, which ngspice finds from the ToT-mode node set in 6 (ToT mode) to 34 (timing mode) iterations on the extracted cell, with the event's static offset as a DC value. Each noise group has one XSPICE ``filesource`` table in which every event has a fresh segment, and ``altermod`` moves the table's time offset and amplitude offset before each event. The first sample of every segment is zero, so that the operating point sees the static offset alone. ngspice reads a table only at its own time points and sets no breakpoints for it, so a longer time step aliases the noise (a 100 ps table into 2 kOhm and 2 pF read 520 uV rms at a 1 ns step against 222 uV at 100 ps), and ``tran`` runs with the table's step as its largest.
 
 .. list-table::
    :header-rows: 1
@@ -23,33 +25,33 @@ A second ngspice run holds all the events. Each event is its own ``tran`` from i
    * - ``timing``
      - timing (``en_tot`` low)
      - 100
-     - 35 ns, photon at 10 ns, or from the photon 1.5 times as long as the noiseless pulse took to fall when that is longer
+     - 30 ns, photon at 10 ns, or from the photon 1.25 times as long as the noiseless pulse took to fall when that is longer
      - 200 ps
      - whole run
      - it does not fire, ``out`` does not fall, or it fires twice or before the photon
    * - ``tot``
      - ToT, code 0
      - 100
-     - 35 ns, photon at 10 ns
+     - 30 ns, photon at 10 ns
      - 200 ps
      - whole run
      - it does not fire, or it fires twice or before the photon
    * - ``tail``
      - ToT, code 0
      - 100
-     - to 150 ns after the noiseless fall
-     - 1 ns
+     - to 130 ns after the noiseless fall
+     - 2 ns
      - from 30 ns before the noiseless fall
      - it does not fire or ``out`` does not fall; further pulses are counted in ``extra_pulses_noise``
 
-A single ToT set at code 0 would need the 200 ps step over the whole 400 ns run, about 2000 time points an event, against about 175 and 400 in the two sets. Two sets cost less than half as much, so the ToT-mode arrival times and the trailing edges come from separate events at the same codes. A mode whose noiseless event does not fire fails the bench with that reason, and its noisy set is not run. The seed is ``SIGNOFF_SEED``, or 1 when it is not set, and each set draws from its own stream of it.
+A single ToT set at code 0 would need the 200 ps step over the whole run of about 400 ns, so the ToT-mode arrival times and the trailing edges come from separate events at the same codes. The trailing edges use a 2 ns step, which holds the noise up to about the first stage's bandwidth (89 MHz), where the re-triggering is decided. A mode whose noiseless event does not fire fails the bench with that reason, and its noisy set is not run. The seed is ``SIGNOFF_SEED``, or 1 when it is not set, and each set draws from its own stream of it.
 
-The noise sources come from the noise bench's three calls: ``densities`` for each mode, ``insert``, which places each group's filesource inside the cell and its model (``noise_<group>``) at the top level, and ``tables`` for each set. Every figure in the tables below was measured before those calls were on this branch, with a stand-in that answered them with one white current into the anode port, at the density that gave 200 uV rms at the anode from 1 kHz to 10 GHz (its ``.ac`` impedance in each mode). The stand-in weighted its static offset by the anode impedance and referred it back through its value at 1 kHz. In ToT mode on the schematic at tt only about 54 uV rms of its 200 uV lay above one over the 35 ns run, and the rest reached the events as the offset.
+The noise sources are those of the ``noise`` bench: one ``.noise`` analysis of both modes from 1 kHz to 10 GHz, each group's source fitted as white plus 1/f through the transfer from its injection point, placed inside the cell by ``noise.insert``, and drawn as tables by ``noise.tables``.
 
 Static offsets
 --------------
 
-A static offset acts through the circuit's DC response, while the noise it stands for, from 1 kHz up to one over the run, reaches the decision node through the response at those frequencies. For a source whose response falls well before the run's reach, an offset drawn from the source density alone is far too large. The noise bench fits each servo's group as a voltage in series with the servo's input, with a white density of about 1.4e-13 V^2/Hz in ToT mode (both servos) and in timing mode (replica servo), so that the servo's wideband output noise is reproduced through its slow loop. ``tables`` draws the offset from that density up to 1/35 ns, about 2 mV rms, and the servo passes it to the anode or the reference node one to one at DC, against the static trip of about 1.85 mV above rest and a few tens of uV of servo noise at those nodes. At commit 40a7c14, the first with the noise bench's sources, ``signoff sim signoff/channel.toml jitter --corner tt`` on the extracted small flavour failed with 33 of 100 ToT-mode events that started with ``out`` high or did not fire, and 12 of 100 trailing edges that started with ``out`` high. Among the first 90 ToT-mode events, out rose in some before the photon and in the rest up to 22 ns after it. The bench took 625 s (10 min 36 s in ``signoff sim``) with five sources in place of one. The offsets must be weighted by each group's response from its source to the node it is referred at, as the stand-in did, before the bench's figures mean anything.
+Noise below one over a set's window cannot be held by the window's table, so it enters each event as a static offset. A group's own density drawn as a DC value would act through the circuit's DC response, and the servos cancel a DC current at the anode and the reference node while a DC error at a servo's input reaches its node one to one. The first run with the noise bench's sources did exactly that: the servo groups' offsets came to about 2 mV rms against a static trip of 1.85 mV, and a third of the ToT-mode events started with ``out`` high or did not fire. The offset is therefore taken from the whole channel: the total ``.noise`` at the decision node from 1 kHz up to one over the window, referred to the comparator's input through the gain from the comparator's source at 1 kHz, and drawn once an event as the comparator source's amplitude offset. Every other source has no offset. On the extracted small flavour the offset is 161 to 171 uV rms for the 30 ns ToT-mode window and 153 to 157 uV for the 160 ns trailing edges (``offset_tot_uv``, ``offset_tail_uv``).
 
 Figures
 -------
@@ -83,6 +85,10 @@ Figures
      - noiseless delay from the photon to ``out``, and the noiseless 1-photon ToT at code 0
    * - ``timing_stop_ns``
      - length of each timing-mode event
+   * - ``offset_<set>_uv``
+     - rms of the static offsets of a set, at the comparator's input
+   * - ``white_<group>_<mode>``
+     - white density of each group's source, in A^2/Hz or V^2/Hz
    * - ``events_s``, ``run_s``
      - wall time of the event run and of the whole bench
 
@@ -154,88 +160,90 @@ The small flavour's run took 676 s on one core for 200 ToT-mode events and 200 t
 Extracted netlist
 -----------------
 
-``signoff sim signoff/channel.toml jitter --corner tt`` ran on the extracted small flavour at commit bbb5d54 and with ``--corner slow_hot`` at commit 380ef44. Both failed, as they must, because the noiseless event in timing mode does not fire. The large flavour ran at tt (``-D flavour=large -D top=channel_large``) at commit db0a7e1. Its timing mode fires 14.0 ns after the photon, and ``out`` then stays high until about 80 ns after the photon. A first run at bbb5d54, whose timing-mode events stopped 10 ns past the noiseless fall, failed because 3 of 100 noisy pulses had not fallen by then, so the events now run 1.5 times as long as the noiseless pulse takes to fall. At db0a7e1 every event fired and fell, the bench printed ``jitter_ps`` of 1170 ps, and sign-off reports the ``jitter`` and ``jitter_goal`` rows as missed.
+``python3 -m sanfrontsizer.measure.jitter CORNER build/extracted/channel_FLAVOUR.merged.spice build/jitter/FLAVOUR_CORNER`` at commit f79892e, seed 1, six runs at once on one core each of the 8-core machine. The small flavour's noiseless event in timing mode does not fire at any corner, so its bench fails with that reason and its timing-mode set is not run. The large flavour fires in both modes at every corner and prints ``jitter_ps``.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (extracted, 100 events a mode)
-     - small, tt, ToT
-     - small, slow_hot, ToT
-     - large, tt, ToT
-     - large, tt, timing
-   * - events fired
-     - 100
-     - 100
-     - 100
-     - 100
-   * - jitter at ``out``
-     - 443.4 ps
-     - 500.3 ps
-     - 311.4 ps
-     - 1170.2 ps
-   * - sigma_v at the decision node
-     - 422 uV
-     - 429 uV
-     - 418 uV
-     - 464 uV
-   * - slope at the static trip level
-     - 4.54 mV/ns
-     - 4.01 mV/ns
-     - 4.78 mV/ns
-     - 3.74 mV/ns
-   * - sigma_v over the slope
-     - 93.0 ps
-     - 107.2 ps
-     - 87.4 ps
-     - 123.9 ps
-   * - decision node's own crossings
-     - 89.5 ps
-     - 106.8 ps
-     - 89.1 ps
-     - 121.3 ps
-   * - noiseless delay to ``out``
-     - 11.1 ns
-     - 13.1 ns
-     - 10.4 ns
-     - 14.0 ns
-   * - noiseless 1-photon ToT at code 0
-     - 243.0 ns
-     - 281.0 ns
-     - 180.5 ns
+   * - figure (extracted, 100 events a set)
+     - small tt
+     - small slow_hot
+     - small fast_cold
+     - large tt
+     - large slow_hot
+     - large fast_cold
+   * - jitter at ``out``, timing mode
+     - not run
+     - not run
+     - not run
+     - 1073.8 ps
+     - 1079.2 ps
+     - 917.4 ps
+   * - sigma_v over the slope, timing mode
      -
+     -
+     -
+     - 134.1 ps
+     - 161.2 ps
+     - 98.7 ps
+   * - decision node's own crossings, timing mode
+     -
+     -
+     -
+     - 130.2 ps
+     - 177.2 ps
+     - 99.8 ps
+   * - jitter at ``out``, ToT mode
+     - 406.3 ps
+     - 475.5 ps
+     - 336.7 ps
+     - 283.9 ps
+     - 339.7 ps
+     - 218.6 ps
+   * - sigma_v over the slope, ToT mode
+     - 93.3 ps
+     - 109.4 ps
+     - 70.5 ps
+     - 83.8 ps
+     - 121.7 ps
+     - 64.7 ps
+   * - decision node's own crossings, ToT mode
+     - 88.7 ps
+     - 109.4 ps
+     - 70.9 ps
+     - 85.3 ps
+     - 115.2 ps
+     - 65.7 ps
+   * - noiseless delay to ``out``, timing and ToT mode
+     - does not fire, 11.1 ns
+     - does not fire, 13.1 ns
+     - does not fire, 9.5 ns
+     - 14.3 ns, 10.4 ns
+     - 17.2 ns, 12.6 ns
+     - 11.7 ns, 8.5 ns
+   * - static offsets, ToT set and trailing edges
+     - 167, 155 uV
+     - 171, 157 uV
+     - 161, 153 uV
+     - 165 uV (ToT set)
+     - 168 uV (ToT set)
+     - 159 uV (ToT set)
    * - extra pulses on 100 trailing edges
      - 0
      - 0
      - 0
-     -
+     - 0
+     - 0
+     - 0
+   * - bench time
+     - 725 s
+     - 726 s
+     - 732 s
+     - 1385 s
+     - 1418 s
+     - 1449 s
 
-.. list-table::
-   :header-rows: 1
+Run time
+--------
 
-   * - run (extracted, tt unless named)
-     - sets
-     - bench
-     - ``signoff sim``
-   * - small at 9bf598f
-     - ToT, tail
-     - 463 s
-     - 7 min 51 s
-   * - small at bbb5d54
-     - ToT, tail
-     - 405 s
-     - 6 min 56 s
-   * - small, slow_hot, at 380ef44
-     - ToT, tail
-     - 378 s
-     - 6 min 28 s
-   * - large at bbb5d54
-     - timing (100 ns), ToT, tail
-     - 722 s
-     - 12 min 13 s
-   * - large at db0a7e1
-     - timing (129 ns), ToT, tail
-     - 567 s
-     - 9 min 38 s
-
-Each run had one core, on a machine shared with other work at a load between about 1 and 10 on 8 cores, so the same work varied by about 15% (463 s and 405 s for the small flavour at tt). A 35 ns event costs about 1 s on one core and a 400 ns trailing edge about 2.7 s, so the trailing edges take about two thirds of a run. On the extracted cell a Newton iteration takes 1.4 to 1.8 ms and a time point about 2.7 iterations, while each event's operating point from the ToT-mode node set takes about 6 iterations. Started from the timing-mode node set, the ToT-mode operating points fell back to gmin and source stepping once a filesource was connected, at about 1000 iterations an event, which is why the node set is ToT mode's. With both modes firing, the bench as built does not fit the 8 minutes a corner of the CI budget.
+A ToT-mode event (30 ns at a 200 ps step) costs about 2 s on one core, a trailing edge about 3 s, and a large-flavour timing-mode event, which must run until ``out`` falls 92 to 121 ns after the photon, about 8 s. On the extracted cell a Newton iteration takes about 1.8 ms, nearly all of it in the transistor models, and a time point about 3 iterations (``rusage`` of one ToT-mode event at tt: 244 time points, 750 iterations, 2.1 s). Six such runs, three corners of two flavours, add about 107 minutes of one core, or 54 minutes on the two cores of CI on top of the 40 minutes it takes without them, so the bench is not in ``signoff/channel.toml`` until the rebuilt comparator shortens the timing-mode events and the decision. The 8 minutes a corner of the plan are not met, and the run time is on ``signoff/pending``.

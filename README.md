@@ -12,12 +12,13 @@ sanfrontsizer sizes, draws and characterises the readout channel under one SiPM 
 | `make test` | runs the tests (pytest) |
 | `make ring-check` | checks that every analog transistor of the built layouts lies inside a guard ring of its own type |
 | `make signoff` | builds, extracts and signs off the flavour given by `FLAVOUR` (default small) |
+| `make jitter` | runs the jitter bench outside the sign-off on both extracted cells at tt (10 to 25 minutes a flavour) and draws the datasheet's arrival-time histograms |
 
 `make build FLAVOUR=large` builds one flavour. `python3 -m sanfrontsizer size flavours/small.yaml` prints the sizing table alone.
 
 ## Requirements
 
-ngspice 45, Magic 8.3, netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, and Python 3.10 or later with the packages in `pyproject.toml` (numpy, jinja2, pytest, PyYAML and klayout). `.ci/run` installs them.
+ngspice 45, Magic 8.3, netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, and Python 3.10 or later with the packages in `pyproject.toml` (numpy, jinja2, pytest, PyYAML, klayout and matplotlib). `.ci/run` installs them.
 
 Sign-off needs the `signoff` command. It runs the kit's DRC and LVS, extracts the layout, runs the benches of `signoff/channel.toml` at the three corners of the specification and holds every row of `signoff/channel.limits.toml` and the project's own rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which lists every row, cell and fault not met or not built yet, with its reason.
 
@@ -30,4 +31,4 @@ Sign-off needs the `signoff` command. It runs the kit's DRC and LVS, extracts th
 | `flavours/` | `small.yaml` and `large.yaml` |
 | `signoff/` | `channel.toml`, `extraction.toml`, the locked limits files and `pending` |
 | `tests/` | pytest; `cases/` holds inputs written for the tests, `faults/` the planted patches |
-| `doc/` | the channel datasheet, the design review table, the CI budget, and the probes with their decks (`doc/probes/`) |
+| `doc/` | the channel datasheet, the design review table, the CI budget, the jitter bench's study, and the probes with their decks (`doc/probes/`) |
