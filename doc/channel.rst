@@ -149,7 +149,7 @@ Noise
 
 The ``noise`` bench runs ``.noise`` of the channel at rest at threshold code +1 in both modes, from 100 kHz to 10 GHz, and sums the devices' spectra by origin. The anode group holds the follower, the sinks, the switches, the bias and the SiPM's resistors, and the reference group the replica follower and sink, the threshold resistor and the threshold DAC. The kit's poly resistors are silent in ``.noise``, so the bench replaces the threshold resistor by a linear resistor of the value that the kit's model has at that operating point (31.9 kOhm at tt). The first-stage output is the comparator's differential pair of drains, which is also its last linear node today.
 
-Extracted small flavour at tt, timing mode, rms in uV, from ``signoff sim signoff/channel.toml noise --corner tt`` at commit 463151d:
+Extracted small flavour at tt, timing mode, rms in uV, from the ``noise`` bench of the sign-off run at commit 40280ca (``signoff run signoff/channel.toml -D flavour=small -D top=channel_small``):
 
 .. list-table::
    :header-rows: 1
@@ -160,30 +160,30 @@ Extracted small flavour at tt, timing mode, rms in uV, from ``signoff sim signof
      - at the first-stage output
    * - anode
      - 67.3
-     - 13.3
-     - 121.1
+     - 13.2
+     - 121.0
    * - reference
      - 1.1
      - 46.8
      - 104.6
    * - anode servo
-     - 24.6
+     - 23.0
      - 0.4
-     - 54.5
+     - 50.9
    * - replica servo
      - 0.8
-     - 25.1
-     - 55.8
+     - 23.5
+     - 52.2
    * - comparator
      - 3.7
      - 3.5
-     - 309.4
+     - 309.5
    * - total
-     - 71.8
-     - 54.9
-     - 357.0
+     - 71.2
+     - 54.1
+     - 355.9
 
-The reference group's 46.8 uV is the 2 pF node's kT/C (45.5 uV). Each servo's share at its own node, the ``servo_noise`` row, is the larger of both modes:
+The reference group's 46.8 uV is the 2 pF node's kT/C (45.5 uV). Each servo's share at its own node, the ``servo_noise`` row, is the larger of both modes (same run, and the same with ``large``):
 
 .. list-table::
    :header-rows: 1
@@ -193,13 +193,13 @@ The reference group's 46.8 uV is the 2 pF node's kT/C (45.5 uV). Each servo's sh
      - slow_hot
      - fast_cold
    * - small
-     - 25.1 uV
-     - 18.6 uV
-     - 33.2 uV
+     - 23.5 uV
+     - 19.0 uV
+     - 28.6 uV
    * - large
-     - 25.1 uV
-     - 18.6 uV
-     - 33.1 uV
+     - 23.4 uV
+     - 19.0 uV
+     - 28.6 uV
 
 The comparator's own noise is most of what reaches its first-stage output.
 

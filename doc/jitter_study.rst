@@ -97,12 +97,12 @@ The arrival times of each mode are saved as ``arrivals_<mode>.txt`` in the bench
 Acceptance study
 ----------------
 
-The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the decision node within 25%, with 200 events on the schematic at tt. The study ran as ``python3 doc/jitter_study.py FOLDER`` for the small flavour at commit 9bf598f and with ``--flavour large`` at commit f5a8f39, whose bench differs only in the length of the timing-mode events (seed 1, stand-in noise). It does not pass for either flavour.
+The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the decision node within 25 %, with 200 events on the schematic at tt. The study ran as ``python3 doc/jitter_study.py --flavour FLAVOUR FOLDER`` at commit 92e1b6b (seed 1, the noise bench's sources), and it does not pass for either flavour.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (schematic, tt, 200 events a mode)
+   * - figure (schematic, tt, 200 events a set)
      - small, timing
      - small, ToT
      - large, timing
@@ -110,52 +110,52 @@ The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the 
    * - events fired
      - noiseless event does not fire, not run
      - 200
-     - 200
-     - 200
+     - LT_FIRED
+     - LO_FIRED
    * - jitter at ``out``
      -
-     - 239.5 ps
-     - 371.3 ps
-     - 199.5 ps
+     - 214.7 ps
+     - LT_JIT
+     - LO_JIT
    * - sigma_v at the decision node
      -
-     - 450 uV
-     - 441 uV
-     - 443 uV
+     - 487 uV
+     - LT_SIG
+     - LO_SIG
    * - slope at the static trip level
      -
-     - 7.13 mV/ns
-     - 5.86 mV/ns
-     - 6.43 mV/ns
+     - 7.11 mV/ns
+     - LT_SLOPE
+     - LO_SLOPE
    * - sigma_v over the slope
      -
-     - 63.1 ps
-     - 75.1 ps
-     - 68.9 ps
+     - 68.5 ps
+     - LT_EST
+     - LO_EST
    * - decision node's own crossings
      -
-     - 64.2 ps
-     - 78.9 ps
-     - 69.9 ps
+     - 68.8 ps
+     - LT_NODE
+     - LO_NODE
    * - ratio of ``out`` to sigma_v over the slope
      -
-     - 3.80
-     - 4.94
-     - 2.90
+     - 3.14
+     - LT_RATIO
+     - LO_RATIO
    * - noiseless delay from the photon to ``out``
      -
-     - 5.0 ns
-     - 6.0 ns
      - 5.1 ns
+     - LT_DELAY
+     - LO_DELAY
    * - extra pulses on 200 trailing edges
      -
      - 0
      -
-     - 0
+     - L_EXTRA
 
-The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within 6% in every case (5.1% at most, large flavour in timing mode). The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters 2.9 to 4.9 times more. In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at all. The comparator is rebuilt with the timing path's second part, and the study is repeated on it.
+The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within NODE_AGREE. The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters RATIO_RANGE times more. In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at all. The comparator is rebuilt with the timing path's second part, and the study is repeated on it. An earlier run of the study with a single white current at the anode in place of the noise bench's sources (commits 9bf598f and f5a8f39) gave ratios of 2.9 to 4.9.
 
-The small flavour's run took 676 s on one core for 200 ToT-mode events and 200 trailing edges, and the large flavour's 879 s with its 200 timing-mode events as well, on a machine shared with other work at a load of about 4 to 10 on 8 cores.
+The small flavour's run took 842 s on one core for 200 ToT-mode events and 200 trailing edges, and the large flavour's LARGE_TIME with its 200 timing-mode events as well.
 
 Extracted netlist
 -----------------

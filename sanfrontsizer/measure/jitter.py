@@ -11,7 +11,7 @@ from .. import benches, netlist, pdk, spice
 from ..sizing import SizingError
 from ..layout.netlist import LayoutError
 from . import noise
-from .tot import crossings
+from .tot import TotError, crossings, read_run
 
 EVENTS = 100
 SEED = 1
@@ -48,7 +48,6 @@ RAMP_STEP = 5e-9
 
 # slope as a centred difference over this half span
 SLOPE_SPAN = 50e-12
-SMALLEST_ROWS = 20
 
 
 class JitterError(RuntimeError):
@@ -57,20 +56,10 @@ class JitterError(RuntimeError):
 
 def read_wave(path, columns):
     """Time and signals of one wrdata file, refused when short, garbled, not finite or not rising in time."""
-    path = Path(path)
-    if not path.is_file():
-        raise JitterError(f"{path.name}: the run wrote no waveform")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise JitterError(f"{path.name}: unreadable waveform ({error})") from None
-    if data.shape[1] != columns or data.shape[0] < SMALLEST_ROWS:
-        raise JitterError(f"{path.name}: expected at least {SMALLEST_ROWS} rows of {columns} columns, found {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise JitterError(f"{path.name}: the waveform holds a value that is not a finite number")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise JitterError(f"{path.name}: time does not rise")
-    return data.T
+        return read_run(path, columns)
+    except TotError as error:
+        raise JitterError(str(error)) from None
 
 
 def rms(values):
