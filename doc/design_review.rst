@@ -175,7 +175,7 @@ Third round: the timing path
      - sigma_v over slope at the first-stage output agreed with the Monte Carlo there, while ``out`` jittered eight to nine times more.
      - major
      - The ``jitter`` bench times ``out`` itself, 100 events a mode in one ngspice process, and prints sigma_v over the slope at the decision node beside it, with the first stage's figures.
-     - ``doc/jitter_study.rst`` (200 events on the schematic at tt, both flavours): the decision node's own crossings agree with sigma_v over the slope within 6 %, ``out`` jitters 2.9 to 4.9 times more with the comparator as built, so the acceptance fails until the comparator is rebuilt. ``tests/test_jitter.py``.
+     - ``doc/jitter_study.rst`` (200 events on the schematic at tt, both flavours): the decision node's own crossings agree with sigma_v over the slope within 1 %, ``out`` jitters 2.5 to 3.1 times more with the comparator as built, so the acceptance fails until the comparator is rebuilt. ``tests/test_jitter.py``.
    * - J4
      - The kit's poly resistors are silent in ``.noise``, and several ``trnoise`` sources aborted ngspice 45.
      - major

@@ -25,7 +25,7 @@ A second ngspice run holds all the events. Each event is its own ``tran`` from i
    * - ``timing``
      - timing (``en_tot`` low)
      - 100
-     - 30 ns, photon at 10 ns, or from the photon 1.25 times as long as the noiseless pulse took to fall when that is longer
+     - 30 ns, photon at 10 ns, or from the photon 1.5 times as long as the noiseless pulse took to fall when that is longer (1.25 times in the extracted runs at f79892e)
      - 200 ps
      - whole run
      - it does not fire, ``out`` does not fall, or it fires twice or before the photon
@@ -110,52 +110,52 @@ The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the 
    * - events fired
      - noiseless event does not fire, not run
      - 200
-     - LT_FIRED
-     - LO_FIRED
+     - 198 of 200 fell, the set is refused
+     - 200
    * - jitter at ``out``
      -
      - 214.7 ps
-     - LT_JIT
-     - LO_JIT
+     - 
+     - 179.3 ps
    * - sigma_v at the decision node
      -
      - 487 uV
-     - LT_SIG
-     - LO_SIG
+     - 
+     - 465 uV
    * - slope at the static trip level
      -
      - 7.11 mV/ns
-     - LT_SLOPE
-     - LO_SLOPE
+     - 5.80 mV/ns
+     - 6.42 mV/ns
    * - sigma_v over the slope
      -
      - 68.5 ps
-     - LT_EST
-     - LO_EST
+     - 
+     - 72.4 ps
    * - decision node's own crossings
      -
      - 68.8 ps
-     - LT_NODE
-     - LO_NODE
+     - 
+     - 73.0 ps
    * - ratio of ``out`` to sigma_v over the slope
      -
      - 3.14
-     - LT_RATIO
-     - LO_RATIO
+     - 
+     - 2.48
    * - noiseless delay from the photon to ``out``
      -
      - 5.1 ns
-     - LT_DELAY
-     - LO_DELAY
+     - 6.1 ns
+     - 5.1 ns
    * - extra pulses on 200 trailing edges
      -
      - 0
      -
-     - L_EXTRA
+     - 0
 
-The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within NODE_AGREE. The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters RATIO_RANGE times more. In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at all. The comparator is rebuilt with the timing path's second part, and the study is repeated on it. An earlier run of the study with a single white current at the anode in place of the noise bench's sources (commits 9bf598f and f5a8f39) gave ratios of 2.9 to 4.9.
+The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within 1 % in ToT mode for both flavours. The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters 2.5 to 3.1 times more. In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at all. In the large flavour two of the 200 noisy timing-mode events (134 and 142) were still high at the end of their run, 1.25 times as long as the noiseless pulse took to fall (88 ns after the photon), so the bench refused that set, and the timing-mode window is now 1.5 times. The comparator is rebuilt with the timing path's second part, and the study is repeated on it. An earlier run of the study with a single white current at the anode in place of the noise bench's sources (commits 9bf598f and f5a8f39) gave ratios of 2.9 to 4.9.
 
-The small flavour's run took 842 s on one core for 200 ToT-mode events and 200 trailing edges, and the large flavour's LARGE_TIME with its 200 timing-mode events as well.
+The small flavour's run took 842 s on one core for 200 ToT-mode events and 200 trailing edges, and the large flavour's 1975 s with its 200 timing-mode events as well.
 
 Extracted netlist
 -----------------

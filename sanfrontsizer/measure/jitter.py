@@ -25,10 +25,10 @@ PHOTON = 10e-9
 WINDOW = 20e-9
 STEP = 200e-12
 
-# out must fall in every timing-mode event, so each runs a quarter as long again as the noiseless pulse took to fall;
-# with 10 ns of margin the large flavour's noisy pulses fell up to 9 ns later than the noiseless one
+# out must fall in every timing-mode event, so each runs half as long again as the noiseless pulse took to fall; at a
+# quarter, 2 of 200 noisy pulses of the large flavour (schematic, tt) were still high at the end
 QUIET_TIMING = 200e-9
-STRETCH = 1.25
+STRETCH = 1.5
 
 # code-0 trailing edges: noise from shortly before the noiseless fall to past the re-trigger blanking (100 to 117 ns),
 # at a step that holds the noise up to about the first stage's bandwidth
