@@ -246,4 +246,4 @@ Extracted netlist
 Run time
 --------
 
-A ToT-mode event (30 ns at a 200 ps step) costs about 2 s on one core, a trailing edge about 3 s, and a large-flavour timing-mode event, which must run until ``out`` falls 92 to 121 ns after the photon, about 8 s. On the extracted cell a Newton iteration takes about 1.8 ms, nearly all of it in the transistor models, and a time point about 3 iterations (``rusage`` of one ToT-mode event at tt: 244 time points, 750 iterations, 2.1 s). Six such runs, three corners of two flavours, add about 107 minutes of one core, or 54 minutes on the two cores of CI on top of the 40 minutes it takes without them, so the bench is not in ``signoff/channel.toml`` until the rebuilt comparator shortens the timing-mode events and the decision. The 8 minutes a corner of the plan are not met, and the run time is on ``signoff/pending``.
+A ToT-mode event (30 ns at a 200 ps step) costs about 2 s on one core, a trailing edge about 3 s, and a large-flavour timing-mode event, which must run until ``out`` falls 92 to 121 ns after the photon, about 8 s. On the extracted cell a Newton iteration takes about 1.8 ms, nearly all of it in the transistor models, and a time point about 3 iterations (``rusage`` of one ToT-mode event at tt: 244 time points, 750 iterations, 2.1 s). Six such runs, three corners of two flavours, add about 107 minutes of one core, or 54 minutes on the two cores of CI on top of the 53 minutes it takes without them, so the bench is not in ``signoff/channel.toml`` until the rebuilt comparator shortens the timing-mode events and the decision. The 8 minutes a corner of the plan are not met, and the run time is on ``signoff/pending``.
