@@ -25,7 +25,7 @@ CI budget
      - 1273 s
      - as for small (834 s for the benches)
 
-At 706fffc the same run took 37 min 37 s. The noise bench (about 40 s a corner and flavour on one core), the tests of the noise and jitter benches (about 90 s) and slower DC sweeps of the hysteresis bench with the quiet servos (144 to 235 s a corner on the small flavour) make up most of the difference.
+At 706fffc the same run took 37 min 37 s. Since then the noise bench (about 40 s a corner and flavour on one core) and the tests of the noise and jitter benches (about 90 s) were added. The benches were not timed one by one at 706fffc, so the rest of the growth is not assigned to any of them. In this run the hysteresis bench's DC sweeps took longest, 144 to 235 s a corner on the small flavour.
 
 Every bench deck sets ``num_threads=1`` for ngspice. Without it ngspice evaluated the devices on several threads, which slowed the sign-off on a loaded machine and let an operating point land on a different root from one run to the next (the power bench printed 422 uA at tt in sign-off, and 355.7 uA when the same deck ran again). The threshold bench reads its 63 levels from a staircase in time (about 40 s a corner), because a DC sweep or a string of operating points on the extracted cell can converge to a false root of the threshold resistor's voltage-dependent model.
 
