@@ -10,6 +10,7 @@ import numpy
 from .. import benches, netlist, spice
 from ..layout.netlist import MOS_MODELS, LayoutError, read_netlist
 from ..sizing import SizingError
+from . import headroom
 from .headroom import net
 
 GROUPS = ("anode", "reference", "anode_servo", "replica_servo", "comparator")
@@ -135,7 +136,7 @@ def uses(lines, circuits, cell):
 
 def signature(model, length, terminals):
     if model in MOS_MODELS:
-        return (model, round(length, 3), terminals[1], frozenset((terminals[0], terminals[2])))
+        return headroom.signature(model, length, *terminals[:3])
     return (model, round(length, 3), None, frozenset(terminals[:2]))
 
 
