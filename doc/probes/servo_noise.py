@@ -70,6 +70,9 @@ def deck(record, cell, variant, vdd):
     lines = [cell, benches.preamble(record, mode=0, thr=1).replace("{vdd}", f"{vdd:g}"), "Vnoise nin 0 dc 0 ac 1",
              "Iprobe 0 anode dc 0 ac 0", ".control", "set num_threads=1", "set filetype=ascii", "op",
              "print v(anode) v(xdut.vth) v(xdut.xinput.gate) v(xdut.xinput.rgate)"]
+    for servo_path in ("xservo", "xrservo"):
+        for device in ("xna", "xnb", "xnc", "xnf"):
+            lines.append(f"print @m.xdut.xinput.{servo_path}.{device}.m{NFET}[id]")
     for output, name in (("v(anode)", "anode"), ("v(xdut.vth)", "reference")):
         # each analysis makes two plots, the spectra first
         lines += [f"noise {output} Vnoise dec 10 1e3 1e10 1", "setplot previous", f"write {name}.raw", "destroy all"]
@@ -128,12 +131,16 @@ def probe(flavour, variant, corner, folder):
     process, temp, vdd = check.CORNERS[corner]
     text, folder = spice.run(spice.deck(deck(record, cell, variant, vdd), process, temp), folder, name="servo")
     values = {key: float(value) for key, value in re.findall(r"^(v\(\S+\)) = (\S+)", text, re.MULTILINE)}
+    currents = {f"{servo}.{device}": float(value) for servo, device, value in
+                re.findall(r"^@m\.xdut\.xinput\.(\w+)\.(\w+)\.m\S+\[id\] = (\S+)", text, re.MULTILINE)}
     impedance = max(float(value) for value in re.findall(r"^mag\(v\(anode\)\) = (\S+)", text, re.MULTILINE)) / 1e3
     return {"anode_v": values["v(anode)"], "vth_v": values["v(xdut.vth)"], "gate_v": values["v(xdut.xinput.gate)"],
             "anode_uv": group(folder / "anode.raw", "xinput.xservo.", 1e5) * 1e6,
             "reference_uv": group(folder / "reference.raw", "xinput.xrservo.", 1e5) * 1e6,
             "anode_all_uv": group(folder / "anode.raw", "xinput.xservo.", 1e3) * 1e6,
-            "impedance_kohm": impedance}
+            "impedance_kohm": impedance,
+            "output_na": max(currents[f"{servo}.{device}"] for servo in ("xservo", "xrservo") for device in ("xnc", "xnf")) * 1e9,
+            "diode_na": max(currents[f"{servo}.{device}"] for servo in ("xservo", "xrservo") for device in ("xna", "xnb")) * 1e9}
 
 
 def main():
@@ -146,10 +153,10 @@ def main():
     scratch = ROOT / "build" / "probes" / "servo"
     with ThreadPoolExecutor(max_workers=3) as pool:
         results = pool.map(lambda job: probe(arguments.flavour, *job, scratch / f"{arguments.flavour}_{job[0]}_{job[1]}"), jobs)
-        print("| variant | corner | servo at anode, uV | servo at reference, uV | servo at anode from 1 kHz, uV | anode impedance, kOhm | anode, V | gate, V |")
+        print("| variant | corner | servo at anode, uV | servo at reference, uV | servo at anode from 1 kHz, uV | anode impedance, kOhm | anode, V | gate, V | mirror diode, nA | mirror output, nA |")
         for (variant, corner), found in zip(jobs, results):
             print(f"| {variant} | {corner} | {found['anode_uv']:.1f} | {found['reference_uv']:.1f} | {found['anode_all_uv']:.1f} | "
-                  f"{found['impedance_kohm']:.2f} | {found['anode_v']:.4f} | {found['gate_v']:.3f} |")
+                  f"{found['impedance_kohm']:.2f} | {found['anode_v']:.4f} | {found['gate_v']:.3f} | {found['diode_na']:.1f} | {found['output_na']:.2f} |")
 
 
 if __name__ == "__main__":

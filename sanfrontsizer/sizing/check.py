@@ -4,6 +4,8 @@ from .. import benches, spice
 
 CORNERS = {"tt": ("tt", 27, 1.2), "slow_hot": ("ss", 85, 1.14), "fast_cold": ("ff", -40, 1.26)}
 HEADROOM = 0.05
+# predicted currents against the operating point at tt
+ACCEPTANCE = 0.15
 # a device below this current is off at that point and needs no margin
 MINIMUM_CURRENT = 1e-8
 MOS = ("nfet", "pfet")
@@ -103,6 +105,50 @@ def headroom(record, points, margin=HEADROOM):
             if spare < margin:
                 short.append((spare, name, path, key))
     return sorted(short)
+
+
+def current_point(key, vbl):
+    """(vbl, mode, ToT code, threshold code) at which a device's recorded current flows.
+
+    The DAC units carry theirs at full scale, the blanking timer's charge while out is held high by the lowest
+    threshold, and the comparator, sized at balance, at threshold code 0. Every other device is at rest in timing
+    mode at threshold code +1.
+    """
+    if key.startswith(("tot_dac.XU", "threshold_dac.XP")):
+        return vbl, 0, 31, 31
+    if key.startswith("threshold_dac.XN") or key == "tot_logic.XQC":
+        return vbl, 0, 31, -31
+    if key.startswith("comparator."):
+        return vbl, 0, 0, 0
+    return vbl, 0, 0, 1
+
+
+def current_points(record):
+    return sorted({current_point(key, record["vbl"]) for key, _, device in instances(record) if device["current"] > 0})
+
+
+def recorded_currents(record, points):
+    """(error, key, path, point, recorded, simulated) of every transistor with a recorded current, largest error first"""
+    rows = []
+    for key, path, device in instances(record):
+        if device["current"] <= 0:
+            continue
+        name = tag(*current_point(key, record["vbl"]))
+        if (name, path) not in points:
+            raise spice.SimulationError(f"no operating point of {path} at {name}")
+        simulated = abs(points[(name, path)]["id"])
+        rows.append((simulated / device["current"] - 1, key, path, name, device["current"], simulated))
+    return sorted(rows, key=lambda row: (-abs(row[0]), row[2]))
+
+
+def current_misses(rows, acceptance=ACCEPTANCE):
+    return [row for row in rows if abs(row[0]) > acceptance]
+
+
+def currents_at(record, cell_netlist, corner="tt", folder="build/check"):
+    points = current_points(record)
+    found, _ = operating_points(record, cell_netlist, corner, points, folder)
+    return recorded_currents(record, found)
 
 
 def dac_currents(record, cell_netlist, corner="tt", folder="build/check"):
