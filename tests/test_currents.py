@@ -5,10 +5,6 @@ from sanfrontsizer.sizing import check
 
 # listed misses, each a row on signoff/pending
 LISTED = {
-    "servo.XNC": "servo output mirror divides by about 13 rather than 10",
-    "servo.XNF": "servo output mirror divides by about 13 rather than 10",
-    "servo.XPD": "carries the servo output mirror's current",
-    "servo.XPE": "carries the servo output mirror's current",
     "input_stage.XDK": "dump keeper, a mirror of ibias drawn longer than its reference",
 }
 

@@ -20,7 +20,7 @@ from sanfrontsizer import benches, netlist, spice  # noqa: E402
 from sanfrontsizer.sizing import check, mim  # noqa: E402
 
 # tail in uA, output mirror ratio, capacitance in pF, output device length, input pair width and length, input
-# mirror length in um
+# mirror length in um, and the PMOS output source's length where it differs from the output device's
 VARIANTS = {
     "built": (2.0, 1, 1.0, 4.0, 4.04, 1.0, 4.0),
     "quiet_tail": (0.25, 1, 2.0, 4.0, 4.04, 1.0, 4.0),
@@ -35,12 +35,14 @@ VARIANTS = {
     "even_10_4pf": (0.25, 10, 4.0, 8.0, 4.04, 1.0, 8.0),
     "even_10_1p8": (0.25, 10, 1.8, 8.0, 4.04, 1.0, 8.0),
     "sized": (0.25, 10, 1.8, 8.0, 13.02, 1.0, 8.0),
+    "sized_6": (0.25, 10, 1.8, 6.0, 13.02, 1.0, 6.0, 8.0),
+    "sized_4": (0.25, 10, 1.8, 4.0, 13.02, 1.0, 4.0, 8.0),
 }
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
 
 
-def servo(tail, ratio, capacitance, length, pair_width, pair_length, input_length):
+def servo(tail, ratio, capacitance, length, pair_width, pair_length, input_length, source_length=None):
     """the servo subcircuit, its tail mirrored from the 2 uA diode in the bias block"""
     cap = mim(capacitance * 1e-12)
     input_width = max(3.13, 0.64 * ratio)
@@ -54,8 +56,8 @@ def servo(tail, ratio, capacitance, length, pair_width, pair_length, input_lengt
         f"XNB b b vss vss {NFET} W={input_width:.2f} L={input_length:.2f} nf={ratio}",
         f"XNC y b vss vss {NFET} W={output_width:.2f} L={length:.2f} nf=1",
         f"XNF gate a vss vss {NFET} W={output_width:.2f} L={length:.2f} nf=1",
-        f"XPD y y vdd vdd {PFET} W=0.84 L={length:.2f} nf=1",
-        f"XPE gate y vdd vdd {PFET} W=0.84 L={length:.2f} nf=1",
+        f"XPD y y vdd vdd {PFET} W=0.84 L={source_length or length:.2f} nf=1",
+        f"XPE gate y vdd vdd {PFET} W=0.84 L={source_length or length:.2f} nf=1",
         f"XCC gate vss sky130_fd_pr__cap_mim_m3_1 W={cap.side:.2f} L={cap.side:.2f} m={cap.count}",
         ".ends",
     ])

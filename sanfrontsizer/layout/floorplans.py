@@ -448,7 +448,8 @@ def channel_items(devices):
     A device on a shielded net comes first in its group, nearest the riser at the group's left."""
     servo_n, servo_p = pairs(devices, INPUT, ("xrt",)), []
     for prefix in (SERVO, REPLICA_SERVO):
-        servo_n += pairs(devices, prefix, ("xna", "xnb"), ("xnc", "xnf"))
+        # each mirror diode is ten 6 um fingers, too long to stand beside its twin
+        servo_n += pairs(devices, prefix, ("xna",), ("xnb",), ("xnc", "xnf"))
         servo_p += pairs(devices, prefix, ("xt", "xp1", "xp2"), ("xpd", "xpe"))
     bits = len(numbered(devices, THRESHOLD + "xp"))
     inverters = gate_items(devices, THRESHOLD)

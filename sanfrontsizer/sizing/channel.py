@@ -34,6 +34,8 @@ class Targets:
     servo_bias_current: float = 2e-6
     servo_mirror_ratio: int = 10
     servo_length: float = 8.0
+    # ten fingers of the mirror diode at this length still fit beside the servos' gate capacitors
+    servo_mirror_length: float = 6.0
     servo_compensation: float = 1.8e-12
     clamp_current: float = 20e-6
     follower_gm_id: float = 22.0
@@ -165,10 +167,10 @@ def size_servo(targets, devices):
     devices["servo.XT"] = scaled(diode, share, note="servo tail")
     devices["servo.XP1"] = devices["servo.XP2"] = from_gm_id("plvt", 1.0, 20.0, branch, vds=0.3, vsb=0.4, note="servo pair")
 
-    # the output mirror divides by width; its ratio only sets the loop's bandwidth, and fingers of 8 um would
-    # stretch the strip
-    devices["servo.XNA"] = devices["servo.XNB"] = make("n", 0.64 * ratio, t.servo_length, fingers=1, current=branch, note="servo mirror diode")
-    devices["servo.XNC"] = devices["servo.XNF"] = make("n", 0.64, t.servo_length, fingers=1, current=branch / ratio, note="servo mirror output")
+    # the output mirror divides by whole fingers of its output device's width, as a single wide diode carries some
+    # 30 % more per micron than the narrow output
+    devices["servo.XNA"] = devices["servo.XNB"] = make("n", 0.64 * ratio, t.servo_mirror_length, fingers=ratio, current=branch, note="servo mirror diode")
+    devices["servo.XNC"] = devices["servo.XNF"] = make("n", 0.64, t.servo_mirror_length, fingers=1, current=branch / ratio, note="servo mirror output")
     devices["servo.XPD"] = devices["servo.XPE"] = make("plvt", 0.84, t.servo_length, fingers=1, current=branch / ratio, note="servo output source")
 
 
