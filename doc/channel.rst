@@ -43,7 +43,7 @@ Ports
 Circuit
 -------
 
-A symmetric OTA servo drives an NMOS follower (20 uA) whose source, the node ``fs``, carries a sink of the same current and rests at ``vbl``. The servo is slow on purpose: a 0.25 uA tail, its two branch currents mirrored 10 to 1 onto the follower's gate by 8 um devices, and 1.8 pF of MIM on that gate give a loop of a few tens of kHz, so that the servo puts 23 to 30 uV rms on the anode from 100 kHz up (schematic, ``doc/probes/servo_noise.rst``). At 1 MHz the anode sees the follower alone. In timing mode a 16 um low-threshold switch joins ``fs`` to the anode. It carries no DC current. In ToT mode that switch is open and two switches join ``fs`` to the anode instead: the hold switch (0.42 um by 1 um), closed whenever the ToT sink is off, and the restore switch (1.5 um), closed while ``out`` is blanked after each pulse. The servo senses ``fs`` in both modes, so it sees nothing of a pulse, and the follower's gate stays where it was when the mode changes.
+A symmetric OTA servo drives an NMOS follower (20 uA) whose source, the node ``fs``, carries a sink of the same current and rests at ``vbl``. The servo is slow on purpose: a 0.25 uA tail, its two branch currents mirrored 10 to 1 onto the follower's gate, and 1.8 pF of MIM on that gate give a loop of a few tens of kHz, so that the servo puts 28 to 35 uV rms on the anode from 100 kHz up (schematic, ``doc/probes/servo_noise.rst``). Each mirror diode is ten fingers of its 0.64 um output device, all 6 um long, so that the ratio holds where the kit's narrow-width behaviour would move it. At 1 MHz the anode sees the follower alone. In timing mode a 16 um low-threshold switch joins ``fs`` to the anode. It carries no DC current. In ToT mode that switch is open and two switches join ``fs`` to the anode instead: the hold switch (0.42 um by 1 um), closed whenever the ToT sink is off, and the restore switch (1.5 um), closed while ``out`` is blanked after each pulse. The servo senses ``fs`` in both modes, so it sees nothing of a pulse, and the follower's gate stays where it was when the mode changes.
 
 The ToT sink is a 5-bit offset DAC of unit NMOS mirrors (L = 2 um) on the node ``md``. I0 is (Q1 - C_slow Vth) / 180 ns at threshold code +2, and the step is I0 over a whole number of units, so that code 31 gives a 1-photon ToT of 11 ns by the sizer's model with a 5 ns decision delay. While ``out`` is high the DAC's current is steered into the anode, break before make, and otherwise into a small dump follower whose gate is the clamp's own, so that ``md`` stays near the anode's rest and brings little charge when it steers back. A keeper of I0 on the dump follower stops its source from floating up while the sink is on the anode. The steering switch is as wide as the restore switch plus two thirds of the hold switch's gate area, so that its charge and theirs, as they close when it opens, cancel at the anode (``doc/probes/steering.rst``). A one-shot of about 100 ns after each pulse blanks ``out`` while the restore switch drains what is left above rest.
 
@@ -54,7 +54,7 @@ The sizer sizes every transistor from the project's gm/ID tables, trims the DAC 
 Results
 -------
 
-From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` and the same with ``large``, at commit 40280ca, on the extracted layout (wiring capacitance, Magic's fingers merged into parallel groups) at tt, slow_hot and fast_cold. Each value is the worst corner, or the range over the corners. Rows marked open are on ``signoff/pending`` with their reasons.
+From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` and the same with ``large``, at commit 1d5ab37, on the extracted layout (wiring capacitance, Magic's fingers merged into parallel groups) at tt, slow_hot and fast_cold. Each value is the worst corner, or the range over the corners. Rows marked open are on ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -69,20 +69,20 @@ From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` 
      - 368.5 uA (fast_cold)
    * - 1-photon ToT at code 0
      - 127 to 254 ns
-     - 142.5 to 198.8 ns
-     - 154.4 to 167.9 ns
+     - 142.5 to 199.0 ns
+     - 154.5 to 168.0 ns
    * - 1-photon ToT at code 31
      - at most 16 ns
      - 11.4 to 17.6 ns (open)
      - 16.4 to 23.2 ns (open)
    * - ToT nonlinearity at code 0
      - at most 3 %
-     - 2.26 % (tt)
-     - 0.98 % (fast_cold)
+     - 2.49 % (fast_cold)
+     - 0.93 % (fast_cold)
    * - ToT nonlinearity at code 31
      - at most 3 % (goal)
-     - 1.77 % (fast_cold)
-     - 2.36 % (fast_cold)
+     - 1.52 % (fast_cold)
+     - 2.33 % (fast_cold)
    * - extra pulses over every fired count, codes 0 and 31
      - 0 (own row)
      - 0
@@ -90,19 +90,19 @@ From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` 
    * - second photon's ToT shift, 0.3 to 2 us later
      - at most 10 % (own row)
      - one pulse at 0.3 us at tt and slow_hot (open)
-     - 35.6 % (slow_hot, open)
+     - 36.1 % (slow_hot, open)
    * - charge kicked into the anode as ``out`` falls
      - within 0.1 fC (own row)
-     - -1.22 to -0.42 fC (open)
-     - -0.66 to +0.41 fC (open)
+     - -1.22 to -0.43 fC (open)
+     - -0.65 to +0.41 fC (open)
    * - false pulses later than 40 us after start-up or a mode change
      - 0 (own row)
      - 0
      - 0
    * - smallest and largest threshold step over the 1-photon step
      - 0.2 to 0.5
-     - 0.294 to 0.462
-     - 0.255 to 0.456
+     - 0.290 to 0.457
+     - 0.254 to 0.451
    * - 1-photon step over the sized 5 mV
      - 0.9 to 1.1 (own row)
      - 0.970 to 1.054
@@ -117,12 +117,12 @@ From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` 
      - 1.1 uV
    * - headroom above VDSAT, vbl 0.25 to 0.40 V
      - at least 50 mV (own row)
-     - 52.5 mV (slow_hot)
-     - 52.9 mV (slow_hot)
+     - 52.3 mV (slow_hot)
+     - 52.7 mV (slow_hot)
    * - servo noise at its node, 100 kHz to 10 GHz
      - at most 50 uV (own row)
-     - 19.0 to 28.6 uV
-     - 19.0 to 28.6 uV
+     - 25.5 to 30.5 uV
+     - 25.4 to 30.4 uV
    * - anode impedance at 1 MHz, timing mode
      - at most 3.38 kOhm (own row)
      - 3.15 kOhm (slow_hot)
@@ -133,8 +133,8 @@ From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` 
      - not in the sign-off (open, see Jitter)
    * - height
      - at most 58.4 um
-     - 57.06 um
-     - 57.08 um
+     - 57.54 um
+     - 57.54 um
    * - length
      - at most 300 um (goal)
      - 464.7 um (open)
@@ -149,7 +149,7 @@ Noise
 
 The ``noise`` bench runs ``.noise`` of the channel at rest at threshold code +1 in both modes, from 100 kHz to 10 GHz, and sums the devices' spectra by origin. The anode group holds the follower, the sinks, the switches, the bias and the SiPM's resistors, and the reference group the replica follower and sink, the threshold resistor and the threshold DAC. The kit's poly resistors are silent in ``.noise``, so the bench replaces the threshold resistor by a linear resistor of the value that the kit's model has at that operating point (31.9 kOhm at tt). The first-stage output is the comparator's differential pair of drains, which is also its last linear node today.
 
-Extracted small flavour at tt, timing mode, rms in uV, from the ``noise`` bench of the sign-off run at commit 40280ca (``signoff run signoff/channel.toml -D flavour=small -D top=channel_small``):
+Extracted small flavour at tt, timing mode, rms in uV, from the ``noise`` bench of the sign-off run at commit 1d5ab37 (``signoff run signoff/channel.toml -D flavour=small -D top=channel_small``):
 
 .. list-table::
    :header-rows: 1
@@ -160,28 +160,28 @@ Extracted small flavour at tt, timing mode, rms in uV, from the ``noise`` bench 
      - at the first-stage output
    * - anode
      - 67.3
-     - 13.2
+     - 13.3
      - 121.0
    * - reference
      - 1.1
      - 46.8
      - 104.6
    * - anode servo
-     - 23.0
-     - 0.4
-     - 50.9
+     - 28.1
+     - 0.6
+     - 62.1
    * - replica servo
-     - 0.8
-     - 23.5
-     - 52.2
+     - 0.7
+     - 28.2
+     - 62.7
    * - comparator
      - 3.7
      - 3.5
-     - 309.5
+     - 309.4
    * - total
-     - 71.2
-     - 54.1
-     - 355.9
+     - 73.0
+     - 56.4
+     - 359.3
 
 The reference group's 46.8 uV is the 2 pF node's kT/C (45.5 uV). Each servo's share at its own node, the ``servo_noise`` row, is the larger of both modes (same run, and the same with ``large``):
 
@@ -193,13 +193,13 @@ The reference group's 46.8 uV is the 2 pF node's kT/C (45.5 uV). Each servo's sh
      - slow_hot
      - fast_cold
    * - small
-     - 23.5 uV
-     - 19.0 uV
-     - 28.6 uV
+     - 28.2 uV
+     - 25.5 uV
+     - 30.5 uV
    * - large
-     - 23.4 uV
-     - 19.0 uV
-     - 28.6 uV
+     - 28.2 uV
+     - 25.4 uV
+     - 30.4 uV
 
 The comparator's own noise is most of what reaches its first-stage output.
 
@@ -283,9 +283,9 @@ In the small flavour a 1-photon event at code +1 does not switch ``out`` in timi
 Static hysteresis
 -----------------
 
-The hysteresis bench forces the anode through DC sweeps, so the comparator's delay adds nothing. As built, the comparator's static hysteresis is below the sweep's resolution of 0.1 mV (``hysteresis_mv`` prints 0 to 0.0005 mV for both flavours at every corner in the sign-off run at 40280ca). The 0.45 mV (schematic) and 1.15 to 1.39 mV (extracted) that the first channel's bench printed with a 10 mV/us ramp were the comparator's delay times the ramp.
+The hysteresis bench forces the anode through DC sweeps, so the comparator's delay adds nothing. As built, the comparator's static hysteresis is below the sweep's resolution of 0.1 mV (``hysteresis_mv`` prints 0 to 0.0002 mV for both flavours at every corner in the sign-off runs at 1d5ab37). The 0.45 mV (schematic) and 1.15 to 1.39 mV (extracted) that the first channel's bench printed with a 10 mV/us ramp were the comparator's delay times the ramp.
 
 Settling
 --------
 
-After start-up, and after ``en_tot`` or ``en`` changes, the channel needs 40 us before it is free of false pulses. The ``toggle`` bench holds this at every corner.
+After start-up, and after ``en_tot`` or ``en`` changes, the channel needs 40 us before it is free of false pulses. The ``toggle`` bench holds this at every corner. In the sign-off runs at commit 1d5ab37 the last pulse of ``out`` after a change came at most 5.9 us after it in the small flavour (fast_cold) and 6.2 us in the large one (slow_hot).

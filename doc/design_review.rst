@@ -164,8 +164,13 @@ Third round: the timing path
    * - J1
      - The two servos passed their wideband noise to the follower gates: 223 uV at the anode and 193 uV at the reference node (tt), against about 45 uV each.
      - blocker
-     - Each servo has a 0.25 uA tail, its branch currents mirrored 10 to 1 onto the follower's gate by 8 um devices, and 1.8 pF on that gate, so its loop sits at a few tens of kHz (``doc/probes/servo_noise.rst``, which reproduced 219.5 and 177.2 uV with the first servo). The blanking timer keeps its own whole fingers of the servo's 2 uA bias diode.
+     - Each servo has a 0.25 uA tail, its branch currents mirrored 10 to 1 onto the follower's gate by long devices, and 1.8 pF on that gate, so its loop sits at a few tens of kHz (``doc/probes/servo_noise.rst``, which reproduced 219.5 and 177.2 uV with the first servo). The blanking timer keeps its own whole fingers of the servo's 2 uA bias diode.
      - Own row ``servo_noise`` of the ``noise`` bench, at most 50 uV, every corner, extracted, both flavours. ``.noise`` by group is printed at the anode, the reference node, the first-stage output and the decision node.
+   * - J1b
+     - The servo's 10 to 1 mirror, one 6.4 um diode finger against a 0.64 um output, carried 9.0 nA against 12.5 nA at tt.
+     - major
+     - Diodes of ten fingers of the output's width.
+     - ``tests/test_currents.py``.
    * - J2
      - The comparator decides late: gain 2.25 at 89 MHz in the first stage, and a hysteretic stage that flips 4 to 6 ns late.
      - blocker

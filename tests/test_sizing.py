@@ -88,9 +88,9 @@ def test_length_for_refuses_a_target_outside_the_sweep():
             passives.length_for(RESISTOR, target)
 
 
-# a listed miss, on signoff/pending: at slow_hot the schematic's input pair keeps 48.6 mV at vbl 0.25 V with the
+# a listed miss, on signoff/pending: at slow_hot the schematic's input pair keeps 49.3 mV at vbl 0.25 V with the
 # threshold one step off balance, where the extracted cell keeps the 50 mV of the headroom row
-SHORT_ON_THE_SCHEMATIC = pytest.mark.xfail(strict=True, reason="input pair 1.4 mV short at slow_hot on the schematic")
+SHORT_ON_THE_SCHEMATIC = pytest.mark.xfail(strict=True, reason="input pair 0.7 mV short at slow_hot on the schematic")
 
 
 @pytest.mark.parametrize("corner", [corner if corner != "slow_hot" else pytest.param(corner, marks=SHORT_ON_THE_SCHEMATIC)

@@ -79,12 +79,85 @@ Variants
 
 Cutting the tail alone halves the noise. The 10 to 1 output mirror brings the loop to a few tens of kHz, so most of what is left falls below 100 kHz. A wider or longer input pair changed the figures by under 1 uV (``long_pair``, ``wide_pair``). The part below 100 kHz tracks the gate capacitance (thermal noise of the output devices over the loop, kT/C in kind), so it is not removed by a slower loop.
 
-Two servo capacitors of 2 pF each took two MIM squares of 22.2 um, and a first build with ten 8 um fingers in each mirror diode made the small strip 561 um long. The servo as built has a single MIM of 29.85 um (1.8 pF, the largest square the sizer draws) and its mirror diodes in one finger of 6.4 um, and the strips grew to 464.7 and 487.8 um.
+Mirror fingers
+--------------
+
+The mirror divides by 10 only when its diode is built of fingers of the output device's own width. A single 6.4 um diode against a 0.64 um output device carries more current per micron than the output, and divides by about 13. The variants below have the sized pair and tail and 1.8 pF, with diodes of ten 0.64 um fingers and 0.64 um output devices of the length given, and 0.84 um by 8 um PMOS sources. They ran as ``python3 doc/probes/servo_noise.py built sized sized_6 sized_4 --corner tt slow_hot fast_cold`` at commit 1d5ab37 with the netlist of commit 3f9830a, whose ``built`` servo has one-finger 6.4 um diodes 8 um long. The mirror currents are the largest of the four diodes and of the four output devices, against 125 nA and 12.5 nA sized.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - mirror length
+     - corner
+     - servo at anode
+     - at anode from 1 kHz
+     - anode impedance
+     - mirror diode
+     - mirror output
+   * - one-finger diode (3f9830a)
+     - 8 um
+     - tt
+     - 26.3 uV
+     - 104.9 uV
+     - 2.38 kOhm
+     - 120.7 nA
+     - 9.04 nA
+   * - one-finger diode (3f9830a)
+     - 8 um
+     - slow_hot
+     - 22.7 uV
+     - 108.6 uV
+     - 3.12 kOhm
+     - 106.7 nA
+     - 6.75 nA
+   * - ``sized``
+     - 8 um
+     - tt
+     - 31.5 uV
+     - 107.0 uV
+     - 2.39 kOhm
+     - 120.7 nA
+     - 12.21 nA
+   * - ``sized_6``
+     - 6 um
+     - tt
+     - 31.5 uV
+     - 110.2 uV
+     - 2.38 kOhm
+     - 120.9 nA
+     - 12.31 nA
+   * - ``sized_6``
+     - 6 um
+     - slow_hot
+     - 28.2 uV
+     - 115.0 uV
+     - 3.12 kOhm
+     - 106.9 nA
+     - 9.79 nA
+   * - ``sized_6``
+     - 6 um
+     - fast_cold
+     - 34.7 uV
+     - 105.7 uV
+     - 1.95 kOhm
+     - 137.7 nA
+     - 16.14 nA
+   * - ``sized_4``
+     - 4 um
+     - tt
+     - 31.7 uV
+     - 117.2 uV
+     - 2.38 kOhm
+     - 121.3 nA
+     - 12.52 nA
+
+With the right ratio the loop is a third faster and the servo puts about 5 uV more on its node. Ten fingers of 8 um make each diode about 84 um long, which widens the servo column from 65.6 to 83.8 um, so the channel uses 6 um, at which the diodes fit the width that the two gate capacitors set. The low-frequency part rises by 3 uV against 8 um, and by 10 uV at 4 um.
 
 As built
 --------
 
-``python3 doc/probes/servo_noise.py --flavour small built --corner tt slow_hot fast_cold`` and the same with ``--flavour large``, after ``make build-all`` at commit 40280ca: tail 0.25 uA, one finger of the 2 uA bias diode's eight, pair at gm/ID 20, mirror diodes 6.4 um by 8 um, output devices 0.64 um (NMOS) and 0.84 um (PMOS) by 8 um, 1.8 pF. The two flavours agree within 0.2 uV, and the small one is given.
+``python3 doc/probes/servo_noise.py --flavour small built --corner tt slow_hot fast_cold`` and the same with ``--flavour large``, after ``make build-all`` at commit 1d5ab37: tail 0.25 uA, one finger of the 2 uA bias diode's eight, pair at gm/ID 20, mirror diodes of ten 0.64 um fingers and output devices of one, all 6 um long, PMOS sources 0.84 um by 8 um, 1.8 pF. The two flavours agree within 0.2 uV, and the small one is given.
 
 .. list-table::
    :header-rows: 1
@@ -95,27 +168,31 @@ As built
      - at anode from 1 kHz
      - anode impedance
      - gate
+     - mirror output
    * - tt
-     - 26.3 uV
-     - 26.0 uV
-     - 104.9 uV
+     - 31.5 uV
+     - 31.1 uV
+     - 110.2 uV
      - 2.38 kOhm
-     - 0.849 V
+     - 0.848 V
+     - 12.31 nA
    * - slow_hot
-     - 22.7 uV
-     - 22.4 uV
-     - 108.6 uV
+     - 28.2 uV
+     - 27.9 uV
+     - 115.0 uV
      - 3.12 kOhm
-     - 0.838 V
+     - 0.837 V
+     - 9.79 nA
    * - fast_cold
-     - 30.0 uV
-     - 29.7 uV
-     - 101.0 uV
-     - 1.94 kOhm
-     - 0.869 V
+     - 34.7 uV
+     - 34.4 uV
+     - 105.7 uV
+     - 1.95 kOhm
+     - 0.868 V
+     - 16.14 nA
 
-The anode rests within 0.6 mV of vbl at every corner. The anode's impedance at 1 MHz is now the follower's own, 3.12 kOhm at slow_hot against the 3.38 kOhm of the first channel, because the servo's loop gain is gone at that frequency.
+The anode rests within 0.8 mV of vbl at every corner. The anode's impedance at 1 MHz is the follower's own, 3.12 kOhm at slow_hot against the 3.38 kOhm of the first channel, because the servo's loop gain is gone at that frequency.
 
 The blanking timer charges from the servo's bias diode. A first build fed the servos from a 0.5 uA diode, and the timer's steps then pulled that diode's gate, so the one-shot ran about 30 % long and a second photon 0.3 us after the first was still blanked (schematic ``twophoton`` bench, small flavour, tt: shift -29.8 % against -0.3 % with the first channel's servo). The diode is back at 2 uA, in eight fingers of 0.68 um, and the tails and the timer take whole fingers of it.
 
-On the schematic at tt and slow_hot at commit 40280ca (``toggle``, ``twophoton`` and ``kick`` benches, both flavours) the toggle bench gave no false pulse, and the kick stayed within 0.11 fC. The output devices carry 12.5 nA, so the gate slews at about 7 mV/us, and the anode's recovery after a ToT pulse is the follower's, not the servo's.
+In the sign-off runs at commit 1d5ab37 (extracted, both flavours, every corner) the ``toggle`` bench gave no false pulse after the 40 us settling time, the last pulse coming at most 6.2 us after a change. The output devices carry 12.3 nA at tt, so the gate slews at about 7 mV/us, and the anode's recovery after a ToT pulse is the follower's, not the servo's.
