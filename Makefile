@@ -28,7 +28,7 @@ extract:
 test:
 	$(PYTHON) -m pytest -q
 
-# the jitter bench outside sign-off, on the extracted cells at tt (about 10 to 15 minutes a flavour on one core), and
+# the jitter bench outside sign-off, on the extracted cells at tt (about 5 minutes for the small flavour and 9 for the large one on one core), and
 # the datasheet's histograms of its ToT-mode arrival times; a bench that fails still leaves the modes it measured
 jitter:
 	for flavour in $(FLAVOURS); do \

@@ -206,9 +206,9 @@ The comparator's own noise is most of what reaches its first-stage output.
 Jitter
 ------
 
-The ``jitter`` bench fires one photon 100 times at threshold code +1 in timing mode and in ToT mode, each event from its operating point with the noise sources of the ``noise`` bench, and times ``out`` at half supply. It also runs 100 code-0 trailing edges with noise and counts extra pulses on them. The bench and its acceptance are described in ``doc/jitter_study.rst``. It is not part of the sign-off yet, because with the comparator as built it takes 12 to 24 minutes a corner on one core, and it runs as ``python3 -m sanfrontsizer.measure.jitter CORNER NETLIST FOLDER`` or ``make jitter``.
+The ``jitter`` bench fires one photon 100 times at threshold code +1 in timing mode and in ToT mode, each event from its operating point with the noise sources of the ``noise`` bench, and times ``out`` at half supply. It also runs 100 code-0 trailing edges with noise and counts extra pulses on them. The bench and its acceptance are described in ``doc/jitter_study.rst``. It is not part of the sign-off yet, because with the comparator as built it takes 4 to 9 minutes a corner on one core, 41 minutes for all six runs, and it runs as ``python3 -m sanfrontsizer.measure.jitter CORNER NETLIST FOLDER`` or ``make jitter``.
 
-Extracted cells, 100 events a set, seed 1, from ``python3 -m sanfrontsizer.measure.jitter CORNER build/extracted/channel_FLAVOUR.merged.spice FOLDER`` at commit f79892e:
+Extracted cells, 100 events a set, seed 1, from ``python3 -m sanfrontsizer.measure.jitter CORNER build/extracted/channel_FLAVOUR.merged.spice FOLDER`` at commit 1d5ab37:
 
 .. list-table::
    :header-rows: 1
@@ -224,37 +224,37 @@ Extracted cells, 100 events a set, seed 1, from ``python3 -m sanfrontsizer.measu
      - does not fire
      - does not fire
      - does not fire
-     - 1074 ps
-     - 1079 ps
-     - 917 ps
+     - 1015 ps
+     - 1174 ps
+     - 860 ps
    * - jitter at ``out``, ToT mode
-     - 406 ps
-     - 476 ps
-     - 337 ps
-     - 284 ps
-     - 340 ps
-     - 219 ps
+     - 421 ps
+     - 499 ps
+     - 344 ps
+     - 290 ps
+     - 365 ps
+     - 223 ps
    * - sigma_v over slope at the decision node, ToT mode
-     - 93 ps
-     - 109 ps
-     - 70 ps
-     - 84 ps
-     - 122 ps
-     - 65 ps
+     - 95 ps
+     - 113 ps
+     - 72 ps
+     - 86 ps
+     - 127 ps
+     - 66 ps
    * - noiseless delay from the photon to ``out``, ToT mode
      - 11.1 ns
      - 13.1 ns
      - 9.5 ns
      - 10.4 ns
-     - 12.6 ns
+     - 12.7 ns
      - 8.5 ns
    * - static offset at the comparator's input, ToT set
-     - 167 uV
-     - 171 uV
-     - 161 uV
+     - 174 uV
+     - 181 uV
      - 165 uV
-     - 168 uV
-     - 159 uV
+     - 171 uV
+     - 178 uV
+     - 163 uV
    * - extra pulses on 100 noisy code-0 trailing edges
      - 0
      - 0
@@ -263,14 +263,14 @@ Extracted cells, 100 events a set, seed 1, from ``python3 -m sanfrontsizer.measu
      - 0
      - 0
    * - bench time on one core
-     - 727 s
-     - 728 s
-     - 733 s
-     - 1387 s
-     - 1421 s
-     - 1452 s
+     - 291 s
+     - 256 s
+     - 312 s
+     - 519 s
+     - 525 s
+     - 531 s
 
-In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at any corner, so the bench fails and the timing-mode set is not run. Sigma_v over the slope at the decision node (the first stage's drains) is four to five times smaller than the jitter at ``out``, because the comparator decides in the hysteretic gain stage after that node. Both belong to the comparator, which is rebuilt with the timing path's second part.
+In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at any corner, so the bench fails and the timing-mode set is not run. Sigma_v over the slope at the decision node (the first stage's drains) is three to five times smaller than the jitter at ``out`` in ToT mode, and six to nine times in the large flavour's timing mode, because the comparator decides in the hysteretic gain stage after that node. Both belong to the comparator, which is rebuilt with the timing path's second part.
 
 .. figure:: jitter_small_tt.png
 

@@ -29,4 +29,4 @@ At 706fffc the same run took 37 min 37 s. Since then the noise bench (about 40 s
 
 Every bench deck sets ``num_threads=1`` for ngspice. Without it ngspice evaluated the devices on several threads, which slowed the sign-off on a loaded machine and let an operating point land on a different root from one run to the next (the power bench printed 422 uA at tt in sign-off, and 355.7 uA when the same deck ran again). The threshold bench reads its 63 levels from a staircase in time (about 40 s a corner), because a DC sweep or a string of operating points on the extracted cell can converge to a false root of the threshold resistor's voltage-dependent model.
 
-The jitter bench has no line here. With the comparator as built it takes 12 minutes a corner on the small flavour and 23 to 24 on the large one, on one core (``doc/jitter_study.rst``). Its six runs would add about 54 minutes on two cores, so it runs outside CI (``make jitter``) until the rebuilt comparator shortens its events, and the jitter rows stay on ``signoff/pending``. The mismatch samples of the offset row are not budgeted yet.
+The jitter bench has no line here. With the comparator as built it takes 4 to 5 minutes a corner on the small flavour and about 9 on the large one, on one core of an 8-core machine (runs at commit 1d5ab37, ``doc/jitter_study.rst``). Its six runs would add about 20 minutes on two cores, so it runs outside CI (``make jitter``) until the rebuilt comparator shortens its events, and the jitter rows stay on ``signoff/pending``. The mismatch samples of the offset row are not budgeted yet.

@@ -180,7 +180,7 @@ Third round: the timing path
      - sigma_v over slope at the first-stage output agreed with the Monte Carlo there, while ``out`` jittered eight to nine times more.
      - major
      - The ``jitter`` bench times ``out`` itself, 100 events a mode in one ngspice process, and prints sigma_v over the slope at the decision node beside it, with the first stage's figures.
-     - ``doc/jitter_study.rst`` (200 events on the schematic at tt, both flavours): the decision node's own crossings agree with sigma_v over the slope within 1 %, ``out`` jitters 2.5 to 3.1 times more with the comparator as built, so the acceptance fails until the comparator is rebuilt. ``tests/test_jitter.py``.
+     - ``doc/jitter_study.rst`` (200 events on the schematic at tt, both flavours): the decision node's own crossings agree with sigma_v over the slope within 1 %, ``out`` jitters 2.5 to 4.6 times more with the comparator as built, so the acceptance fails until the comparator is rebuilt. ``tests/test_jitter.py``.
    * - J4
      - The kit's poly resistors are silent in ``.noise``, and several ``trnoise`` sources aborted ngspice 45.
      - major
@@ -190,7 +190,7 @@ Third round: the timing path
      - 100 events 1 us apart on the extracted netlist took 66 minutes on one core.
      - major
      - Each event is its own short ``tran`` from its operating point, with a fresh segment of the noise tables, and the noise below the window's reach is one offset an event at the comparator's input, drawn from the whole channel's ``.noise`` at the decision node from 1 kHz.
-     - Run times in ``doc/jitter_study.rst``: 12 to 24 minutes a corner on one core with today's comparator (the large flavour's timing-mode pulses last 92 to 121 ns). The bench runs outside CI (``make jitter``) and is on the open list.
+     - Run times in ``doc/jitter_study.rst``: 4 to 9 minutes a corner on one core with today's comparator, 41 minutes for the six runs at commit 1d5ab37. The bench runs outside CI (``make jitter``) and is on the open list.
    * - J6
      - The threshold resistor simulated at 21.3 kOhm against the sized 16.6 kOhm.
      - major
@@ -204,7 +204,7 @@ Third round: the timing path
    * - J8b
      - The CI line did not hold the jitter bench.
      - blocker
-     - The bench needs 12 to 24 minutes a corner on one core with today's comparator, six runs a CI, far beyond the 60 minutes on two cores, so it is not part of ``signoff/channel.toml`` yet.
+     - The bench needs 4 to 9 minutes a corner on one core with today's comparator, six runs a CI, 20 minutes on two cores on top of the rest, beyond the 60 minutes, so it is not part of ``signoff/channel.toml`` yet.
      - ``doc/ci_budget.rst``; ``signoff/pending`` holds the jitter rows and the run time.
    * - J9
      - The cross-check taken when ``out`` crosses half supply reads a negative slope, because the node has already peaked.

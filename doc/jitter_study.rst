@@ -3,7 +3,7 @@ Jitter bench and its acceptance
 
 The ``jitter`` bench (``python3 -m sanfrontsizer.measure.jitter``) fires one photon on the SiPM equivalent circuit of the other benches (Vov 0.5 V) at threshold code +1 and ToT code 0, and times the rising edge of ``out`` at half supply. Its figure ``jitter_ps`` is the rms of the arrival times about their mean, the worse of timing and ToT mode. Every event is also read at the decision node, the differential pair that the sizing record names under ``decision`` (``xcomp.pa`` minus ``xcomp.pb`` today, the same pair as ``first_stage``). The node's sigma_v over its slope, taken where it crosses the decision stage's static trip level, is printed beside the Monte Carlo figure.
 
-The bench is written as a command bench of the sign-off, but it is not in ``signoff/channel.toml`` yet, because with today's comparator it takes 12 to 24 minutes a corner on one core (see Run time). Outside the sign-off it runs as ``python3 -m sanfrontsizer.measure.jitter CORNER NETLIST FOLDER [SEED]``, with the corner's models, supply and temperature, and ``make jitter`` runs it on both extracted cells at tt and draws the datasheet's histograms.
+The bench is written as a command bench of the sign-off, but it is not in ``signoff/channel.toml`` yet, because with today's comparator it takes 4 to 9 minutes a corner on one core (see Run time). Outside the sign-off it runs as ``python3 -m sanfrontsizer.measure.jitter CORNER NETLIST FOLDER [SEED]``, with the corner's models, supply and temperature, and ``make jitter`` runs it on both extracted cells at tt and draws the datasheet's histograms.
 
 Method
 ------
@@ -25,7 +25,7 @@ A second ngspice run holds all the events. Each event is its own ``tran`` from i
    * - ``timing``
      - timing (``en_tot`` low)
      - 100
-     - 30 ns, photon at 10 ns, or from the photon 1.5 times as long as the noiseless pulse took to fall when that is longer (1.25 times in the extracted runs at f79892e)
+     - 30 ns, photon at 10 ns, or from the photon 1.5 times as long as the noiseless pulse took to fall when that is longer
      - 200 ps
      - whole run
      - it does not fire, ``out`` does not fall, or it fires twice or before the photon
@@ -51,7 +51,7 @@ The noise sources are those of the ``noise`` bench: one ``.noise`` analysis of b
 Static offsets
 --------------
 
-Noise below one over a set's window cannot be held by the window's table, so it enters each event as a static offset. A group's own density drawn as a DC value would act through the circuit's DC response, and the servos cancel a DC current at the anode and the reference node while a DC error at a servo's input reaches its node one to one. The first run with the noise bench's sources did exactly that: the servo groups' offsets came to about 2 mV rms against a static trip of 1.85 mV, and a third of the ToT-mode events started with ``out`` high or did not fire. The offset is therefore taken from the whole channel: the total ``.noise`` at the decision node from 1 kHz up to one over the window, referred to the comparator's input through the gain from the comparator's source at 1 kHz, and drawn once an event as the comparator source's amplitude offset. Every other source has no offset. On the extracted small flavour the offset is 161 to 171 uV rms for the 30 ns ToT-mode window and 153 to 157 uV for the 160 ns trailing edges (``offset_tot_uv``, ``offset_tail_uv``).
+Noise below one over a set's window cannot be held by the window's table, so it enters each event as a static offset. A group's own density drawn as a DC value would act through the circuit's DC response, and the servos cancel a DC current at the anode and the reference node while a DC error at a servo's input reaches its node one to one. The first run with the noise bench's sources did exactly that: the servo groups' offsets came to about 2 mV rms against a static trip of 1.85 mV, and a third of the ToT-mode events started with ``out`` high or did not fire. The offset is therefore taken from the whole channel: the total ``.noise`` at the decision node from 1 kHz up to one over the window, referred to the comparator's input through the gain from the comparator's source at 1 kHz, and drawn once an event as the comparator source's amplitude offset. Every other source has no offset. On the extracted small flavour the offset is 165 to 181 uV rms for the 30 ns ToT-mode window and 156 to 167 uV for the 160 ns trailing edges (``offset_tot_uv``, ``offset_tail_uv``, runs at commit 1d5ab37).
 
 Figures
 -------
@@ -97,7 +97,7 @@ The arrival times of each mode are saved as ``arrivals_<mode>.txt`` in the bench
 Acceptance study
 ----------------
 
-The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the decision node within 25 %, with 200 events on the schematic at tt. The study ran as ``python3 doc/jitter_study.py --flavour FLAVOUR FOLDER`` at commit 92e1b6b (seed 1, the noise bench's sources), and it does not pass for either flavour.
+The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the decision node within 25 %, with 200 events on the schematic at tt. The study ran as ``python3 doc/jitter_study.py --flavour FLAVOUR FOLDER`` at commit 1d5ab37 (seed 1, the noise bench's sources), and it does not pass for either flavour.
 
 .. list-table::
    :header-rows: 1
@@ -110,18 +110,18 @@ The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the 
    * - events fired
      - noiseless event does not fire, not run
      - 200
-     - 198 of 200 fell, the set is refused
+     - 200
      - 200
    * - jitter at ``out``
      -
-     - 214.7 ps
-     - 
-     - 179.3 ps
+     - 220.9 ps
+     - 379.4 ps
+     - 183.6 ps
    * - sigma_v at the decision node
      -
-     - 487 uV
-     - 
-     - 465 uV
+     - 496 uV
+     - 479 uV
+     - 475 uV
    * - slope at the static trip level
      -
      - 7.11 mV/ns
@@ -129,18 +129,18 @@ The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the 
      - 6.42 mV/ns
    * - sigma_v over the slope
      -
-     - 68.5 ps
-     - 
-     - 72.4 ps
+     - 69.7 ps
+     - 82.5 ps
+     - 73.9 ps
    * - decision node's own crossings
      -
-     - 68.8 ps
-     - 
-     - 73.0 ps
+     - 70.1 ps
+     - 87.7 ps
+     - 74.4 ps
    * - ratio of ``out`` to sigma_v over the slope
      -
-     - 3.14
-     - 
+     - 3.17
+     - 4.60
      - 2.48
    * - noiseless delay from the photon to ``out``
      -
@@ -153,14 +153,14 @@ The Monte Carlo jitter at ``out`` must agree with sigma_v over the slope at the 
      -
      - 0
 
-The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within 1 % in ToT mode for both flavours. The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters 2.5 to 3.1 times more. In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at all. In the large flavour two of the 200 noisy timing-mode events (134 and 142) were still high at the end of their run, 1.25 times as long as the noiseless pulse took to fall (88 ns after the photon), so the bench refused that set, and the timing-mode window is now 1.5 times. The comparator is rebuilt with the timing path's second part, and the study is repeated on it. An earlier run of the study with a single white current at the anode in place of the noise bench's sources (commits 9bf598f and f5a8f39) gave ratios of 2.9 to 4.9.
+The statistic holds at the node where it is taken: the decision node's own crossings agree with sigma_v over the slope within 1 % in ToT mode for both flavours, and within 7 % in the large flavour's timing mode. The comparator as built decides after that node, in the hysteretic gain stage that follows it, and ``out`` jitters 2.5 to 4.6 times more. In the small flavour a 1-photon event at code +1 does not switch ``out`` in timing mode at all. The comparator is rebuilt with the timing path's second part, and the study is repeated on it. An earlier run of the study with a single white current at the anode in place of the noise bench's sources (commits 9bf598f and f5a8f39) gave ratios of 2.9 to 4.9.
 
-The small flavour's run took 842 s on one core for 200 ToT-mode events and 200 trailing edges, and the large flavour's 1975 s with its 200 timing-mode events as well.
+The small flavour's run took 257 s on one core for 200 ToT-mode events and 200 trailing edges, and the large flavour's 594 s with its 200 timing-mode events as well, both on the 8-core machine, started while the extracted runs below were still going.
 
 Extracted netlist
 -----------------
 
-``python3 -m sanfrontsizer.measure.jitter CORNER build/extracted/channel_FLAVOUR.merged.spice build/jitter/FLAVOUR_CORNER`` at commit f79892e, seed 1, six runs at once on one core each of the 8-core machine. The small flavour's noiseless event in timing mode does not fire at any corner, so its bench fails with that reason and its timing-mode set is not run. The large flavour fires in both modes at every corner and prints ``jitter_ps``.
+``python3 -m sanfrontsizer.measure.jitter CORNER build/extracted/channel_FLAVOUR.merged.spice build/jitter/FLAVOUR_CORNER`` at commit 1d5ab37, seed 1, six runs at once on one core each of the 8-core machine. The small flavour's noiseless event in timing mode does not fire at any corner, so its bench fails with that reason and its timing-mode set is not run. The large flavour fires in both modes at every corner and prints ``jitter_ps``.
 
 .. list-table::
    :header-rows: 1
@@ -176,58 +176,58 @@ Extracted netlist
      - not run
      - not run
      - not run
-     - 1073.8 ps
-     - 1079.2 ps
-     - 917.4 ps
+     - 1015.4 ps
+     - 1174.4 ps
+     - 860.3 ps
    * - sigma_v over the slope, timing mode
      -
      -
      -
-     - 134.1 ps
-     - 161.2 ps
-     - 98.7 ps
+     - 135.1 ps
+     - 197.2 ps
+     - 96.2 ps
    * - decision node's own crossings, timing mode
      -
      -
      -
-     - 130.2 ps
-     - 177.2 ps
-     - 99.8 ps
+     - 132.4 ps
+     - 204.6 ps
+     - 96.4 ps
    * - jitter at ``out``, ToT mode
-     - 406.3 ps
-     - 475.5 ps
-     - 336.7 ps
-     - 283.9 ps
-     - 339.7 ps
-     - 218.6 ps
+     - 420.7 ps
+     - 499.0 ps
+     - 343.8 ps
+     - 290.4 ps
+     - 365.5 ps
+     - 222.8 ps
    * - sigma_v over the slope, ToT mode
-     - 93.3 ps
-     - 109.4 ps
-     - 70.5 ps
-     - 83.8 ps
-     - 121.7 ps
-     - 64.7 ps
+     - 95.4 ps
+     - 113.3 ps
+     - 71.5 ps
+     - 85.9 ps
+     - 126.9 ps
+     - 65.8 ps
    * - decision node's own crossings, ToT mode
-     - 88.7 ps
-     - 109.4 ps
-     - 70.9 ps
-     - 85.3 ps
-     - 115.2 ps
-     - 65.7 ps
+     - 90.8 ps
+     - 113.0 ps
+     - 71.9 ps
+     - 87.3 ps
+     - 120.6 ps
+     - 66.7 ps
    * - noiseless delay to ``out``, timing and ToT mode
      - does not fire, 11.1 ns
      - does not fire, 13.1 ns
      - does not fire, 9.5 ns
      - 14.3 ns, 10.4 ns
-     - 17.2 ns, 12.6 ns
+     - 17.2 ns, 12.7 ns
      - 11.7 ns, 8.5 ns
    * - static offsets, ToT set and trailing edges
-     - 167, 155 uV
-     - 171, 157 uV
-     - 161, 153 uV
-     - 165 uV (ToT set)
-     - 168 uV (ToT set)
-     - 159 uV (ToT set)
+     - 174, 162 uV
+     - 181, 167 uV
+     - 165, 156 uV
+     - 171, 161 uV
+     - 178, 165 uV
+     - 163, 155 uV
    * - extra pulses on 100 trailing edges
      - 0
      - 0
@@ -236,14 +236,14 @@ Extracted netlist
      - 0
      - 0
    * - bench time
-     - 725 s
-     - 726 s
-     - 732 s
-     - 1385 s
-     - 1418 s
-     - 1449 s
+     - 291 s
+     - 256 s
+     - 312 s
+     - 519 s
+     - 525 s
+     - 531 s
 
 Run time
 --------
 
-A ToT-mode event (30 ns at a 200 ps step) costs about 2 s on one core, a trailing edge about 3 s, and a large-flavour timing-mode event, which must run until ``out`` falls 92 to 121 ns after the photon, about 8 s. On the extracted cell a Newton iteration takes about 1.8 ms, nearly all of it in the transistor models, and a time point about 3 iterations (``rusage`` of one ToT-mode event at tt: 244 time points, 750 iterations, 2.1 s). Six such runs, three corners of two flavours, add about 107 minutes of one core, or 54 minutes on the two cores of CI on top of the 53 minutes it takes without them, so the bench is not in ``signoff/channel.toml`` until the rebuilt comparator shortens the timing-mode events and the decision. The 8 minutes a corner of the plan are not met, and the run time is on ``signoff/pending``.
+A ToT-mode event (30 ns at a 200 ps step) costs about 2 s on one core, a trailing edge about 3 s, and a large-flavour timing-mode event, which must run until ``out`` falls 92 to 121 ns after the photon, about 8 s. On the extracted cell a Newton iteration takes about 1.8 ms, nearly all of it in the transistor models, and a time point about 3 iterations (``rusage`` of one ToT-mode event at tt: 244 time points, 750 iterations, 2.1 s). These per-event costs were measured at commit f79892e, on the machine of that run. At commit 1d5ab37, on an 8-core machine, the six runs of the table above took 41 minutes of one core in all, 256 to 312 s for the small flavour and 519 to 531 s for the large one. That is 20 minutes on the two cores of CI on top of the 53 minutes it takes without them, so the bench is not in ``signoff/channel.toml`` until the rebuilt comparator shortens the timing-mode events and the decision. The large flavour's runs exceed the plan's 8 minutes a corner, and the run time is on ``signoff/pending``.

@@ -7,7 +7,7 @@ from sanfrontsizer.measure import headroom
 from sanfrontsizer.sizing import MIM_MIN_SIDE, MIM_SMALLEST, SizingError, check, mim, poly
 from sanfrontsizer.sizing.channel import VBL
 
-ACCEPTANCE = 0.15
+ACCEPTANCE = check.ACCEPTANCE
 TYPICAL = check.grid((VBL,), (0,))
 TAG = check.tag(*TYPICAL[0])
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"

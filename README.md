@@ -12,7 +12,7 @@ sanfrontsizer sizes, draws and characterises the readout channel under one SiPM 
 | `make test` | runs the tests (pytest) |
 | `make ring-check` | checks that every analog transistor of the built layouts lies inside a guard ring of its own type |
 | `make signoff` | builds, extracts and signs off the flavour given by `FLAVOUR` (default small) |
-| `make jitter` | runs the jitter bench outside the sign-off on both extracted cells at tt (10 to 25 minutes a flavour) and draws the datasheet's arrival-time histograms |
+| `make jitter` | runs the jitter bench outside the sign-off on both extracted cells at tt (about 5 minutes for the small flavour and 9 for the large one) and draws the datasheet's arrival-time histograms |
 
 `make build FLAVOUR=large` builds one flavour. `python3 -m sanfrontsizer size flavours/small.yaml` prints the sizing table alone.
 
