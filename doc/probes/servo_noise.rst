@@ -152,7 +152,7 @@ The mirror divides by 10 only when its diode is built of fingers of the output d
      - 121.3 nA
      - 12.52 nA
 
-With the right ratio the loop is a third faster and the servo puts about 5 uV more on its node. Ten fingers of 8 um make each diode about 84 um long, which widens the servo column from 65.6 to 83.8 um, so the channel uses 6 um, at which the diodes fit the width that the two gate capacitors set. The low-frequency part rises by 3 uV against 8 um, and by 10 uV at 4 um.
+With the right ratio the loop is a third faster and the servo puts about 5 uV more on its node. Ten fingers of 8 um make each diode about 84 um long, which widened the servo column from 65.6 to 83.8 um in the floorplanner and the drawn strips by 18.3 um, to 483.0 um (small) and 506.0 um (large), in ``make build-all`` of commit 1d5ab37 with ``servo_mirror_length`` at 8 um. The channel uses 6 um, at which the diodes fit the width that the two gate capacitors set and the strips keep their length. The low-frequency part rises by 3 uV against 8 um, and by 10 uV at 4 um.
 
 As built
 --------
