@@ -204,7 +204,7 @@ Third round: the timing path
    * - J8b
      - The CI line did not hold the jitter bench.
      - blocker
-     - The bench needs 4 to 9 minutes a corner on one core with today's comparator, six runs a CI, 20 minutes on two cores on top of the rest, beyond the 60 minutes, so it is not part of ``signoff/channel.toml`` yet.
+     - The bench needs 4 to 9 minutes a corner on one core with today's comparator, above the 8 minutes for the large flavour, and the small flavour's timing mode does not fire, so it is not part of ``signoff/channel.toml`` yet.
      - ``doc/ci_budget.rst``; ``signoff/pending`` holds the jitter rows and the run time.
    * - J9
      - The cross-check taken when ``out`` crosses half supply reads a negative slope, because the node has already peaked.

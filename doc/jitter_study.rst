@@ -246,4 +246,4 @@ Extracted netlist
 Run time
 --------
 
-A ToT-mode event (30 ns at a 200 ps step) costs about 2 s on one core, a trailing edge about 3 s, and a large-flavour timing-mode event, which must run until ``out`` falls 92 to 121 ns after the photon, about 8 s. On the extracted cell a Newton iteration takes about 1.8 ms, nearly all of it in the transistor models, and a time point about 3 iterations (``rusage`` of one ToT-mode event at tt: 244 time points, 750 iterations, 2.1 s). These per-event costs were measured at commit f79892e, on the machine of that run. At commit 1d5ab37, on an 8-core machine, the six runs of the table above took 41 minutes of one core in all, 256 to 312 s for the small flavour and 519 to 531 s for the large one. That is 20 minutes on the two cores of CI on top of the 53 minutes it takes without them, so the bench is not in ``signoff/channel.toml`` until the rebuilt comparator shortens the timing-mode events and the decision. The large flavour's runs exceed the plan's 8 minutes a corner, and the run time is on ``signoff/pending``.
+A ToT-mode event (30 ns at a 200 ps step) costs about 2 s on one core, a trailing edge about 3 s, and a large-flavour timing-mode event, which must run until ``out`` falls 92 to 121 ns after the photon, about 8 s. On the extracted cell a Newton iteration takes about 1.8 ms, nearly all of it in the transistor models, and a time point about 3 iterations (``rusage`` of one ToT-mode event at tt: 244 time points, 750 iterations, 2.1 s). These per-event costs were measured at commit f79892e, on the machine of that run. At commit 1d5ab37, on an 8-core machine, the six runs of the table above took 41 minutes of one core in all, 256 to 312 s for the small flavour and 519 to 531 s for the large one. That is 20 minutes on the two cores of CI, which the 17.5 minutes that CI took on two cores of this machine at commit 2cce558 leave room for, but the 53 minutes of the 2d3f061 run on a slower machine do not (``doc/ci_budget.rst``). The large flavour's runs exceed the plan's 8 minutes a corner, and the small flavour's timing mode does not fire, so the bench is not in ``signoff/channel.toml`` until the rebuilt comparator shortens the timing-mode events and the decision, and the run time is on ``signoff/pending``.
