@@ -5,7 +5,7 @@ from sanfrontsizer.sizing import check
 
 # listed misses, each a row on signoff/pending
 LISTED = {
-    "input_stage.XDK": "dump keeper, a mirror of ibias drawn longer than its reference",
+    "input_stage.XDK": "dump keeper, a narrow one-finger mirror of the ibias diode",
 }
 
 

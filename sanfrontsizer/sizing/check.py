@@ -6,6 +6,9 @@ CORNERS = {"tt": ("tt", 27, 1.2), "slow_hot": ("ss", 85, 1.14), "fast_cold": ("f
 HEADROOM = 0.05
 # predicted currents against the operating point at tt
 ACCEPTANCE = 0.15
+# (mode, ToT code, threshold code) with every DAC bit on, the threshold to either side
+FULL_POSITIVE = (0, 31, 31)
+FULL_NEGATIVE = (0, 31, -31)
 # a device below this current is off at that point and needs no margin
 MINIMUM_CURRENT = 1e-8
 MOS = ("nfet", "pfet")
@@ -115,9 +118,9 @@ def current_point(key, vbl):
     mode at threshold code +1.
     """
     if key.startswith(("tot_dac.XU", "threshold_dac.XP")):
-        return vbl, 0, 31, 31
+        return vbl, *FULL_POSITIVE
     if key.startswith("threshold_dac.XN") or key == "tot_logic.XQC":
-        return vbl, 0, 31, -31
+        return vbl, *FULL_NEGATIVE
     if key.startswith("comparator."):
         return vbl, 0, 0, 0
     return vbl, 0, 0, 1
@@ -156,7 +159,7 @@ def dac_currents(record, cell_netlist, corner="tt", folder="build/check"):
 
     Timing mode, where the ToT sink runs into the supply whatever the comparator decides.
     """
-    points = [(record["vbl"], 0, 31, 31), (record["vbl"], 0, 31, -31)]
+    points = [(record["vbl"], *FULL_POSITIVE), (record["vbl"], *FULL_NEGATIVE)]
     found, _ = operating_points(record, cell_netlist, corner, points, folder)
     positive, negative = tag(*points[0]), tag(*points[1])
 
