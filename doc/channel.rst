@@ -56,6 +56,8 @@ Results
 
 From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` and the same with ``large``, at commit 1d5ab37, on the extracted layout (wiring capacitance, Magic's fingers merged into parallel groups) at tt, slow_hot and fast_cold. Each value is the worst corner, or the range over the corners. Rows marked open are on ``signoff/pending`` with their reasons.
 
+The results are for a channel without mismatch, and the benches set threshold codes +1 and +2 against that channel's rest. In a chip each channel's threshold code is set against that channel's own comparator offset, most of which is the replica servo against the anode servo: the specification's ``offset`` row takes the untrimmed offset as something the threshold DAC cancels. An offset that lowers the trip by more than the margin by which the falling trip at code +1 sits above the anode's rest (at least 1.75 mV in the small flavour and 1.65 mV in the large one, from the results below) puts that trip under the rest, so that at that code ``out`` stays high in timing mode and fires again and again in ToT mode. The offset is not measured yet, as the offset bench comes with the calibration injector.
+
 .. list-table::
    :header-rows: 1
 
@@ -95,7 +97,7 @@ From ``signoff run signoff/channel.toml -D flavour=small -D top=channel_small`` 
      - within 0.1 fC (own row)
      - -1.22 to -0.43 fC (open)
      - -0.65 to +0.41 fC (open)
-   * - false pulses later than 40 us after start-up or a mode change
+   * - false pulses later than 40 us after a start-up from a discharged supply or a mode change
      - 0 (own row)
      - 0
      - 0
@@ -288,4 +290,8 @@ The hysteresis bench forces the anode through DC sweeps, so the comparator's del
 Settling
 --------
 
-After start-up, and after ``en_tot`` or ``en`` changes, the channel needs 40 us before it is free of false pulses. The ``toggle`` bench holds this at every corner. In the sign-off runs at commit 1d5ab37 the last pulse of ``out`` after a change came at most 5.9 us after it in the small flavour (fast_cold) and 6.2 us in the large one (slow_hot).
+After a start-up from a discharged supply, and after ``en_tot`` or ``en`` changes, the channel is free of false pulses 40 us later. The start-up is the one the ``toggle`` bench runs: the supply ramps from 0 V in 10 us from an operating point solved at 0 V, so every node starts discharged, with ``vbl`` and ``ibias`` present throughout. The bench holds the 40 us at every corner. In the sign-off runs at commit 1d5ab37 the last pulse of ``out`` after a change came at most 5.9 us after it in the small flavour (fast_cold) and 6.2 us in the large one (slow_hot).
+
+The 40 us does not hold after an interruption of the supply. The servos' 1.8 pF gates keep part of their charge through a short interruption, and false pulses can go on well past 40 us after the supply returns. No bench of the project interrupts the supply, so the datasheet states no settling time for that case.
+
+The end of the false pulses is not the time from which events are measured. After the start-up the anode rises to its rest only as fast as the servo slews the follower's gate with a few tens of nA. In the ``toggle`` waveforms of the sign-off runs at commit 1d5ab37 (the anode column of the bench's ``toggle.txt``, both flavours, every corner), the anode is at 6.0 to 17.7 mV 40 us after the ramp starts, against a rest of 299.2 to 299.4 mV (its value at 199.9 us), and when the bench lowers ``en_tot`` at 100 us it is still 0.6 mV (fast_cold) to 14.4 mV (slow_hot) below that rest. From 40 to 60 us at tt it climbs at about 7 mV/us, close to the 6.8 mV/us at which the servo's output devices, 12.3 nA each at rest, would slew the 1.8 pF gate. Until the anode is at its rest the channel is not at the operating point of the results, and an event in that time can be lost or mismeasured. No bench of the project fires an event before the anode has settled.

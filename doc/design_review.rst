@@ -244,3 +244,8 @@ Repairs from the review of the first channel
      - major
      - Own row ``anode_step``: the 1-photon step at the end of the avalanche, recharge ramp extrapolated back, within 10 % of the sized step after extraction.
      - ``step`` bench; sign-off fault ``c_in_tenth`` must fail ``spec:anode_step``.
+   * - D1
+     - Datasheet: 40 us settling claimed after any start and read as readiness; threshold codes without offset. Crossing rows said not run, though failing.
+     - minor
+     - Claims narrowed; crossing rows name their failures.
+     - Documents only.

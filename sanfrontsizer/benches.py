@@ -69,11 +69,11 @@ SECOND_PHOTON = (0.3e-6, 1e-6, 2e-6)
 # each threshold level is held until the replica servo has settled, which half a microsecond does not allow
 THRESHOLD_STAIR = 2e-6
 KICK_EDGE = 0.3e-6
-# start-up ramp, then en_tot down and up, then en down and up
+# start-up ramp of the supply from 0 V, every node discharged at its start, then en_tot down and up, then en down and up
 RAMP = 10e-6
 TOGGLES = (100e-6, 150e-6, 200e-6, 210e-6)
 TOGGLE_STOP = 260e-6
-# the settling time that the datasheet states for start-up and for a change of en_tot or en
+# the settling time that the datasheet states for a start from a discharged supply and for a change of en_tot or en
 SETTLING = 40e-6
 # pulses are counted over ten times the event's expected ToT, and never less than this
 SHORTEST_WINDOW = 2e-6
