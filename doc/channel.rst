@@ -290,7 +290,7 @@ The hysteresis bench forces the anode through DC sweeps, so the comparator's del
 Settling
 --------
 
-After a start-up from a discharged supply, and after ``en_tot`` or ``en`` changes, the channel is free of false pulses 40 us later. The start-up is the one the ``toggle`` bench runs: the supply ramps from 0 V in 10 us from an operating point solved at 0 V, so every node starts discharged, with ``vbl`` and ``ibias`` present throughout. The bench holds the 40 us at every corner. In the sign-off runs at commit 1d5ab37 the last pulse of ``out`` after a change came at most 5.9 us after it in the small flavour (fast_cold) and 6.2 us in the large one (slow_hot).
+After a start-up from a discharged supply, and after ``en_tot`` or ``en`` changes, the channel is free of false pulses 40 us later. The start-up is the one the ``toggle`` bench runs: the supply ramps from 0 V in 10 us from an operating point solved with it at 0 V, so the servos' gates and every node fed from the supply start discharged, while ``vbl`` and ``ibias`` are present throughout. The bench holds the 40 us at every corner. In the sign-off runs at commit 1d5ab37 the last pulse of ``out`` after a change came at most 5.9 us after it in the small flavour (fast_cold) and 6.2 us in the large one (slow_hot).
 
 The 40 us does not hold after an interruption of the supply. The servos' 1.8 pF gates keep part of their charge through a short interruption, and false pulses can go on well past 40 us after the supply returns. No bench of the project interrupts the supply, so the datasheet states no settling time for that case.
 

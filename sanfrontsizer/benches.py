@@ -69,7 +69,7 @@ SECOND_PHOTON = (0.3e-6, 1e-6, 2e-6)
 # each threshold level is held until the replica servo has settled, which half a microsecond does not allow
 THRESHOLD_STAIR = 2e-6
 KICK_EDGE = 0.3e-6
-# start-up ramp of the supply from 0 V, every node discharged at its start, then en_tot down and up, then en down and up
+# start-up ramp of the supply from an operating point solved with it at 0 V, then en_tot down and up, then en down and up
 RAMP = 10e-6
 TOGGLES = (100e-6, 150e-6, 200e-6, 210e-6)
 TOGGLE_STOP = 260e-6
